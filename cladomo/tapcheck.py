@@ -1,0 +1,101 @@
+# ----------------------------------------------------------------------------
+# tapcheck.py    well and substrate ties of a tap cell
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from cladomo import tech as techfile
+
+
+class TapCheckError(Exception):
+    """The layout could not be read or lacks what the check needs."""
+
+
+def _region(layout, cell, tech, name, purpose="drawing"):
+    number, datatype = tech.layer(name, purpose)
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def _rail(layout, cell, tech, metal, net):
+    """Merged Metal1 pieces that carry a label of the net."""
+    number, datatype = tech.layer("Metal1", "text")
+    index = layout.find_layer(number, datatype)
+    points = []
+    if index is not None:
+        for shape in cell.shapes(index).each():
+            if shape.is_text() and shape.text.string == net:
+                points.append(shape.text.trans.disp)
+    if not points:
+        raise TapCheckError(f"{cell.name} has no {net} label on Metal1")
+    found = db.Region()
+    for polygon in metal.each():
+        if any(polygon.inside(db.Point(point.x, point.y)) for point in points):
+            found.insert(polygon)
+    return found
+
+
+def tie_faults(gds, cell_name, tech):
+    """Each tie of the cell that is missing or does not reach its rail, as a sentence."""
+    path = Path(gds)
+    if not path.is_file():
+        raise TapCheckError(f"layout {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise TapCheckError(f"layout {path} is garbled: {error}") from error
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise TapCheckError(f"layout {path} has no cell {cell_name}")
+
+    activ = _region(layout, cell, tech, "Activ")
+    cont = _region(layout, cell, tech, "Cont")
+    metal = _region(layout, cell, tech, "Metal1")
+    nwell = _region(layout, cell, tech, "NWell")
+    psd = _region(layout, cell, tech, "pSD")
+    ties = {
+        "ptap": ((activ & psd) - nwell, "VSS"),
+        "ntap": ((activ & nwell) - psd, "VDD"),
+    }
+
+    faults = []
+    for name, (tap, net) in ties.items():
+        if tap.is_empty():
+            faults.append(f"{cell_name} has no {name}")
+            continue
+        rail = _rail(layout, cell, tech, metal, net)
+        for piece in tap.each():
+            cuts = cont.interacting(db.Region(piece))
+            if cuts.is_empty():
+                faults.append(f"{cell_name}: the {name} at {piece.bbox().to_dtype(layout.dbu)} has no contact")
+            elif cuts.interacting(rail).is_empty():
+                faults.append(f"{cell_name}: the {name} at {piece.bbox().to_dtype(layout.dbu)} "
+                              f"does not reach the {net} rail on Metal1")
+    return faults
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check that a tap cell ties NWell to VDD and substrate to VSS.")
+    parser.add_argument("gds")
+    parser.add_argument("--cell", default=None, help="top cell (default: the file's name)")
+    args = parser.parse_args(argv)
+    try:
+        faults = tie_faults(args.gds, args.cell or Path(args.gds).stem, techfile.load())
+    except (TapCheckError, techfile.TechError) as error:
+        print(f"tapcheck: error: {error}", file=sys.stderr)
+        return 2
+    for fault in faults:
+        print(f"tapcheck: {fault}")
+    print(f"tapcheck: {len(faults)} tie faults")
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
