@@ -66,8 +66,8 @@ def read_rules(path):
     if not path.is_file():
         raise TechError(f"technology file {path} is missing")
     try:
-        params = json.loads(path.read_text())["techParams"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        params = json.loads(path.read_text(encoding="utf-8"))["techParams"]
+    except (json.JSONDecodeError, KeyError, TypeError, UnicodeDecodeError) as error:
         raise TechError(f"technology file {path} is garbled: {error}") from error
     if not isinstance(params, dict):
         raise TechError(f"technology file {path} is garbled: techParams is not a table")
@@ -89,25 +89,34 @@ def read_layers(lyp_path, map_path):
     for path in (lyp_path, map_path):
         if not path.is_file():
             raise TechError(f"layer file {path} is missing")
+    texts = {}
+    for path in (lyp_path, map_path):
+        try:
+            texts[path] = path.read_text(encoding="utf-8")
+        except UnicodeDecodeError as error:
+            raise TechError(f"layer file {path} is garbled: {error}") from error
     layers = {}
-    for name, purpose, number, datatype in LYP_ENTRY.findall(lyp_path.read_text()):
+    for name, purpose, number, datatype in LYP_ENTRY.findall(texts[lyp_path]):
         layers[f"{name}.{purpose}"] = (int(number), int(datatype))
     if not layers:
         raise TechError(f"layer file {lyp_path} is garbled: no layer entries")
 
     streams = {}
-    for line in map_path.read_text().splitlines():
+    for line in texts[map_path].splitlines():
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
         if len(words) != 4 or not (words[2].isdigit() and words[3].isdigit()):
             raise TechError(f"layer map {map_path} is garbled at: {line.strip()}")
-        if words[1].startswith("NET"):
-            streams[words[0]] = (int(words[2]), int(words[3]))
-    for name, numbers in streams.items():
-        drawn = layers.get(f"{name}.drawing")
+        purposes = words[1].split(",")
+        if "NET" in purposes:
+            streams[(words[0], "drawing")] = (int(words[2]), int(words[3]))
+        elif purposes[0] == "PIN":
+            streams[(words[0], "pin")] = (int(words[2]), int(words[3]))
+    for (name, purpose), numbers in streams.items():
+        drawn = layers.get(f"{name}.{purpose}")
         if drawn is not None and drawn != numbers:
-            raise TechError(f"{name} is {drawn} in {lyp_path.name} but {numbers} in {map_path.name}")
+            raise TechError(f"{name}.{purpose} is {drawn} in {lyp_path.name} but {numbers} in {map_path.name}")
     return layers
 
 

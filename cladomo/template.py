@@ -131,12 +131,18 @@ def load(path=DEFAULT, tech=None, pdk_root=None):
         gate_tracks=tuple(data["gate_contact"]["tracks"]),
         gate_low=data["gate_contact"]["low"], gate_high=data["gate_contact"]["high"],
         edge_activ=data["edge"]["activ"], edge_gatpoly=data["edge"]["gatpoly"], edge_metal1=data["edge"]["metal1"],
-        tap_cell=data["tap"]["cell"], tap_every=int(data["tap"]["every_sites"]),
+        tap_cell=data["tap"]["cell"], tap_every=_whole(data["tap"]["every_sites"], "[tap] every_sites"),
     )
     problems = check(template, tech)
     if problems:
         raise TemplateError("template breaks kit rules:\n  " + "\n  ".join(problems))
     return template
+
+
+def _whole(value, name):
+    if float(value) != int(value):
+        raise TemplateError(f"template {name} = {value} is not a whole number")
+    return int(value)
 
 
 # ------------------------------------------------------------------ rule checks
@@ -164,8 +170,15 @@ def check(t, tech):
     need(abs(t.site_width - t.m2_pitch) < eps, f"site width {t.site_width} is not the Metal2 pitch {t.m2_pitch}")
     need(abs(t.height - (t.m1_tracks - 1) * t.m1_pitch) < eps,
          f"row height {t.height} is not {t.m1_tracks - 1} Metal1 pitches of {t.m1_pitch}")
+    need(t.site_width > 0 and t.height > 0, "site width and row height must be positive")
     need(t.rail_tracks == (0, t.m1_tracks - 1), f"rails must lie on tracks 0 and {t.m1_tracks - 1}")
+    need(all(0 < track < t.m1_tracks - 1 for track in t.signal_tracks),
+         f"signal tracks {list(t.signal_tracks)} must lie between the rail tracks")
+    need(abs(t.m2_offset - t.site_width / 2) < eps,
+         f"Metal2 tracks must lie on the site centres (offset {t.site_width / 2}), not at {t.m2_offset}")
     need(t.tap_every > 0, "tap spacing must be at least one site")
+    for name in ("nwell_top_extension", "nwell_side_extension", "psd_side_extension"):
+        need(getattr(t, name) >= 0, f"{name} = {getattr(t, name)} is negative, so abutted wells or implants part")
 
     # rails
     landing = rule("V1.a") + 2 * rule("V1.c")

@@ -168,7 +168,7 @@ def test_garbled_layer_map_line(line, copy):
 
 def test_layer_map_disagrees_with_properties(copy):
     rewrite_map_line(copy.streams, "Metal1", "NET", lambda datatype: datatype + 1)
-    assert "Metal1 is (8, 0) in sg13g2.lyp but (8, 1) in sg13g2.map" in load_error(copy)
+    assert "Metal1.drawing is (8, 0) in sg13g2.lyp but (8, 1) in sg13g2.map" in load_error(copy)
 
 
 def test_properties_disagree_with_layer_map(copy):
@@ -176,13 +176,11 @@ def test_properties_disagree_with_layer_map(copy):
     text, count = re.subn(r"(<name>Metal1\.drawing</name>\s*<source>8/)0", r"\g<1>1", text)
     assert count == 1
     copy.layers.write_text(text)
-    assert "Metal1 is (8, 1) in sg13g2.lyp but (8, 0) in sg13g2.map" in load_error(copy)
+    assert "Metal1.drawing is (8, 1) in sg13g2.lyp but (8, 0) in sg13g2.map" in load_error(copy)
 
 
 # ------------------------------------------------------------------ checks the loader lacks
 
-@pytest.mark.xfail(strict=True, reason="a kit file that is not UTF-8 text raises UnicodeDecodeError "
-                                       "instead of TechError")
 @pytest.mark.parametrize("role", ["rules", "layers", "streams"])
 def test_kit_file_that_is_not_text(role, copy):
     path = getattr(copy, role)
@@ -190,8 +188,6 @@ def test_kit_file_that_is_not_text(role, copy):
     load_error(copy)
 
 
-@pytest.mark.xfail(strict=True, reason="only the NET lines of the layer map are compared, so a Metal1 pin "
-                                       "datatype that disagrees with the layer properties file loads")
 def test_pin_datatype_disagreement(copy):
     rewrite_map_line(copy.streams, "Metal1", "PIN", lambda datatype: datatype + 1)
     load_error(copy)

@@ -407,31 +407,23 @@ def test_value_off_grid(section, key, name, tmp_path, kit):
 
 # ------------------------------------------------------------------ rules the loader lacks
 
-@pytest.mark.xfail(strict=True, reason="a negative NWell top extension loads, which leaves a gap under NW.b "
-                                       "between the NWells of two rows that share the VDD rail")
 def test_negative_nwell_top_extension_fails(tmp_path, kit):
     gap = 2 * kit.grid
     assert gap < kit.rule("NW.b")
     load_error(tmp_path, kit, {("nwell", "top_extension"): -kit.grid})
 
 
-@pytest.mark.xfail(strict=True, reason="signal tracks are not checked against the rail tracks, "
-                                       "so a signal track on the VSS rail loads")
 def test_signal_track_on_rail_fails(tmp_path, kit):
     load_error(tmp_path, kit, {("metal1", "signal_tracks"): [0, 1, 2, 3, 4, 5, 6, 7]})
 
 
-@pytest.mark.xfail(strict=True, reason="a Metal2 offset of 0 loads, which puts a Metal2 track on the cell edge "
-                                       "where abutted cells would share it")
 def test_metal2_track_on_cell_edge_fails(tmp_path, kit):
     load_error(tmp_path, kit, {("metal2", "offset"): 0.0})
 
 
-@pytest.mark.xfail(strict=True, reason="a fractional tap spacing (40.5 sites) is truncated to 40 instead of refused")
 def test_fractional_tap_spacing_fails(tmp_path, kit):
     load_error(tmp_path, kit, {("tap", "every_sites"): 40.5})
 
 
-@pytest.mark.xfail(strict=True, reason="a site width of 0 loads when the Metal2 pitch is also 0")
 def test_zero_site_width_fails(tmp_path, kit):
     load_error(tmp_path, kit, {("site", "width"): 0.0, ("metal2", "pitch"): 0.0})
