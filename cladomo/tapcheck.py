@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from cladomo import tech as techfile
+from cladomo.gds import read_cell
 
 
 class TapCheckError(Exception):
@@ -43,17 +44,7 @@ def _rail(layout, cell, tech, metal, net):
 
 def tie_faults(gds, cell_name, tech):
     """Each tie of the cell that is missing or does not reach its rail, as a sentence."""
-    path = Path(gds)
-    if not path.is_file():
-        raise TapCheckError(f"layout {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TapCheckError(f"layout {path} is garbled: {error}") from error
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise TapCheckError(f"layout {path} has no cell {cell_name}")
+    layout, cell = read_cell(gds, cell_name, TapCheckError)
 
     activ = _region(layout, cell, tech, "Activ")
     cont = _region(layout, cell, tech, "Cont")

@@ -12,8 +12,6 @@ import klayout.db as db
 import pytest
 
 from cladomo import lef
-from cladomo import tech as techfile
-from cladomo import template as templatefile
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "lef"
@@ -25,14 +23,6 @@ _spec.loader.exec_module(two_site_cell)
 NAME = two_site_cell.NAME
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return techfile.load()
-
-
-@pytest.fixture(scope="module")
-def row(kit):
-    return templatefile.load(tech=kit)
 
 
 @pytest.fixture

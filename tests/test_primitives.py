@@ -11,8 +11,6 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cladomo import tech as techfile
-from cladomo import template as templatefile
 from cladomo.cells import build
 from cladomo.primitives import draw, library
 from cladomo.primitives.draw import PrimitiveError
@@ -20,14 +18,6 @@ from cladomo.primitives.draw import PrimitiveError
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return techfile.load()
-
-
-@pytest.fixture(scope="module")
-def row(kit):
-    return templatefile.load(tech=kit)
 
 
 def canvas(kit, row):

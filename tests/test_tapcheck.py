@@ -6,19 +6,13 @@ import klayout.db as db
 import pytest
 
 from cladomo import tapcheck
-from cladomo import tech as techfile
 from cladomo import template as templatefile
 from cladomo.cells import build
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return techfile.load()
-
-
 @pytest.fixture()
-def tap(kit, tmp_path):
-    layout = build.draw("clTAP", kit, templatefile.load(tech=kit))
+def tap(kit, row, tmp_path):
+    layout = build.draw("clTAP", kit, row)
     return layout, layout.cell("clTAP"), tmp_path / "clTAP.gds"
 
 
@@ -78,11 +72,15 @@ def test_cell_without_ties_fails(kit, tmp_path):
 def test_missing_garbled_and_wrong_cell_fail(kit, tap, tmp_path):
     with pytest.raises(tapcheck.TapCheckError, match="missing"):
         tapcheck.tie_faults(tmp_path / "none.gds", "clTAP", kit)
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"not a stream file")
-    with pytest.raises(tapcheck.TapCheckError, match="garbled"):
-        tapcheck.tie_faults(garbled, "clTAP", kit)
+    foreign = tmp_path / "foreign.gds"
+    foreign.write_bytes(b"not a stream file")
+    with pytest.raises(tapcheck.TapCheckError, match="not a GDS stream"):
+        tapcheck.tie_faults(foreign, "clTAP", kit)
     layout, cell, path = tap
+    truncated = tmp_path / "truncated.gds"
+    truncated.write_bytes(save(layout, path).read_bytes()[:200])
+    with pytest.raises(tapcheck.TapCheckError, match="is garbled"):
+        tapcheck.tie_faults(truncated, "clTAP", kit)
     with pytest.raises(tapcheck.TapCheckError, match="no cell"):
         tapcheck.tie_faults(save(layout, path), "clNONE", kit)
 

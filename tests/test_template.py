@@ -10,7 +10,6 @@ from typing import Callable
 
 import pytest
 
-from cladomo import tech as techfile
 from cladomo import template as templatefile
 from cladomo.tech import TechError
 from cladomo.template import TemplateError
@@ -18,14 +17,6 @@ from cladomo.template import TemplateError
 DROP = object()
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return techfile.load()
-
-
-@pytest.fixture(scope="module")
-def row(kit):
-    return templatefile.load(tech=kit)
 
 
 # ------------------------------------------------------------------ helpers

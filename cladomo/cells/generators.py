@@ -89,7 +89,7 @@ def inverter(canvas, sites=4, nwidth=0.69, pwidth=1.12):
     contact, enclosure = tech.rule("Cnt.a"), tech.rule("Cnt.d")
     pad = contact + 2 * enclosure
     low = template.gate_low
-    first, second = n.gate(0), n.gate(1)
+    second = n.gate(1)
     cut_left = n.column(0)[3][0][0]
     canvas.rect("GatPoly", cut_left - enclosure, low - pad / 2, second[2], low + pad / 2)
     cut = (cut_left, low - contact / 2, cut_left + contact, low + contact / 2)

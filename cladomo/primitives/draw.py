@@ -202,8 +202,6 @@ def mos_stack(canvas, device, width, gates, gaps, x, bottom, counts=None, align=
             position += gate_length
     stack.right = round(position, 4)
     canvas.rect("Activ", x, bottom, stack.right, top)
-    if device == "pmos":
-        stack.implant = "pSD"
     return stack
 
 

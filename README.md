@@ -69,7 +69,7 @@ The folders are listed below.
 | folder | holds |
 |---|---|
 | `template/` | the row template |
-| `cladomo/` | the Python package: `tech.py`, `template.py`, `primitives/`, `cells/`, `lef.py`, `tapcheck.py` |
+| `cladomo/` | the Python package: `tech.py`, `template.py`, `primitives/`, `cells/`, `gds.py`, `lef.py`, `tapcheck.py` |
 | `klayout/` | the macro that registers the library in the GUI |
 | `cells/` | the CDL schematic of each cell |
 | `lef/` | committed LEF views, held equal to the built ones by signoff's rebuilt check (`make update-lef` refreshes them) |
