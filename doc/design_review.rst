@@ -144,8 +144,10 @@ Every other row names the later part that brings its test.
 
 The second review raised four cases that the timing model of "Cladomo
 architecture", section 5.3, does not stop. Cases 1, 3 and 4 were simulated on
-the clDAND2 schematic. Case 2 needs clDSOP, which is not built yet. Each case
-adds a rule to a later part, as the table below shows.
+the clDAND2 schematic, and each showed the failure that the review describes.
+Case 2 needs clDSOP, which is not built yet. The fix of every case belongs to a
+part that is not built yet, so each adds a rule to that part and stands in
+signoff/pending as review:case1 to review:case4, as the table below shows.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +162,7 @@ adds a rule to a later part, as the table below shows.
        node cannot recover, so Y stays 1 for the rest of the phase. The only
        input constraint is the setup to CK rise, so STA reports almost a full
        period of slack.
-     - still open
+     - shown, not built yet
      - A hold constraint from each input's fall to the CK fall that ends the
        evaluate phase, in the Liberty and the Verilog specify block, for the
        characterisation issue. That issue must also show that OpenSTA pairs
@@ -175,7 +177,7 @@ adds a rule to a later part, as the table below shows.
    * - 3
      - Y falls while the node is only partly precharged, so Y falling does
        not prove precharge, and no minimum CK low time is given.
-     - still open
+     - shown, not built yet
      - The CK low time that brings every dynamic node within 5% of VDD is
        characterised and published as min_pulse_width_low and as a Verilog
        width check, for the characterisation issue. The hold bench starts
@@ -185,7 +187,7 @@ adds a rule to a later part, as the table below shows.
        full level and the node not discharged. The late-input arc has no
        constraint against CK fall, so STA accepts a path that never
        evaluates.
-     - still open
+     - shown, not built yet
      - A setup_falling arc with rise_constraint from every domino input to
        CK, the latest rise that still gives a full Y and a discharged node,
        for the characterisation issue.
