@@ -202,3 +202,14 @@ def test_cell_width_and_frame(kit, row, name, sites):
 def test_unknown_cell_is_refused(kit, row):
     with pytest.raises(PrimitiveError, match="no generator"):
         build.draw("clNAND9", kit, row)
+
+
+def test_contact_count_past_the_finger_is_refused_before_drawing(kit, row):
+    most = draw.contact_count(0.69, kit, kit.rule("Cnt.c"))
+    draw.mos_stack(canvas(kit, row), "nmos", 0.69, ["A"], ["VSS", "Y"], 0, 0, counts={1: most}, align={1: "top"})
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match="do not fit"):
+        draw.mos_stack(probe, "nmos", 0.69, ["A"], ["VSS", "Y"], 0, 0, counts={1: most + 1})
+    assert shapes(probe) == 0
+    with pytest.raises(PrimitiveError, match="without a count"):
+        draw.mos_stack(canvas(kit, row), "nmos", 0.69, ["A"], ["VSS", "Y"], 0, 0, align={1: "top"})

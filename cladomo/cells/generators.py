@@ -2,10 +2,16 @@
 # generators.py    release 1 cell layouts from the primitives
 # ----------------------------------------------------------------------------
 
+import math
+
 from cladomo.primitives.draw import PrimitiveError, frame, mos_stack, snap, stack_length, tap_strip
 
 
 # ------------------------------------------------------------------ helpers
+
+def snap_up(value, grid=0.005):
+    return round(math.ceil(round(value / grid, 6)) * grid, 4)
+
 
 def nmos_bottom(canvas):
     """Lowest Activ edge of a gate finger: the endcap must clear a mirrored row's poly."""
@@ -136,7 +142,7 @@ def tie(canvas, sites=4, nwidth=0.52, pwidth=0.74):
     lo_col = n.column(1)[3]
     lo_land = landing(canvas, template.m2_track(2), template.m1_track(3), vertical=False)
     canvas.pin("LO", lo_col[0][0], lo_cut[1], max(lo_cut[2] + m1_end, lo_land[2]), lo_land[3])
-    canvas.rect("Metal1", lo_col[0][0], lo_col[0][1] - m1_end, lo_col[0][2], lo_cut[1] + 0.01)
+    canvas.rect("Metal1", lo_col[0][0], lo_col[0][1] - m1_end, lo_col[0][2], lo_cut[1])
 
     # HI: pMOS drain to the nMOS gate, pad at the high end
     hi_gate = n.gate(0)
@@ -170,7 +176,7 @@ def domino_and2(canvas, sites=5, nwidth=0.69, pwidth=1.12):
 
     # The dynamic node runs up the left side, so the A contact and its endcap
     # must clear that run by M1.b.
-    run_left = template.edge_metal1 + 0.01
+    run_left = template.edge_metal1
     a_cut_left = run_left + m1_width + tech.rule("M1.b") + m1_end
     to_a_cut = (tech.rule("Cnt.c") + tech.rule("Cnt.a") + tech.rule("Cnt.f") + tech.rule("Gat.a")
                 - tech.rule("Cnt.d") - tech.rule("Cnt.a"))
@@ -199,7 +205,8 @@ def domino_and2(canvas, sites=5, nwidth=0.69, pwidth=1.12):
     a_land = landing(canvas, template.m2_track(1), template.m1_track(3), vertical=False)
     canvas.pin("A", a_cut[0] - m1_end, a_cut[1], a_land[2], a_land[3])
     b_land = landing(canvas, template.m2_track(1), template.m1_track(4), vertical=False)
-    canvas.pin("B", b_land[0], b_land[1], snap(b_cut[2] + m1_end + 0.06), b_land[3])
+    b_right = max(b_cut[2] + m1_end, b_land[0] + tech.rule("M1.d") / (b_land[3] - b_land[1]))
+    canvas.pin("B", b_land[0], b_land[1], snap_up(b_right), b_land[3])
     ck_land = landing(canvas, template.m2_track(2), template.m1_track(3), vertical=False)
     canvas.pin("CK", ck_land[0], ck_cut[1], ck_cut[2] + m1_end, ck_land[3])
 
@@ -208,12 +215,14 @@ def domino_and2(canvas, sites=5, nwidth=0.69, pwidth=1.12):
     x_col = n.column(0)[3]
     bar_top = x_col[-1][3] + m1_end
     canvas.rect("Metal1", run_left, x_col[0][1] - m1_end, x_col[0][2], bar_top)
-    run_bottom = snap(b_land[3] + space + 0.025)
+    px_col = p.column(0)[3]
+    run_bottom = px_col[0][1] - m1_end
     run_top = run_bottom + m1_width
+    if run_bottom - b_land[3] < space - 1e-9:
+        raise PrimitiveError("clDAND2: the dynamic node run is too close to the B pin")
     canvas.rect("Metal1", run_left, bar_top - m1_width, run_left + m1_width, run_top)
     canvas.rect("Metal1", run_left, run_bottom, x_cut[2], run_top)
     canvas.rect("Metal1", x_cut[0], x_cut[1] - m1_end, x_cut[2], run_top)
-    px_col = p.column(0)[3]
     canvas.rect("Metal1", px_col[0][0], run_bottom, px_col[0][2], px_col[-1][3] + m1_end)
 
     # rails

@@ -119,18 +119,20 @@ class Stack:
         return self.gaps[index]
 
 
+def gap_length(gaps, index, tech):
+    """Length of one diffusion gap: contacted or not, at an end of the strip or between gates."""
+    edge = index in (0, len(gaps) - 1)
+    if gaps[index]:
+        if edge:
+            return tech.rule("Cnt.c") + tech.rule("Cnt.a") + tech.rule("Cnt.f")
+        return 2 * tech.rule("Cnt.f") + tech.rule("Cnt.a")
+    return tech.rule("Act.c") if edge else tech.rule("Gat.b")
+
+
 def stack_length(gaps, tech):
     """Length of a diffusion strip for the given gaps (net or '' for each gap)."""
-    gate = tech.rule("Gat.a")
-    end = tech.rule("Cnt.c") + tech.rule("Cnt.a") + tech.rule("Cnt.f")
-    inner = 2 * tech.rule("Cnt.f") + tech.rule("Cnt.a")
-    length = (len(gaps) - 1) * gate
-    for index, net in enumerate(gaps):
-        edge = index in (0, len(gaps) - 1)
-        if net:
-            length += end if edge else inner
-        else:
-            length += tech.rule("Act.c") if edge else tech.rule("Gat.b")
+    length = (len(gaps) - 1) * tech.rule("Gat.a")
+    length += sum(gap_length(gaps, index, tech) for index in range(len(gaps)))
     return round(length, 4)
 
 
@@ -152,7 +154,8 @@ def mos_stack(canvas, device, width, gates, gaps, x, bottom, counts=None, align=
         raise PrimitiveError("mos_stack: both ends of the strip must be contacted")
     if width < tech.rule("Act.a") - 1e-9:
         raise PrimitiveError(f"mos_stack: finger width {width} um is under Act.a ({tech.rule('Act.a')})")
-    least = tech.rule("Cnt.a") + 2 * tech.rule("Cnt.c")
+    enclosure = tech.rule("Cnt.c")
+    least = tech.rule("Cnt.a") + 2 * enclosure
     if width < least - 1e-9:
         raise PrimitiveError(f"mos_stack: finger width {width} um cannot hold a contact "
                              f"(Cnt.a + 2 Cnt.c = {least})")
@@ -160,6 +163,13 @@ def mos_stack(canvas, device, width, gates, gaps, x, bottom, counts=None, align=
         raise PrimitiveError(f"mos_stack: finger width {width} um is off the {tech.grid} um grid")
     counts = counts or {}
     align = align or {}
+    most = contact_count(width, tech, enclosure)
+    for index, count in counts.items():
+        if not gaps[index] or not 1 <= count <= most:
+            raise PrimitiveError(f"mos_stack: {count} contacts in gap {index} do not fit a {width} um finger")
+    for index, side in align.items():
+        if side not in ("top", "bottom") or index not in counts:
+            raise PrimitiveError(f"mos_stack: gap {index} aligns its contacts to {side!r} without a count")
 
     gate_length = tech.rule("Gat.a")
     endcap = tech.rule("Gat.c")
@@ -167,12 +177,7 @@ def mos_stack(canvas, device, width, gates, gaps, x, bottom, counts=None, align=
     stack = Stack(device=device, x=x, bottom=bottom, top=top)
     position = x
     for index, net in enumerate(gaps):
-        edge = index in (0, len(gaps) - 1)
-        if net:
-            gap = (tech.rule("Cnt.c") + tech.rule("Cnt.a") + tech.rule("Cnt.f")) if edge else \
-                  (2 * tech.rule("Cnt.f") + tech.rule("Cnt.a"))
-        else:
-            gap = tech.rule("Act.c") if edge else tech.rule("Gat.b")
+        gap = gap_length(gaps, index, tech)
         left, right = round(position, 4), round(position + gap, 4)
         cuts = []
         if net:
@@ -182,16 +187,14 @@ def mos_stack(canvas, device, width, gates, gaps, x, bottom, counts=None, align=
                 column = (left + tech.rule("Cnt.f"), left + tech.rule("Cnt.f") + tech.rule("Cnt.a"))
             else:
                 column = (left + tech.rule("Cnt.f"), right - tech.rule("Cnt.f"))
-            enclosure = tech.rule("Cnt.c")
             count = counts.get(index)
-            most = contact_count(width, tech, enclosure)
             low, high = bottom, top
-            if count and align.get(index) == "top":
-                high, low = top, top - (2 * enclosure + count * tech.rule("Cnt.a") + (count - 1) * tech.rule("Cnt.b"))
-            elif count and align.get(index) == "bottom":
-                low, high = bottom, bottom + (2 * enclosure + count * tech.rule("Cnt.a") + (count - 1) * tech.rule("Cnt.b"))
-            if count and count > most:
-                raise PrimitiveError(f"mos_stack: {count} contacts do not fit a {width} um finger")
+            if count:
+                span = 2 * enclosure + count * tech.rule("Cnt.a") + (count - 1) * tech.rule("Cnt.b")
+                if align.get(index) == "top":
+                    low = top - span
+                elif align.get(index) == "bottom":
+                    high = bottom + span
             cuts = contact_row(canvas, "Activ", column[0], low, column[1], high, count=count)
         stack.gaps.append((net, left, right, cuts))
         position += gap

@@ -61,10 +61,9 @@ class ContactRow(_Base):
         across = tech.rule("Cnt.a") + 2 * enclosure
         if self.count < 0:
             raise draw.PrimitiveError(f"contact_row: count {self.count} is negative")
-        cuts = draw.contact_row(self.canvas(), self.layer_below, 0.0, 0.0, across, self.length,
-                                count=self.count or None)
-        self.canvas().rect(self.layer_below, 0.0, 0.0, across, self.length)
-        return cuts
+        canvas = self.canvas()
+        draw.contact_row(canvas, self.layer_below, 0.0, 0.0, across, self.length, count=self.count or None)
+        canvas.rect(self.layer_below, 0.0, 0.0, across, self.length)
 
 
 class RailSegment(_Base):
