@@ -41,6 +41,7 @@ def write(name, folder, tech, template):
     path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
+    options.gds2_write_timestamps = False
     layout.write(str(path), options)
     return path
 

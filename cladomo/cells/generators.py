@@ -2,26 +2,20 @@
 # generators.py    release 1 cell layouts from the primitives
 # ----------------------------------------------------------------------------
 
-import math
-
-from cladomo.primitives.draw import PrimitiveError, frame, mos_stack, snap, stack_length, tap_strip
+from cladomo.primitives.draw import PrimitiveError, frame, mos_stack, stack_length, tap_strip
 
 
 # ------------------------------------------------------------------ helpers
 
-def snap_up(value, grid=0.005):
-    return round(math.ceil(round(value / grid, 6)) * grid, 4)
-
-
 def nmos_bottom(canvas):
     """Lowest Activ edge of a gate finger: the endcap must clear a mirrored row's poly."""
     tech, template = canvas.tech, canvas.template
-    return snap(max(template.nmos_bottom, template.edge_gatpoly + tech.rule("Gat.c")))
+    return canvas.snap(max(template.nmos_bottom, template.edge_gatpoly + tech.rule("Gat.c")))
 
 
 def pmos_top(canvas):
     tech, template = canvas.tech, canvas.template
-    return snap(min(template.pmos_top, template.height - template.edge_gatpoly - tech.rule("Gat.c")))
+    return canvas.snap(min(template.pmos_top, template.height - template.edge_gatpoly - tech.rule("Gat.c")))
 
 
 def landing(canvas, x, y, vertical=True):
@@ -81,7 +75,7 @@ def inverter(canvas, sites=4, nwidth=0.69, pwidth=1.12):
     tech, template = canvas.tech, canvas.template
     gaps = ["VSS", "Y", "VSS"]
     width = template.width(sites)
-    x = snap((width - stack_length(gaps, tech)) / 2)
+    x = canvas.snap((width - stack_length(gaps, tech)) / 2)
     nbottom = nmos_bottom(canvas)
     ptop = pmos_top(canvas)
     n = mos_stack(canvas, "nmos", nwidth, ["A", "A"], gaps, x, nbottom)
@@ -131,7 +125,7 @@ def tie(canvas, sites=4, nwidth=0.52, pwidth=0.74):
     ptop = pmos_top(canvas)
     x = 0.30
     n = mos_stack(canvas, "nmos", nwidth, ["HI"], ["VSS", "LO"], x, nbottom)
-    p_left = snap(n.column(1)[3][0][0] - tech.rule("Cnt.c"))
+    p_left = canvas.snap(n.column(1)[3][0][0] - tech.rule("Cnt.c"))
     p = mos_stack(canvas, "pmos", pwidth, ["LO"], ["HI", "VDD"], p_left, ptop - pwidth)
     check_width(canvas, sites, p.right)
 
@@ -180,13 +174,13 @@ def domino_and2(canvas, sites=5, nwidth=0.69, pwidth=1.12):
     a_cut_left = run_left + m1_width + tech.rule("M1.b") + m1_end
     to_a_cut = (tech.rule("Cnt.c") + tech.rule("Cnt.a") + tech.rule("Cnt.f") + tech.rule("Gat.a")
                 - tech.rule("Cnt.d") - tech.rule("Cnt.a"))
-    x = snap(max((width - length) / 2, a_cut_left - to_a_cut))
+    x = canvas.snap(max((width - length) / 2, a_cut_left - to_a_cut))
     n = mos_stack(canvas, "nmos", nwidth, ["A", "B", "CK", "X"], ngaps, x, nbottom)
     check_width(canvas, sites, n.right)
 
     # pMOS strip starts left of the CK column so that CK and X share their poly
     ck_left = n.gate(2)[1]
-    p_left = snap(ck_left - (tech.rule("Cnt.c") + tech.rule("Cnt.a") + tech.rule("Cnt.f")))
+    p_left = canvas.snap(ck_left - (tech.rule("Cnt.c") + tech.rule("Cnt.a") + tech.rule("Cnt.f")))
     p = mos_stack(canvas, "pmos", pwidth, ["CK", "X"], ["X", "VDD", "Y"], p_left, ptop - pwidth,
                   counts={1: 2}, align={1: "top"})
     if abs(p.gate(0)[1] - n.gate(2)[1]) > 1e-6 or abs(p.gate(1)[1] - n.gate(3)[1]) > 1e-6:
@@ -206,7 +200,7 @@ def domino_and2(canvas, sites=5, nwidth=0.69, pwidth=1.12):
     canvas.pin("A", a_cut[0] - m1_end, a_cut[1], a_land[2], a_land[3])
     b_land = landing(canvas, template.m2_track(1), template.m1_track(4), vertical=False)
     b_right = max(b_cut[2] + m1_end, b_land[0] + tech.rule("M1.d") / (b_land[3] - b_land[1]))
-    canvas.pin("B", b_land[0], b_land[1], snap_up(b_right), b_land[3])
+    canvas.pin("B", b_land[0], b_land[1], canvas.snap_up(b_right), b_land[3])
     ck_land = landing(canvas, template.m2_track(2), template.m1_track(3), vertical=False)
     canvas.pin("CK", ck_land[0], ck_cut[1], ck_cut[2] + m1_end, ck_land[3])
 

@@ -2,6 +2,7 @@
 # draw.py    primitive drawing on a klayout.db cell
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -48,12 +49,19 @@ class Canvas:
         x, y = at if at else ((x1 + x2) / 2, (y1 + y2) / 2)
         self.label("Metal1", net, x, y)
 
-    def rule(self, name):
-        return self.tech.rule(name)
+    def snap(self, value):
+        return snap(value, self.tech.grid)
+
+    def snap_up(self, value):
+        return snap_up(value, self.tech.grid)
 
 
-def snap(value, grid=0.005):
+def snap(value, grid):
     return round(round(value / grid) * grid, 4)
+
+
+def snap_up(value, grid):
+    return round(math.ceil(round(value / grid, 6)) * grid, 4)
 
 
 # ------------------------------------------------------------------ contact_row
@@ -80,8 +88,8 @@ def contact_row(canvas, layer_below, x1, y1, x2, y2, vertical=True, count=None, 
         raise PrimitiveError(f"contact_row: {count} contacts do not fit in {length:.3f} um "
                              f"(at most {most} with Cnt.a, Cnt.b and {enclosure} enclosure)")
     span = count * size + (count - 1) * space
-    centre_across = snap(((x1 + x2) if vertical else (y1 + y2)) / 2)
-    start = snap(((y1 + y2) if vertical else (x1 + x2)) / 2 - span / 2)
+    centre_across = snap(((x1 + x2) if vertical else (y1 + y2)) / 2, tech.grid)
+    start = snap(((y1 + y2) if vertical else (x1 + x2)) / 2 - span / 2, tech.grid)
     cuts = []
     for index in range(count):
         low = start + index * (size + space)
@@ -104,8 +112,6 @@ def contact_row(canvas, layer_below, x1, y1, x2, y2, vertical=True, count=None, 
 
 @dataclass
 class Stack:
-    device: str
-    x: float
     bottom: float
     top: float
     right: float = 0.0
@@ -174,7 +180,7 @@ def mos_stack(canvas, device, width, gates, gaps, x, bottom, counts=None, align=
     gate_length = tech.rule("Gat.a")
     endcap = tech.rule("Gat.c")
     top = round(bottom + width, 4)
-    stack = Stack(device=device, x=x, bottom=bottom, top=top)
+    stack = Stack(bottom=bottom, top=top)
     position = x
     for index, net in enumerate(gaps):
         gap = gap_length(gaps, index, tech)
@@ -233,10 +239,10 @@ def tap_size(tech, template, sites):
     width = template.width(sites)
     # The ntap keeps pSD.d1 from the pSD that neighbours extend into the strip.
     margin_n = snap(max(template.edge_activ, template.psd_side_extension + tech.rule("pSD.d1"),
-                        tech.rule("NW.e") - template.nwell_side_extension))
+                        tech.rule("NW.e") - template.nwell_side_extension), tech.grid)
 
     # The ptap implant keeps pSD.b from a mirrored strip and pSD.d from a neighbour's nMOS.
-    implant = snap(max(tech.rule("pSD.b") / 2, tech.rule("pSD.d") - template.edge_activ))
+    implant = snap(max(tech.rule("pSD.b") / 2, tech.rule("pSD.d") - template.edge_activ), tech.grid)
     margin_p = round(implant + tech.rule("pSD.c1"), 4)
     least = tech.rule("Cnt.a") + 2 * tech.rule("Cnt.c")
     ntap = (margin_n, template.pmos_bottom, width - margin_n, template.pmos_top)
@@ -278,7 +284,7 @@ def tap_strip(canvas, sites):
 def _columns(x1, x2, count, tech):
     size, space = tech.rule("Cnt.a"), tech.rule("Cnt.b")
     span = count * size + (count - 1) * space
-    start = snap((x1 + x2) / 2 - span / 2)
+    start = snap((x1 + x2) / 2 - span / 2, tech.grid)
     return [(start + index * (size + space), start + index * (size + space) + size) for index in range(count)]
 
 
