@@ -15,7 +15,7 @@ DEFAULT = Path(__file__).resolve().parent.parent / "template" / "cladomo_row.tom
 
 NUMBERS = {
     "site":         ["width", "height"],
-    "metal1":       ["pitch", "tracks", "rail_width"],
+    "metal1":       ["pitch", "rail_width"],
     "metal2":       ["offset", "pitch"],
     "nwell":        ["edge", "top_extension", "side_extension"],
     "psd":          ["edge", "side_extension"],
@@ -26,7 +26,7 @@ NUMBERS = {
     "tap":          ["every_sites"],
 }
 TEXTS = {"site": ["name"], "tap": ["cell"]}
-LISTS = {"metal1": ["rail_tracks", "signal_tracks"], "gate_contact": ["tracks"]}
+LISTS = {"metal1": ["pin_tracks"]}
 
 
 class TemplateError(Exception):
@@ -41,10 +41,8 @@ class Template:
     site_width: float
     height: float
     m1_pitch: float
-    m1_tracks: int
     rail_width: float
-    rail_tracks: tuple
-    signal_tracks: tuple
+    pin_tracks: tuple
     m2_offset: float
     m2_pitch: float
     nwell_edge: float
@@ -56,7 +54,6 @@ class Template:
     nmos_top: float
     pmos_bottom: float
     pmos_top: float
-    gate_tracks: tuple
     gate_low: float
     gate_high: float
     edge_activ: float
@@ -64,6 +61,11 @@ class Template:
     edge_metal1: float
     tap_cell: str
     tap_every: int
+
+    @property
+    def m1_tracks(self):
+        """Metal1 tracks of the row, rails included."""
+        return int(round(self.height / self.m1_pitch)) + 1
 
     def m1_track(self, index):
         return round(index * self.m1_pitch, 4)
@@ -120,15 +122,14 @@ def load(path=DEFAULT, tech=None, pdk_root=None):
     template = Template(
         path=Path(path), kit=data["kit"],
         site_name=data["site"]["name"], site_width=data["site"]["width"], height=data["site"]["height"],
-        m1_pitch=data["metal1"]["pitch"], m1_tracks=data["metal1"]["tracks"], rail_width=data["metal1"]["rail_width"],
-        rail_tracks=tuple(data["metal1"]["rail_tracks"]), signal_tracks=tuple(data["metal1"]["signal_tracks"]),
+        m1_pitch=data["metal1"]["pitch"], rail_width=data["metal1"]["rail_width"],
+        pin_tracks=tuple(data["metal1"]["pin_tracks"]),
         m2_offset=data["metal2"]["offset"], m2_pitch=data["metal2"]["pitch"],
         nwell_edge=data["nwell"]["edge"], nwell_top_extension=data["nwell"]["top_extension"],
         nwell_side_extension=data["nwell"]["side_extension"],
         psd_edge=data["psd"]["edge"], psd_side_extension=data["psd"]["side_extension"],
         nmos_bottom=data["nmos"]["bottom"], nmos_top=data["nmos"]["top"],
         pmos_bottom=data["pmos"]["bottom"], pmos_top=data["pmos"]["top"],
-        gate_tracks=tuple(data["gate_contact"]["tracks"]),
         gate_low=data["gate_contact"]["low"], gate_high=data["gate_contact"]["high"],
         edge_activ=data["edge"]["activ"], edge_gatpoly=data["edge"]["gatpoly"], edge_metal1=data["edge"]["metal1"],
         tap_cell=data["tap"]["cell"], tap_every=_whole(data["tap"]["every_sites"], "[tap] every_sites"),
@@ -168,15 +169,20 @@ def check(t, tech):
                  "edge_activ", "edge_gatpoly", "edge_metal1"):
         need(_on_grid(getattr(t, name), tech.grid), f"{name} = {getattr(t, name)} is off the {tech.grid} um grid")
     need(abs(t.site_width - t.m2_pitch) < eps, f"site width {t.site_width} is not the Metal2 pitch {t.m2_pitch}")
-    need(abs(t.height - (t.m1_tracks - 1) * t.m1_pitch) < eps,
-         f"row height {t.height} is not {t.m1_tracks - 1} Metal1 pitches of {t.m1_pitch}")
-    need(t.site_width > 0 and t.height > 0, "site width and row height must be positive")
-    need(t.rail_tracks == (0, t.m1_tracks - 1), f"rails must lie on tracks 0 and {t.m1_tracks - 1}")
-    need(all(0 < track < t.m1_tracks - 1 for track in t.signal_tracks),
-         f"signal tracks {list(t.signal_tracks)} must lie between the rail tracks")
+    need(t.site_width > 0 and t.height > 0 and t.m1_pitch > 0, "site width, row height and Metal1 pitch must be positive")
+    pitches = t.height / t.m1_pitch if t.m1_pitch > 0 else 0
+    need(abs(pitches - round(pitches)) < 1e-6, f"row height {t.height} is not a whole number of Metal1 pitches of {t.m1_pitch}")
+    last = t.m1_tracks - 1
+    need(len(t.pin_tracks) > 0, "pin tracks are empty")
+    need(len(set(t.pin_tracks)) == len(t.pin_tracks), f"pin tracks {list(t.pin_tracks)} name a track twice")
+    need(all(0 < track < last for track in t.pin_tracks),
+         f"pin tracks {list(t.pin_tracks)} must lie between the rail tracks 0 and {last}")
     need(abs(t.m2_offset - t.site_width / 2) < eps,
          f"Metal2 tracks must lie on the site centres (offset {t.site_width / 2}), not at {t.m2_offset}")
     need(t.tap_every > 0, "tap spacing must be at least one site")
+    reach = min(rule("LU.a"), rule("LU.b"))
+    need(t.tap_every * t.site_width <= reach + eps,
+         f"tap spacing of {t.tap_every} sites ({t.tap_every * t.site_width:.2f} um) is over LU.a and LU.b ({reach} um)")
     for name in ("nwell_top_extension", "nwell_side_extension", "psd_side_extension"):
         need(getattr(t, name) >= 0, f"{name} = {getattr(t, name)} is negative, so abutted wells or implants part")
 

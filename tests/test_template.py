@@ -107,7 +107,8 @@ def test_real_template_gives_row_values(row, kit):
     assert row.site_width == 0.48
     assert row.height == 3.36
     assert row.rail_width == 0.26
-    assert row.rail_tracks == (0, 8)
+    assert row.m1_tracks == 9
+    assert row.pin_tracks == (2, 3, 4, 5, 6)
     assert (row.pmos_bottom, row.pmos_top) == (1.90, 3.02)
     assert (row.nmos_bottom, row.nmos_top) == (0.22, 0.96)
     assert row.nwell_edge == 1.54
@@ -145,7 +146,7 @@ LIMITS = [
     Limit("rail-M1.e", ("metal1", "rail_width"), lambda r, row: r("M1.e_w"), "max",
           (("M1.e", "wide-metal width"),), strict=True,
           context={("metal1", "pitch"): lambda r, row: r("M1.b") + landing(r) / 2 + r("M1.e_w") / 2,
-                   ("site", "height"): lambda r, row: (row["metal1"]["tracks"] - 1) * row["metal1"]["pitch"]}),
+                   ("site", "height"): lambda r, row: 8 * row["metal1"]["pitch"]}),
     Limit("rail-M1.b", ("metal1", "rail_width"),
           lambda r, row: 2 * (row["metal1"]["pitch"] - landing(r) / 2 - r("M1.b")), "max",
           (("M1.b", "Via1 landing"),)),
@@ -265,18 +266,36 @@ def test_site_width_must_match_metal2_pitch(kit, tmp_path):
 
 def test_height_must_be_whole_metal1_pitches(kit, tmp_path):
     message = load_error(tmp_path, kit, {("site", "height"): round(3.36 + kit.grid, 4)})
-    assert "is not 8 Metal1 pitches of 0.42" in message
+    assert "is not a whole number of Metal1 pitches of 0.42" in message
 
 
-@pytest.mark.parametrize("rails", [[0, 7], [1, 8], [8, 0], [0]])
-def test_rails_must_be_outer_tracks(rails, kit, tmp_path):
-    message = load_error(tmp_path, kit, {("metal1", "rail_tracks"): rails})
-    assert "rails must lie on tracks 0 and 8" in message
+@pytest.mark.parametrize("tracks, complaint", [
+    ([0, 2, 3], "must lie between the rail tracks 0 and 8"),
+    ([2, 8], "must lie between the rail tracks 0 and 8"),
+    ([-1], "must lie between the rail tracks 0 and 8"),
+    ([], "pin tracks are empty"),
+    ([3, 3], "name a track twice"),
+])
+def test_pin_tracks_must_lie_between_the_rails(tracks, complaint, kit, tmp_path):
+    assert complaint in load_error(tmp_path, kit, {("metal1", "pin_tracks"): tracks})
+
+
+def test_pin_tracks_next_to_the_rails_pass(kit, tmp_path):
+    assert problems(write(tmp_path, edited({("metal1", "pin_tracks"): [1, 7]})), kit) == []
 
 
 def test_tap_spacing_of_zero_fails(kit, tmp_path):
     message = load_error(tmp_path, kit, {("tap", "every_sites"): 0})
     assert "tap spacing must be at least one site" in message
+
+
+def test_tap_spacing_past_latch_up_reach_fails(kit, tmp_path):
+    reach = min(kit.rule("LU.a"), kit.rule("LU.b"))
+    sites = math.floor(reach / 0.48 + 1e-9)
+    assert problems(write(tmp_path, edited({("tap", "every_sites"): sites})), kit) == []
+    message = load_error(tmp_path, kit, {("tap", "every_sites"): sites + 1})
+    assert "is over LU.a and LU.b" in message
+    assert "is over LU.a" in load_error(tmp_path, kit, {("tap", "every_sites"): 1e12})
 
 
 def test_tap_spacing_of_one_passes(kit, tmp_path):
@@ -348,8 +367,8 @@ def test_table_given_as_value(tmp_path, kit):
 
 
 @pytest.mark.parametrize("section, key", [("site", "name"), ("site", "width"), ("metal1", "rail_width"),
-                                          ("metal1", "signal_tracks"), ("nwell", "edge"),
-                                          ("gate_contact", "tracks"), ("tap", "cell"), ("tap", "every_sites")])
+                                          ("metal1", "pin_tracks"), ("nwell", "edge"),
+                                          ("gate_contact", "low"), ("tap", "cell"), ("tap", "every_sites")])
 def test_missing_key(section, key, tmp_path, kit):
     assert f"template [{section}] has no key {key}" in load_error(tmp_path, kit, {(section, key): DROP})
 
@@ -364,10 +383,10 @@ def test_missing_key(section, key, tmp_path, kit):
     ("site", "name", 5, "is not a name"),
     ("site", "name", "", "is not a name"),
     ("tap", "cell", ["clTAP"], "is not a name"),
-    ("metal1", "signal_tracks", [1.0, 2.0], "is not a list of track numbers"),
-    ("metal1", "rail_tracks", [0, True], "is not a list of track numbers"),
-    ("gate_contact", "tracks", "3 4", "is not a list of track numbers"),
-    ("gate_contact", "tracks", 3, "is not a list of track numbers"),
+    ("metal1", "pin_tracks", [1.0, 2.0], "is not a list of track numbers"),
+    ("metal1", "pin_tracks", [2, True], "is not a list of track numbers"),
+    ("metal1", "pin_tracks", "3 4", "is not a list of track numbers"),
+    ("metal1", "pin_tracks", 3, "is not a list of track numbers"),
 ])
 def test_wrong_type(section, key, value, complaint, tmp_path, kit):
     message = load_error(tmp_path, kit, {(section, key): value})
@@ -404,8 +423,8 @@ def test_negative_nwell_top_extension_fails(tmp_path, kit):
     load_error(tmp_path, kit, {("nwell", "top_extension"): -kit.grid})
 
 
-def test_signal_track_on_rail_fails(tmp_path, kit):
-    load_error(tmp_path, kit, {("metal1", "signal_tracks"): [0, 1, 2, 3, 4, 5, 6, 7]})
+def test_pin_track_on_rail_fails(tmp_path, kit):
+    load_error(tmp_path, kit, {("metal1", "pin_tracks"): [0, 1, 2, 3, 4, 5, 6, 7]})
 
 
 def test_metal2_track_on_cell_edge_fails(tmp_path, kit):
