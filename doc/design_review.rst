@@ -5,7 +5,10 @@ Cladomo is a library of footed domino cells with no keeper, drawn for IHP
 SG13G2 on a 3.36 um row. Its plan, "Cladomo architecture", was reviewed before
 design work in "Design review of the architecture", which lists findings R1 to
 R12 and the fix made to the plan for each. A second review of the plan later
-raised four timing cases for the domino cells. This document records, in the
+raised four timing cases for the domino cells, and drawing the release 1 cells
+raised two points of layout. Measurement of the first cells after the first
+landing then changed the plan again, and section 3 of the same review lists
+these changes as findings M1 to M4 and D1 to D5. This document records, in the
 present state of the project, how each finding and each case is covered.
 
 1. Findings of the plan's review
@@ -163,10 +166,11 @@ signoff/pending as review:case1 to review:case4, as the table below shows.
        input constraint is the setup to CK rise, so STA reports almost a full
        period of slack.
      - shown, not built yet
-     - A hold constraint from each input's fall to the CK fall that ends the
-       evaluate phase, in the Liberty and the Verilog specify block, for the
-       characterisation issue. That issue must also show that OpenSTA pairs
-       the check with the CK fall of the same phase.
+     - The domino discipline check on each block's final netlist, and
+       ``$nochange`` on a falling input while CK is high in the Verilog
+       model, for the domino constraints issue (finding M4 of section 4). A
+       hold constraint in the Liberty was planned first, but OpenSTA pairs it
+       with the CK fall before the launch.
    * - 2
      - In clDSOP, X0 falls exactly at its setup time, then Z0 and Z1 rise with
        Z2 = 0, and charge sharing takes the node over the output threshold.
@@ -180,8 +184,9 @@ signoff/pending as review:case1 to review:case4, as the table below shows.
      - shown, not built yet
      - The CK low time that brings every dynamic node within 5% of VDD is
        characterised and published as min_pulse_width_low and as a Verilog
-       width check, for the characterisation issue. The hold bench starts
-       from that shortest precharge.
+       width check, for the domino constraints issue. Y must also be below
+       10% of VDD at the largest load (finding D5 of section 4). The hold
+       bench starts from that shortest precharge.
    * - 4
      - A rising input that arrives just before CK falls leaves Y short of a
        full level and the node not discharged. The late-input arc has no
@@ -190,7 +195,7 @@ signoff/pending as review:case1 to review:case4, as the table below shows.
      - shown, not built yet
      - A setup_falling arc with rise_constraint from every domino input to
        CK, the latest rise that still gives a full Y and a discharged node,
-       for the characterisation issue.
+       for the domino constraints issue.
 
 2.1 Testbench
 ~~~~~~~~~~~~~
@@ -472,3 +477,174 @@ listed, as the table shows.
      - tests/test_tapcheck.py and the faults check of the signoff run. The
        routed block of the release 1 block issue will let signoff compare
        each transistor's body.
+
+4. Changes after the first landing
+----------------------------------
+
+The first release 1 cells were measured after extraction and probed in
+OpenROAD and OpenSTA, and the plan was changed where they failed. "Design
+review of the architecture", section 3, lists the findings as M1 to M4 and
+D1 to D5. Their tests come with the open parts of release 1, which the table
+below names by the title of each issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - part
+     - issue title
+   * - repairs issue
+     - Release 1 repairs: a tie with one stable state, pins in their own
+       columns, and one registry of cells
+   * - characterisation issue
+     - Release 1 characterisation: Liberty at two corners, Verilog with
+       specify, and the kit comparison
+   * - template deck issue
+     - Release 1 template rule deck in Ruby with its planted cases
+   * - release 1 block issue
+     - Release 1 routed block through the OpenROAD flow with the project's
+       platform
+   * - datasheets issue
+     - Release 1 datasheets and the results page
+   * - domino constraints issue
+     - Release 1 domino constraints: minimum CK low, late rise, and the
+       discipline check on blocks
+
+Each finding is listed below with the test or run that covers it at the end of
+the repairs issue, or the part that brings it. M1 and D1 are covered, M2 is
+covered in part, and every other row names a later part. Sections named in the
+fix column are those of "Cladomo architecture".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The cross-coupled clTIE (the HI pMOS gated by LO, the LO nMOS gated
+       by HI) settles with HI below 1 mV and LO at VDD after a supply ramp
+       from 0 V with 1 uA drawn from each output, at tt, ss and ff on the
+       extracted netlist. Started inverted with no load, it recovers only
+       after 2 to 16 us.
+     - high
+     - The gate of each output device is set by a diode-connected device, so
+       the tie has one stable state. The stated bench tie_powerup requires
+       HI and VDD less LO to be at least 95% of VDD (sections 4, 7.2).
+     - Signoff run signoff/cladomo.toml, check spec, on the stated bench tie
+       (benches/tie/tie_powerup.sp, spec row tie_powerup) at
+       typ_1p20V_25C and slow_1p08V_125C. The library configuration has no
+       ff corner, so sign-off runs only tt and ss. tests/test_tie_bench.py
+       runs the same deck on the cross-coupled pair kept in tests/cases/tie/
+       and requires it to fail.
+   * - M2
+     - The A and B pins of the first clDAND2 reach an on-grid Via1 only in
+       the Metal2 column at x = 0.72 um. In an eight-input clDAND2 tree routed
+       in OpenROAD, the detailed router needed 7 iterations to clear 15 Metal2
+       spacing violations at those inputs.
+     - medium
+     - Every signal pin holds a Via1 landing on one of Metal1 tracks 2 to 6
+       in a Metal2 column that no other pin of the cell reaches (section 2).
+     - tests/test_pins.py, which finds on the GDS of every release 1 cell the
+       Metal2 columns where each signal pin holds an on-grid Via1 landing on
+       Metal1 tracks 2 to 6, and requires a column of its own for each
+       signal pin. Its planted cases in tests/cases/pins/ are a shared
+       column taken from the first clDAND2 and a case just past the landing
+       size. The pin-on-track rule of the template deck comes with the
+       template deck issue, and the and8 router log with the release 1
+       block issue.
+   * - M3
+     - The track file of the installed ORFS ihp-sg13g2 platform (Metal1
+       pitch 0.48 um, Metal2 pitch 0.42 um) leaves clDAND2 with no valid
+       pin access pattern at three of seven Metal2 phases, and routing stops
+       with DRT-0085.
+     - high
+     - The platform makes its Metal1 and Metal2 tracks from the row template
+       (sections 2, 6.4).
+     - The and8 flow run in CI, with the release 1 block issue. Not built
+       yet.
+   * - M4
+     - A hold_falling constraint from an input to CK does not stop the input
+       falling while CK is high. OpenSTA pairs it with the CK fall before
+       the launch, so a register launched on CK rise shows 1.15 ns of met
+       slack at a 2 ns period. nochange_high_low is dropped without a
+       warning.
+     - high
+     - The domino discipline check on the final netlist of each block, and
+       ``$nochange`` in the Verilog model (sections 5.3, 7.5).
+     - The planted netlists of the discipline check, and the slack that
+       OpenSTA reports for the same netlist recorded beside the check's
+       refusal, with the domino constraints issue. Not built yet.
+   * - D1
+     - Extraction with ``parasitics = "rc"`` fails on every tapless cell with
+       transistors, because Magic keeps the NWell and the substrate as nets
+       of their own (clINV_2: "port VDD lacks 1 sg13_lv_pmos body").
+     - high
+     - Capacitance-only extraction for every cell, stated in the datasheets
+       (section 7.1).
+     - Signoff run signoff/cladomo.toml, check pex, on every release 1 cell,
+       extracted with ``parasitics = "c"`` (the default). The README states
+       it. The statement in the datasheets comes with the datasheets issue.
+   * - D2
+     - The Liberty function ``CK & A & B`` is symmetric, so
+       ``repair_timing -sequence swap`` exchanged the A and CK pins of
+       clDAND2 to mend setup slack, and the routed LVS agreed with the
+       swapped netlist. With no buffer cell, ``buffer_ports`` and the
+       floorplan ``repair_timing`` stop with RSZ-0022.
+     - high
+     - ``SKIP_PIN_SWAP = 1``, the steps that need a buffer turned off until
+       clBUF_4 exists, and a discipline check that refuses a CK pin that
+       does not trace to the clock root (sections 6.4, 7.5).
+     - The and8 flow run, with the release 1 block issue, and a planted
+       netlist with swapped pins that the discipline check must refuse,
+       with the domino constraints issue. Not built yet.
+   * - D3
+     - The flow buffers the ports by default, so every port-fed domino input
+       of the final netlist is driven by clBUF_4, which the first wording of
+       the discipline check refused. The launch edges of the ports are given
+       in the SDC, which the check did not read.
+     - medium
+     - The check reads the SDC, looks through non-inverting buffers on data
+       and clock nets, and runs on the final netlist (section 7.5).
+     - The discipline check on the and8 final netlist and a planted port
+       with a rising-edge input delay, with the domino constraints issue.
+       The cla4 final netlist follows in release 2. Not built yet.
+   * - D4
+     - ``tapcell -distance 19.2`` places no tap in rows shorter than
+       19.2 um and none in alternate inner rows of 26 um, and reports this
+       only as information.
+     - high
+     - clTAP is also the endcap, and the flow stops when two taps of a row
+       lie more than 40 sites apart (section 6.4).
+     - The and8 flow run and signoff's routed DRC (LU.a, LU.b), with the
+       release 1 block issue. Not built yet.
+   * - D5
+     - signoff does not simulate min_pulse_width_low and finds no race for
+       setup_falling. A minimum CK low of 80 ps taken from the node alone
+       (extracted clDAND2, ss) is shorter than the 113 ps in which Y falls,
+       so a stage on the same CK would see a stale high input. The hold
+       bench started from a full precharge, which left up to 5% of VDD of
+       its margin unproven.
+     - medium
+     - The minimum CK low also needs Y below 10% of VDD at the largest load.
+       The constraint bench proves setup, late rise and minimum CK low, and
+       the hold bench starts after exactly the minimum CK low (sections 5.3,
+       7.3, 7.5).
+     - The constraint bench at both corners, each figure failing one stated
+       step past its value, with the domino constraints issue. The hold
+       bench and its start come with the release 2 proof benches. Not built
+       yet.
+
+4.1 Step of the setup bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The setup bench states the step by which a late input fall must disturb the
+dynamic node in picoseconds, not as 30% of the setup time. The setup time of
+the extracted clDAND2 is negative (about -45 to -65 ps, as "Cladomo
+architecture", section 5.3, gives it), so a step of 30% of it would have the
+wrong sign and move the fall earlier. The bench comes with the
+characterisation issue and takes this step in place of the 30% that the issue
+asks for.
