@@ -5,11 +5,6 @@
 
 import argparse
 import json
-import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -22,11 +17,12 @@ CELL_CDL = ROOT / "cells" / "clDAND2.cdl"
 BUILD = ROOT / "build" / "review"
 MAX_JOBS = 2
 
-# corners
-CORNERS = {
-    "tt": {"section": "mos_tt", "vdd": 1.20, "temp": 25},
-    "ss": {"section": "mos_ss", "vdd": 1.08, "temp": 125},
-}
+# The runner is started as a script from any folder, so the package is found
+# through the project's root.
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from cladomo import ngspice  # noqa: E402
 
 # thresholds, percent of VDD
 FULL_PCT = 90.0
@@ -40,25 +36,8 @@ LEAD_PS = list(range(0, 301, 10))
 SHOWN_LOW_PS = (20, 40, 60, 100)
 SHOWN_LEAD_PS = (0, 20, 40, 80)
 
-ERROR_PATTERNS = [
-    re.compile(pattern, re.IGNORECASE)
-    for pattern in (
-        r"^\s*error\b",
-        r"\bfatal\b",
-        r"failed!",
-        r"simulation interrupted",
-        r"timestep too small",
-        r"no such variable",
-        r"could not find",
-        r"no simulations run",
-        r"incomplete or empty netlist",
-    )
-]
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
-
-class ReviewError(Exception):
+class ReviewError(ngspice.NgspiceError):
     pass
 
 
@@ -93,39 +72,6 @@ CASES = {
     "case4": Case("case4", "case4_late_rise.sp", ("ss",), case4_figures()),
 }
 NOT_BUILT = {"case2": "not built yet (clDSOP)"}
-
-
-# ngspice output checks
-
-def check_ngspice(stdout, stderr, returncode):
-    if returncode != 0:
-        raise ReviewError(f"ngspice exited with code {returncode}")
-    for line in (stdout + "\n" + stderr).splitlines():
-        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
-            raise ReviewError(f"ngspice error: {line.strip()}")
-
-
-def parse_figures(text, names):
-    wanted = set(names)
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, value = match.group(1), match.group(2).strip()
-        if name in figures:
-            raise ReviewError(f"figure {name} printed twice")
-        if not NUMBER.match(value):
-            raise ReviewError(f"figure {name} is not a number: {value!r}")
-        number = float(value)
-        if not math.isfinite(number):
-            raise ReviewError(f"figure {name} is not finite: {value!r}")
-        figures[name] = number
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ReviewError(f"missing figures: {', '.join(missing[:5])}"
-                          + (" ..." if len(missing) > 5 else ""))
-    return figures
 
 
 # scan picks
@@ -179,78 +125,15 @@ VERDICTS = {"case1": case1_verdict, "case3": case3_verdict,
             "case4": case4_verdict}
 
 
-# run folder
-
-def spice_from_cdl(text):
-    """Kit devices are subcircuits in ngspice, so M instances become X."""
-    lines = []
-    devices = 0
-    for line in text.splitlines():
-        if line[:1] in ("M", "m"):
-            line = "X" + line
-            devices += 1
-        lines.append(line)
-    if devices == 0 or not any(line.upper().startswith(".SUBCKT")
-                               for line in lines):
-        raise ReviewError("no subcircuit with devices in the CDL schematic")
-    return "\n".join(lines) + "\n"
-
-
-def corner_include(corner):
-    # No comment lines here. With a comment line ahead of the .lib line,
-    # ngspice 45 loses the library section and the kit devices are unknown.
-    setting = CORNERS[corner]
-    return (
-        ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib "
-        + setting["section"] + "\n"
-        f".param vdd={setting['vdd']}\n"
-        f".temp {setting['temp']}\n"
-    )
-
-
-def environment():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise ReviewError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not spiceinit.is_file():
-        raise ReviewError(f"missing {spiceinit}")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise ReviewError("ngspice not found")
-    env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2",
-               OMP_NUM_THREADS="1")
-    return ngspice, spiceinit, env
-
-
-def prepare(case, corner, build):
-    folder = build / case.name / corner
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    _, spiceinit, _ = environment()
-    shutil.copy(BENCHES / case.deck, folder / case.deck)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "clDAND2.spice").write_text(spice_from_cdl(CELL_CDL.read_text()))
-    (folder / "corner.spi").write_text(corner_include(corner))
-    return folder
-
+# runs
 
 def run_deck(case, corner, build=BUILD):
-    ngspice, _, env = environment()
-    folder = prepare(case, corner, build)
-    start = time.monotonic()
-    result = subprocess.run([ngspice, "-b", case.deck], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    seconds = time.monotonic() - start
-    (folder / "stdout.txt").write_text(result.stdout)
-    (folder / "stderr.txt").write_text(result.stderr)
-    check_ngspice(result.stdout, result.stderr, result.returncode)
-    figures = parse_figures(result.stdout, case.figures)
-    verdict = VERDICTS[case.name](figures)
+    run = ngspice.run(BENCHES / case.deck, {"clDAND2": CELL_CDL}, corner,
+                      build / case.name / corner, case.figures)
+    verdict = VERDICTS[case.name](run.figures)
     return {"case": case.name, "corner": corner, "deck": case.deck,
-            "folder": str(folder), "seconds": round(seconds, 2),
-            "figures": figures, "verdict": verdict}
+            "folder": str(run.folder), "seconds": run.seconds,
+            "figures": run.figures, "verdict": verdict}
 
 
 # summary lines
@@ -302,7 +185,7 @@ def main(argv=None):
         for future, (name, corner) in futures.items():
             try:
                 results[(name, corner)] = future.result()
-            except ReviewError as error:
+            except ngspice.NgspiceError as error:
                 results[(name, corner)] = error
                 failed = True
 
@@ -312,7 +195,7 @@ def main(argv=None):
             continue
         for corner in CASES[name].corners:
             run = results[(name, corner)]
-            if isinstance(run, ReviewError):
+            if isinstance(run, ngspice.NgspiceError):
                 print(f"{name:<6} {corner:<3} FAIL  {run}")
             else:
                 print(summary(run))

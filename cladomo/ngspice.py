@@ -1,0 +1,243 @@
+# ----------------------------------------------------------------------------
+# ngspice.py    runs a bench deck at one corner
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "cladomo.limits.toml"
+KIT = "ihp-sg13g2"
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+
+ERROR_PATTERNS = [
+    re.compile(pattern, re.IGNORECASE)
+    for pattern in (
+        r"^\s*error\b",
+        r"\bfatal\b",
+        r"failed!",
+        r"simulation interrupted",
+        r"timestep too small",
+        r"no such variable",
+        r"could not find",
+        r"no simulations run",
+        r"incomplete or empty netlist",
+    )
+]
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+INCLUDE_LINE = re.compile(r"""^\s*\.(inc\w*|lib)\s+['"]?([^'"\s]+)""", re.IGNORECASE)
+SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+class NgspiceError(Exception):
+    """A run could not be set up, ngspice failed, or a figure is unusable."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def section(self):
+        return f"mos_{self.process}"
+
+
+@dataclass
+class Run:
+    deck: str
+    corner: Corner
+    folder: Path
+    seconds: float
+    figures: dict
+
+
+# ------------------------------------------------------------------ corners
+
+def corners(limits=LIMITS):
+    """The specification's corners, by process name (tt, ss)."""
+    limits = Path(limits)
+    if not limits.is_file():
+        raise NgspiceError(f"missing {limits}")
+    try:
+        entries = tomllib.loads(limits.read_text()).get("corner", [])
+        found = {entry["process"]: Corner(entry["name"], entry["process"],
+                                          float(entry["vdd"]), float(entry["temp"]))
+                 for entry in entries}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as failure:
+        raise NgspiceError(f"{limits}: unreadable corner: {failure}") from failure
+    if not found:
+        raise NgspiceError(f"{limits} has no corner")
+    return found
+
+
+def corner(process, limits=LIMITS):
+    known = corners(limits)
+    if process not in known:
+        raise NgspiceError(f"no corner {process} in {limits} (known: {', '.join(known)})")
+    return known[process]
+
+
+def corner_include(setting):
+    # Keep comment lines out of this file. With a comment line ahead of the
+    # .lib line, ngspice 45 loses the library section and the kit devices are
+    # unknown.
+    return (f".lib {MODELS} {setting.section}\n"
+            f".param vdd={setting.vdd:g}\n"
+            f".temp {setting.temp:g}\n")
+
+
+# ------------------------------------------------------------------ netlists
+
+def spice_from_cdl(text):
+    """Kit devices are subcircuits in ngspice, so M instances become X."""
+    lines = []
+    devices = 0
+    for line in text.splitlines():
+        if line[:1] in ("M", "m"):
+            line = "X" + line
+            devices += 1
+        lines.append(line)
+    if devices == 0 or not SUBCKT_LINE.search(text):
+        raise NgspiceError("no subcircuit with devices in the CDL schematic")
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlist(path, cell):
+    """SPICE text of a CDL schematic or a SPICE netlist that defines the cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"{cell}: netlist {path} is missing")
+    text = path.read_text(errors="replace")
+    if path.suffix.lower() == ".cdl":
+        text = spice_from_cdl(text)
+    names = [name.lower() for name in SUBCKT_LINE.findall(text)]
+    if cell.lower() not in names:
+        raise NgspiceError(f"{cell}: netlist {path} does not define subcircuit {cell}")
+    return text
+
+
+def bench_text(text, cells):
+    """The deck with its own models and cell netlists swapped for the run's.
+
+    Every .lib line and every .include of the kit, of corner.spi or of a file
+    named after a cell is dropped, as signoff drops them.
+    """
+    lines = text.splitlines()
+    if not lines or not lines[0].strip():
+        raise NgspiceError("the deck has no title line")
+    stems = {cell.lower() for cell in cells}
+    kept = []
+    for line in lines[1:]:
+        match = INCLUDE_LINE.match(line)
+        if match:
+            name = Path(match.group(2))
+            if (match.group(1).lower() == "lib" or "/libs.tech/" in match.group(2)
+                    or name.name.lower() == "corner.spi"
+                    or name.stem.lower() in stems):
+                continue
+        kept.append(line)
+    supplied = [".include corner.spi"] + [f".include {cell}.spice" for cell in cells]
+    return "\n".join([lines[0], *supplied, *kept]) + "\n"
+
+
+# ------------------------------------------------------------------ output checks
+
+def check_output(stdout, stderr, returncode):
+    if returncode != 0:
+        raise NgspiceError(f"ngspice exited with code {returncode}")
+    for line in (stdout + "\n" + stderr).splitlines():
+        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            raise NgspiceError(f"ngspice error: {line.strip()}")
+
+
+def parse_figures(text, names):
+    """The named "name = number" figures, each printed exactly once."""
+    wanted = set(names)
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, value = match.group(1), match.group(2).strip()
+        if name in figures:
+            raise NgspiceError(f"figure {name} printed twice")
+        if not NUMBER.match(value):
+            raise NgspiceError(f"figure {name} is not a number: {value!r}")
+        number = float(value)
+        if not math.isfinite(number):
+            raise NgspiceError(f"figure {name} is not finite: {value!r}")
+        figures[name] = number
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise NgspiceError(f"missing figures: {', '.join(missing[:5])}"
+                           + (" ..." if len(missing) > 5 else ""))
+    return figures
+
+
+# ------------------------------------------------------------------ run folder
+
+def environment():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise NgspiceError("PDK_ROOT is not set")
+    spiceinit = Path(pdk_root) / KIT / "libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise NgspiceError(f"missing {spiceinit}")
+    program = shutil.which("ngspice")
+    if program is None:
+        raise NgspiceError("ngspice not found")
+    env = dict(os.environ, PDK_ROOT=pdk_root, PDK=KIT, OMP_NUM_THREADS="1")
+    return program, spiceinit, env
+
+
+def prepare(deck, netlists, setting, folder):
+    deck, folder = Path(deck), Path(folder)
+    if not deck.is_file():
+        raise NgspiceError(f"deck {deck} is missing")
+    _, spiceinit, _ = environment()
+    cells = {cell: cell_netlist(path, cell) for cell, path in netlists.items()}
+    text = bench_text(deck.read_text(errors="replace"), list(cells))
+
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / deck.name).write_text(text)
+    (folder / "corner.spi").write_text(corner_include(setting))
+    for cell, netlist in cells.items():
+        (folder / f"{cell}.spice").write_text(netlist)
+    return folder / deck.name
+
+
+def run(deck, netlists, setting, folder, figures):
+    """Runs the deck in its own folder and returns its figures.
+
+    netlists maps each cell that the deck instantiates to a CDL schematic or
+    a SPICE netlist, and setting is a Corner or a process name.
+    """
+    if isinstance(setting, str):
+        setting = corner(setting)
+    program, _, env = environment()
+    copy = prepare(deck, netlists, setting, folder)
+
+    start = time.monotonic()
+    result = subprocess.run([program, "-b", copy.name], cwd=copy.parent, env=env,
+                            capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    (copy.parent / "stdout.txt").write_text(result.stdout)
+    (copy.parent / "stderr.txt").write_text(result.stderr)
+
+    check_output(result.stdout, result.stderr, result.returncode)
+    return Run(str(deck), setting, copy.parent, round(seconds, 2),
+               parse_figures(result.stdout, figures))
