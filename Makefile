@@ -2,14 +2,22 @@
 # Makefile    builds, tests and signs off the Cladomo library
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-BUILD   := build
-CELLS   := clTAP clTIE clINV_2 clDAND2 clFILL_1 clFILL_2 clFILL_4 clFILL_8
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+BUILD    := build
+TEMPLATE := template/cladomo_row.toml
+CELLS    := $(shell $(PYTHON) -m cladomo.cells.registry)
 
-GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEF     := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/clCoreSite.lef
-SOURCES := $(wildcard cladomo/*.py cladomo/*/*.py) template/cladomo_row.toml
+ifeq ($(strip $(CELLS)),)
+ifneq ($(MAKECMDGOALS),clean)
+$(error the cell registry printed no cells; run $(PYTHON) -m cladomo.cells.registry to see why)
+endif
+endif
+
+GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF       := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/clCoreSite.lef
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+SOURCES   := $(wildcard cladomo/*.py cladomo/*/*.py) $(TEMPLATE)
 
 .PHONY: all views gds lef extract test signoff check update-lef clean
 
@@ -24,12 +32,14 @@ gds: $(GDS)
 lef: $(LEF)
 
 $(GDS) &: $(SOURCES)
-	$(PYTHON) -m cladomo.cells.build --out $(BUILD)/gds $(CELLS)
+	$(PYTHON) -m cladomo.cells.build --out $(BUILD)/gds --template $(TEMPLATE) $(CELLS)
 
 $(LEF) &: $(GDS) $(wildcard cells/*.cdl)
-	$(PYTHON) -m cladomo.lef --gds $(BUILD)/gds --cdl cells --out $(BUILD)/lef $(CELLS)
+	$(PYTHON) -m cladomo.lef --gds $(BUILD)/gds --cdl cells --out $(BUILD)/lef --template $(TEMPLATE) $(CELLS)
 
-extract: views
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(wildcard cells/*.cdl) signoff/cladomo.toml
 	$(SIGNOFF) extract signoff/cladomo.toml
 
 # Committed LEF is refreshed only on purpose; signoff's rebuilt check holds it equal.
@@ -38,7 +48,8 @@ update-lef: lef
 
 # ------------------------------------------------------------------ checks
 
-test: views
+# The bench tests read the extracted netlists.
+test: views extract
 	$(PYTHON) -m pytest -q tests
 
 signoff: views

@@ -4,6 +4,7 @@
 
 import argparse
 import fnmatch
+import re
 import sys
 from dataclasses import dataclass, field
 from decimal import Decimal
@@ -13,6 +14,7 @@ import klayout.db as db
 
 from cladomo import tech as techfile
 from cladomo import template as templatefile
+from cladomo.cells import registry
 from cladomo.gds import read_cell
 
 HEADER = (
@@ -26,12 +28,7 @@ METAL = "Metal1"
 
 # ------------------------------------------------------------------ tables
 
-# First matching pattern wins.
-CLASSES = (
-    ("clTAP",    "CORE WELLTAP"),
-    ("clFILL_*", "CORE SPACER"),
-    ("*",        "CORE"),
-)
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 DIRECTIONS = {
     "I": ("INPUT",  "SIGNAL"),
@@ -63,11 +60,13 @@ class Macro:
     obstructions: list
 
 
-def cell_class(name):
-    for pattern, lef_class in CLASSES:
-        if fnmatch.fnmatchcase(name, pattern):
-            return lef_class
-    raise LefError(f"{name}: no macro class matches the cell name")
+def cell_class(name, template):
+    """Macro class; the tap cell is the one that the row template names."""
+    if name == template.tap_cell:
+        return "CORE WELLTAP"
+    if fnmatch.fnmatchcase(name, f"{registry.FILL}_*"):
+        return "CORE SPACER"
+    return "CORE"
 
 
 # ------------------------------------------------------------------ schematic
@@ -253,7 +252,7 @@ def _macro_lines(macro, template):
     lines = [
         HEADER,
         f"MACRO {macro.name}",
-        f"  CLASS {cell_class(macro.name)} ;",
+        f"  CLASS {cell_class(macro.name, template)} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {macro.name} 0 0 ;",
         f"  SIZE {_number(macro.width, dbu)} BY {_number(macro.height, dbu)} ;",
@@ -303,17 +302,23 @@ def write_site(out_dir, template):
     return _write(Path(out_dir) / f"{template.site_name}.lef", site_text(template))
 
 
-def write_cell(cell, gds_dir, cdl_dir, out_dir, template, tech):
-    target = Path(out_dir) / f"{cell}.lef"
-    try:
-        pininfo = read_pininfo(Path(cdl_dir) / f"{cell}.cdl", cell)
-        macro = read_layout(Path(gds_dir) / f"{cell}.gds", cell, pininfo, template, tech)
-        text = macro_text(macro, template)
-    except LefError:
-        # Drop the view of an earlier run so that a stale abstract is never used.
-        target.unlink(missing_ok=True)
-        raise
-    return _write(target, text)
+def cell_text(cell, gds_dir, cdl_dir, template, tech):
+    pininfo = read_pininfo(Path(cdl_dir) / f"{cell}.cdl", cell)
+    macro = read_layout(Path(gds_dir) / f"{cell}.gds", cell, pininfo, template, tech)
+    return macro_text(macro, template)
+
+
+def missing_inputs(cells, gds_dir, cdl_dir):
+    """Sentences by cell for a malformed name or a missing layout or schematic."""
+    problems = {}
+    for cell in cells:
+        if not CELL_NAME.fullmatch(cell):
+            problems[cell] = [f"{cell!r} is not a cell name"]
+            continue
+        for path, what in ((Path(gds_dir) / f"{cell}.gds", "layout"), (Path(cdl_dir) / f"{cell}.cdl", "schematic")):
+            if not path.is_file():
+                problems.setdefault(cell, []).append(f"{cell}: {what} {path} is missing")
+    return problems
 
 
 # ------------------------------------------------------------------ command line
@@ -324,38 +329,46 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds layouts")
     parser.add_argument("--cdl", default="cells", help="folder of CELL.cdl schematics")
     parser.add_argument("--out", default="build/lef", help="folder for the LEF files")
-    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write (default: every GDS)")
+    parser.add_argument("--template", default=str(templatefile.DEFAULT), help="row template")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write (default: every registered cell)")
     args = parser.parse_args(argv)
+
+    def refuse(lines):
+        for line in lines:
+            print(f"lef: error: {line}", file=sys.stderr)
+        return 1
 
     try:
         tech = techfile.load()
-        template = templatefile.load(tech=tech)
+        template = templatefile.load(args.template, tech)
     except (techfile.TechError, templatefile.TemplateError) as error:
-        print(f"lef: error: {error}", file=sys.stderr)
-        return 1
+        return refuse([error])
 
-    cells = args.cells
-    if not cells:
-        gds_dir = Path(args.gds)
-        if not gds_dir.is_dir():
-            print(f"lef: error: layout folder {gds_dir} is missing", file=sys.stderr)
-            return 1
-        cells = sorted(path.stem for path in gds_dir.glob("*.gds"))
-        if not cells:
-            print(f"lef: error: layout folder {gds_dir} holds no GDS file", file=sys.stderr)
-            return 1
+    # Every input is read before the first file is written. The view of an
+    # earlier run is dropped for a failing cell, so that a stale abstract is
+    # never used.
+    cells = list(dict.fromkeys(args.cells or registry.names()))
+    problems = missing_inputs(cells, args.gds, args.cdl)
+    if problems:
+        for cell in problems:
+            if CELL_NAME.fullmatch(cell):
+                (Path(args.out) / f"{cell}.lef").unlink(missing_ok=True)
+        lines = [line for sentences in problems.values() for line in sentences]
+        return refuse(lines + [f"{len(problems)} of {len(cells)} cells lack inputs, nothing written"])
 
-    failed = 0
-    write_site(args.out, template)
+    texts, failed = {}, []
     for cell in cells:
         try:
-            write_cell(cell, args.gds, args.cdl, args.out, template, tech)
+            texts[cell] = cell_text(cell, args.gds, args.cdl, template, tech)
         except LefError as error:
-            print(f"lef: error: {error}", file=sys.stderr)
-            failed += 1
+            failed.append(str(error))
+            (Path(args.out) / f"{cell}.lef").unlink(missing_ok=True)
     if failed:
-        print(f"lef: {failed} of {len(cells)} cells failed", file=sys.stderr)
-        return 1
+        return refuse(failed + [f"{len(failed)} of {len(cells)} cells failed, nothing written"])
+
+    write_site(args.out, template)
+    for cell, text in texts.items():
+        _write(Path(args.out) / f"{cell}.lef", text)
     return 0
 
 

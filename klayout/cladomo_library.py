@@ -9,6 +9,6 @@ root = os.environ.get("CLADOMO_ROOT") or os.path.dirname(os.path.dirname(os.path
 if root not in sys.path:
     sys.path.insert(0, root)
 
-from cladomo.primitives import library  # noqa: E402
+from cladomo import library  # noqa: E402
 
 library.register()

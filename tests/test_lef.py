@@ -2,7 +2,9 @@
 # test_lef.py    LEF writer on a two-site test cell
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import importlib.util
+import re
 import shutil
 import subprocess
 import sys
@@ -12,6 +14,8 @@ import klayout.db as db
 import pytest
 
 from cladomo import lef
+from cladomo import template as templatefile
+from cladomo.cells import registry
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "lef"
@@ -23,8 +27,6 @@ _spec.loader.exec_module(two_site_cell)
 NAME = two_site_cell.NAME
 
 
-
-
 @pytest.fixture
 def work(tmp_path):
     (tmp_path / "cdl").mkdir()
@@ -32,8 +34,24 @@ def work(tmp_path):
     return tmp_path
 
 
-def run(work, *cells):
-    return lef.main(["--gds", str(work / "gds"), "--cdl", str(work / "cdl"), "--out", str(work / "lef"), *cells])
+def run(work, *cells, template=None):
+    options = ["--template", str(template)] if template else []
+    return lef.main(["--gds", str(work / "gds"), "--cdl", str(work / "cdl"), "--out", str(work / "lef"),
+                     *options, *(cells or [NAME])])
+
+
+def written(work):
+    folder = work / "lef"
+    return sorted(path.name for path in folder.iterdir()) if folder.exists() else []
+
+
+def template_with(folder, key, value):
+    """The row template with the one line that sets key replaced, for the --template option."""
+    text, count = re.subn(rf"(?m)^{key}\s*=.*$", f"{key} = {value}", templatefile.DEFAULT.read_text())
+    assert count == 1
+    path = folder / "row.toml"
+    path.write_text(text)
+    return path
 
 
 def build(work, kit, shapes, labels, name=NAME, **options):
@@ -134,12 +152,34 @@ def test_width_on_site_multiple_passes(work, kit, row):
     assert macro["SIZE"] == "1.44 BY 3.36"
 
 
-def test_cell_class_table():
-    assert lef.cell_class("clTAP") == "CORE WELLTAP"
-    assert lef.cell_class("clFILL_1") == "CORE SPACER"
-    assert lef.cell_class("clFILL_8") == "CORE SPACER"
-    assert lef.cell_class("clTAP2") == "CORE"
-    assert lef.cell_class("clINV_2") == "CORE"
+def test_cell_class_table(row):
+    assert lef.cell_class("clTAP", row) == "CORE WELLTAP"
+    assert lef.cell_class("clFILL_1", row) == "CORE SPACER"
+    assert lef.cell_class("clFILL_8", row) == "CORE SPACER"
+    assert lef.cell_class("clTAP2", row) == "CORE"
+    assert lef.cell_class("clINV_2", row) == "CORE"
+
+
+def test_tap_class_follows_the_template(row):
+    moved = dataclasses.replace(row, tap_cell=NAME)
+    assert lef.cell_class(NAME, moved) == "CORE WELLTAP"
+    assert lef.cell_class("clTAP", moved) == "CORE"
+
+
+def test_template_option(work, kit, row):
+    build(work, kit, *two_site_cell.cell(row))
+    path = template_with(work, "cell", f'"{NAME}"')
+    assert run(work, template=path) == 0
+    macro, _, _ = parse((work / "lef" / f"{NAME}.lef").read_text())
+    assert macro["CLASS"] == "CORE WELLTAP"
+
+
+def test_missing_template_writes_nothing(work, kit, row, capsys):
+    build(work, kit, *two_site_cell.cell(row))
+    missing = work / "none.toml"
+    assert run(work, template=missing) != 0
+    assert f"lef: error: template file {missing} is missing" in capsys.readouterr().err
+    assert written(work) == []
 
 
 def test_spacer_cell(work, kit, row):
@@ -162,13 +202,51 @@ def test_command_line(work, kit, row):
     build(work, kit, *two_site_cell.cell(row))
     command = [sys.executable, "-m", "cladomo.lef", "--gds", str(work / "gds"), "--cdl", str(work / "cdl"),
                "--out", str(work / "lef")]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(command + [NAME], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert sorted(path.name for path in (work / "lef").iterdir()) == ["clCoreSite.lef", f"{NAME}.lef"]
+    assert written(work) == ["clCoreSite.lef", f"{NAME}.lef"]
 
-    done = subprocess.run(command + ["clMISSING"], cwd=ROOT, capture_output=True, text=True)
+    shutil.rmtree(work / "lef")
+    done = subprocess.run(command + [NAME, "clMISSING"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
-    assert "clMISSING" in done.stderr and "is missing" in done.stderr
+    assert f"clMISSING: layout {work / 'gds' / 'clMISSING'}.gds is missing" in done.stderr
+    assert f"clMISSING: schematic {work / 'cdl' / 'clMISSING'}.cdl is missing" in done.stderr
+    assert written(work) == []
+
+
+def test_missing_name_writes_nothing(work, kit, row, capsys):
+    build(work, kit, *two_site_cell.cell(row))
+    assert run(work, NAME, "clMISSING") != 0
+    assert "1 of 2 cells lack inputs, nothing written" in capsys.readouterr().err
+    assert written(work) == []
+
+
+def test_malformed_name_is_refused(work, kit, row, capsys):
+    build(work, kit, *two_site_cell.cell(row))
+    assert run(work, NAME, "../clTWO") != 0
+    assert "lef: error: '../clTWO' is not a cell name" in capsys.readouterr().err
+    assert written(work) == []
+
+
+def test_failing_cell_writes_nothing_for_the_others(work, kit, row, capsys):
+    build(work, kit, *two_site_cell.cell(row))
+    shapes, labels = two_site_cell.cell(row)
+    del shapes[("prBoundary", "boundary")]
+    build(work, kit, shapes, labels, name="clBAD")
+    (work / "cdl" / "clBAD.cdl").write_text((CASES / f"{NAME}.cdl").read_text().replace(NAME, "clBAD"))
+    assert run(work, NAME, "clBAD") != 0
+    error = capsys.readouterr().err
+    assert "lef: error: clBAD: layout has no prBoundary" in error and "1 of 2 cells failed" in error
+    assert written(work) == []
+
+
+def test_default_cells_are_the_registry(work, capsys):
+    (work / "gds").mkdir()
+    assert lef.main(["--gds", str(work / "gds"), "--cdl", str(ROOT / "cells"), "--out", str(work / "lef")]) != 0
+    error = capsys.readouterr().err
+    for name in registry.names():
+        assert f"{name}: layout {work / 'gds' / name}.gds is missing" in error
+    assert written(work) == []
 
 
 # ------------------------------------------------------------------ layout faults
@@ -302,12 +380,6 @@ def test_coordinate_off_lef_grid(work, kit, row, capsys):
     build(work, kit, shapes, labels, dbu=0.0005)
     assert run(work) != 0
     assert "2.2005 um is off the 0.001 um grid" in capsys.readouterr().err
-
-
-def test_empty_gds_folder(work, capsys):
-    (work / "gds").mkdir()
-    assert run(work) != 0
-    assert "holds no GDS file" in capsys.readouterr().err
 
 
 def test_missing_kit(work, kit, row, capsys, monkeypatch):

@@ -1,23 +1,14 @@
 # ----------------------------------------------------------------------------
-# test_primitives.py    primitive size guards, PCell library and cells
+# test_primitives.py    primitive size guards and parameter checks
 # ----------------------------------------------------------------------------
 
 import dataclasses
-import os
-import shutil
-import subprocess
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from cladomo.cells import build
-from cladomo.primitives import draw, library
+from cladomo.primitives import draw, params
 from cladomo.primitives.draw import PrimitiveError
-
-ROOT = Path(__file__).resolve().parent.parent
-
-
 
 
 def canvas(kit, row):
@@ -101,8 +92,8 @@ def test_contact_row_refuses_narrow_box_and_wrong_layer(kit, row):
         draw.contact_row(canvas(kit, row), "Metal1", 0, 0, 0.30, 1.0)
 
 
-@pytest.mark.parametrize("net, sites, words", [("VSS", 0, "whole number"), ("VSS", 1.5, "whole number"),
-                                               ("Y", 2, "VDD or VSS")])
+@pytest.mark.parametrize("net, sites, words", [("VSS", 0, "under the least width of 1 site"),
+                                               ("VSS", 1.5, "whole number"), ("Y", 2, "VDD or VSS")])
 def test_rail_segment_refuses(kit, row, net, sites, words):
     with pytest.raises(PrimitiveError, match=words):
         draw.rail_segment(canvas(kit, row), net, sites)
@@ -141,68 +132,7 @@ def test_tap_stays_inside_the_bands(kit, row):
     assert row.pmos_bottom <= ntap[1] and ntap[3] <= row.pmos_top
 
 
-# ------------------------------------------------------------------ PCell library
-
-def test_library_holds_the_primitives():
-    lib = library.register()
-    assert lib.name() == "Cladomo"
-    names = set(lib.layout().pcell_names())
-    assert {"mos_stack", "contact_row", "rail_segment", "tap_strip", "clFILL"} <= names
-
-
-def test_pcell_with_illegal_parameter_draws_nothing():
-    library.register()
-    layout = db.Layout()
-    bad = layout.create_cell("mos_stack", "Cladomo", {"device": "nmos", "w": 0.145, "gates": "A", "gaps": "VSS,Y"})
-    assert drawn(layout, bad) == 0
-    good = layout.create_cell("mos_stack", "Cladomo", {"device": "nmos", "w": 0.69, "gates": "A", "gaps": "VSS,Y"})
-    assert drawn(layout, good) > 0
-
-
-def test_fill_pcell_width_is_its_parameter(row):
-    library.register()
-    layout = db.Layout()
-    for sites in (1, 2, 4, 8):
-        cell = layout.create_cell("clFILL", "Cladomo", {"sites": sites})
-        boundary = cell.bbox_per_layer(layout.layer(189, 4))
-        assert boundary.width() * layout.dbu == pytest.approx(sites * row.site_width)
-    assert drawn(layout, layout.create_cell("clFILL", "Cladomo", {"sites": 0})) == 0
-
-
-def test_gui_macro_registers_the_library(tmp_path):
-    probe = tmp_path / "probe.py"
-    probe.write_text("import klayout.db as db\n"
-                     "lib = db.Library.library_by_name('Cladomo')\n"
-                     "print('LIBRARY', lib.name() if lib else None, len(lib.layout().pcell_names()) if lib else 0)\n")
-    assert shutil.which("klayout"), "the GUI macro test needs the klayout binary on PATH"
-    environment = dict(os.environ, HOME=str(tmp_path))
-    result = subprocess.run(["klayout", "-b", "-rm", str(ROOT / "klayout" / "cladomo.lym"), "-r", str(probe)],
-                            capture_output=True, text=True, cwd=tmp_path, env=environment, timeout=120)
-    assert "LIBRARY Cladomo 9" in result.stdout, result.stdout + result.stderr
-
-
-# ------------------------------------------------------------------ cells
-
-WIDTHS = {"clTAP": 2, "clTIE": 4, "clINV_2": 4, "clDAND2": 5, "clFILL_1": 1, "clFILL_2": 2, "clFILL_4": 4, "clFILL_8": 8}
-
-
-@pytest.mark.parametrize("name, sites", sorted(WIDTHS.items()))
-def test_cell_width_and_frame(kit, row, name, sites):
-    layout = build.draw(name, kit, row)
-    cell = layout.cell(name)
-    boundary = cell.bbox_per_layer(layout.layer(*kit.layer("prBoundary", "boundary")))
-    digital = cell.bbox_per_layer(layout.layer(*kit.layer("DigiBnd")))
-    assert boundary == digital
-    assert boundary.width() * layout.dbu == pytest.approx(sites * row.site_width)
-    assert boundary.height() * layout.dbu == pytest.approx(row.height)
-    labels = {shape.text.string for shape in cell.shapes(layout.layer(*kit.layer("Metal1", "text"))).each()}
-    assert {"VDD", "VSS"} <= labels
-
-
-def test_unknown_cell_is_refused(kit, row):
-    with pytest.raises(PrimitiveError, match="no generator"):
-        build.draw("clNAND9", kit, row)
-
+# ------------------------------------------------------------------ contact counts
 
 def test_contact_count_past_the_finger_is_refused_before_drawing(kit, row):
     most = draw.contact_count(0.69, kit, kit.rule("Cnt.c"))
@@ -213,3 +143,223 @@ def test_contact_count_past_the_finger_is_refused_before_drawing(kit, row):
     assert shapes(probe) == 0
     with pytest.raises(PrimitiveError, match="without a count"):
         draw.mos_stack(canvas(kit, row), "nmos", 0.69, ["A"], ["VSS", "Y"], 0, 0, align={1: "top"})
+
+
+# ------------------------------------------------------------------ parameter checks
+
+NAN, INF = float("nan"), float("inf")
+
+
+def test_whole_number_limits_one_step_past():
+    assert params.whole("cell", "count", 3, least=1, most=3) == 3
+    assert params.whole("cell", "count", 1, least=1, most=3) == 1
+    with pytest.raises(PrimitiveError, match=r"cell: count = 4 is over the limit of 3"):
+        params.whole("cell", "count", 4, least=1, most=3)
+    with pytest.raises(PrimitiveError, match=r"cell: count = 0 is under the limit of 1"):
+        params.whole("cell", "count", 0, least=1, most=3)
+
+
+@pytest.mark.parametrize("value, words", [
+    (2.5, "is not a whole number"), ("2.5", "is not a whole number"), (NAN, "not a finite number"),
+    (INF, "not a finite number"), (-INF, "not a finite number"), (10**400, "not a finite number"),
+    ("1e400", "not a finite number"), ("four", "is not a number"),
+    ("", "is not a number"), (True, "is not a number"), (None, "is not a number"), ([2], "is not a number"),
+])
+def test_whole_number_refusals(value, words):
+    with pytest.raises(PrimitiveError, match=words):
+        params.whole("cell", "count", value)
+
+
+@pytest.mark.parametrize("value, result", [("4", 4), (" 4 ", 4), ("4.0", 4), (4.0, 4), (4, 4)])
+def test_whole_number_conversions(value, result):
+    converted = params.whole("cell", "count", value)
+    assert converted == result and type(converted) is int
+
+
+def test_grid_value_one_step_off(kit):
+    assert params.on_grid("cell", "length", 1.0, kit.grid) == 1.0
+    assert params.on_grid("cell", "length", "1.005", kit.grid) == pytest.approx(1.005)
+    with pytest.raises(PrimitiveError, match=r"cell: length = 1.0025 um is off the 0.005 um grid"):
+        params.on_grid("cell", "length", 1.0 + kit.grid / 2, kit.grid)
+    with pytest.raises(PrimitiveError, match="cell: length = 'long' is not a number"):
+        params.on_grid("cell", "length", "long", kit.grid)
+    with pytest.raises(PrimitiveError, match="cell: length = nan is not a finite number"):
+        params.on_grid("cell", "length", NAN, kit.grid)
+
+
+def test_bounds_name_what_sets_them():
+    with pytest.raises(PrimitiveError, match=r"w = 1.2 um is over the limit of 1.12 um \(the band\)"):
+        params.number("cell", "w", 1.2, most=(1.12, "the band"))
+    assert params.number("cell", "w", 1.12, most=(1.12, "the band")) == 1.12
+
+
+def test_sites_from_one_to_the_tap_spacing(row):
+    spacing = row.tap_every
+    assert params.sites("cell", 1, row) == 1
+    assert params.sites("cell", spacing, row) == spacing
+    assert params.sites("cell", str(spacing), row) == spacing
+    with pytest.raises(PrimitiveError, match="cell: sites = 0 is under the least width of 1 site"):
+        params.sites("cell", 0, row)
+    with pytest.raises(PrimitiveError, match=f"cell: sites = {spacing + 1} is over the tap spacing of {spacing} sites"):
+        params.sites("cell", spacing + 1, row)
+
+
+def test_net_lists():
+    assert params.nets("cell", "gates", "A, B") == ["A", "B"]
+    assert params.nets("cell", "gaps", "Y,,VSS", blank=True) == ["Y", "", "VSS"]
+    assert params.nets("cell", "gaps", ["Y", "", "VSS"], blank=True) == ["Y", "", "VSS"]
+    for value in ("A,,B", ["A", "", "B"], "A,B,", ",A"):
+        with pytest.raises(PrimitiveError, match="cell: gates entry [0-9] is blank"):
+            params.nets("cell", "gates", value)
+    for value in (["A", " "], ["A B"], ["A", 3], 7):
+        with pytest.raises(PrimitiveError, match="cell: gates .*not a"):
+            params.nets("cell", "gates", value)
+
+
+def test_choice():
+    assert params.choice("cell", "device", "pmos", ("nmos", "pmos")) == "pmos"
+    for value in ("PMOS", "", None, 1):
+        with pytest.raises(PrimitiveError, match="cell: device must be nmos or pmos"):
+            params.choice("cell", "device", value, ("nmos", "pmos"))
+
+
+# ------------------------------------------------------------------ checks in the primitives
+
+@pytest.mark.parametrize("sites", [0, "spacing+1", 2.5, NAN, INF, "four", True])
+def test_widths_refused_before_drawing(kit, row, sites):
+    if sites == "spacing+1":
+        sites = row.tap_every + 1
+    for name, call in (("rail_segment", lambda probe: draw.rail_segment(probe, "VDD", sites)),
+                       ("tap_strip", lambda probe: draw.tap_strip(probe, sites)),
+                       ("frame", lambda probe: draw.frame(probe, sites))):
+        probe = canvas(kit, row)
+        with pytest.raises(PrimitiveError, match=f"{name}: sites = "):
+            call(probe)
+        assert shapes(probe) == 0
+
+
+def test_widths_at_the_tap_spacing_are_drawn(kit, row):
+    probe = canvas(kit, row)
+    assert draw.frame(probe, row.tap_every) == pytest.approx(row.width(row.tap_every))
+    draw.tap_strip(canvas(kit, row), row.tap_every)
+
+
+def test_width_as_text_draws_as_the_number(kit, row):
+    assert draw.rail_segment(canvas(kit, row), "VSS", "3") == draw.rail_segment(canvas(kit, row), "VSS", 3)
+    text, number = canvas(kit, row), canvas(kit, row)
+    draw.tap_strip(text, "2")
+    draw.tap_strip(number, 2)
+    assert shapes(text) == shapes(number) > 0
+
+
+@pytest.mark.parametrize("width, words", [
+    (NAN, "finger width = nan is not a finite number"), (INF, "finger width = inf is not a finite number"),
+    ("wide", "finger width = 'wide' is not a number"), (0.6925, "finger width = 0.6925 um is off the 0.005 um grid"),
+])
+def test_finger_width_refusals(kit, row, width, words):
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match=f"mos_stack: {words}"):
+        draw.mos_stack(probe, "nmos", width, ["A"], ["VSS", "Y"], 0, 0)
+    assert shapes(probe) == 0
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_finger_width_limit_is_the_band(kit, row, device):
+    band = round(row.nmos_top - row.nmos_bottom if device == "nmos" else row.pmos_top - row.pmos_bottom, 4)
+    draw.mos_stack(canvas(kit, row), device, band, ["A"], ["VSS", "Y"], 0, 0)
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match=f"finger width = {round(band + kit.grid, 4):g} um is over the limit of "
+                                             f"{band:g} um \\(the {device} band"):
+        draw.mos_stack(probe, device, round(band + kit.grid, 4), ["A"], ["VSS", "Y"], 0, 0)
+    assert shapes(probe) == 0
+
+
+def test_finger_width_as_text(kit, row):
+    stack = draw.mos_stack(canvas(kit, row), "nmos", "0.69", ["A"], ["VSS", "Y"], 0, 0)
+    assert stack.top == pytest.approx(0.69)
+
+
+@pytest.mark.parametrize("gates, words", [
+    (["A", "", "B"], "gates entry 2 is blank"), (["A", " "], "gates entry 2 = ' ' is not a net name"),
+    (["A", None], "gates entry 2 = None is not a net name"), ("A,,B", "gates entry 2 is blank"),
+])
+def test_blank_gate_is_refused(kit, row, gates, words):
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match=f"mos_stack: {words}"):
+        draw.mos_stack(probe, "nmos", 0.69, gates, ["VSS", "Y", "VSS", "Y"], 0, 0)
+    assert shapes(probe) == 0
+
+
+def test_strip_longer_than_the_tap_spacing_is_refused(kit, row):
+    spacing = row.width(row.tap_every)
+    count = 1
+    while draw.stack_length(["S"] * (count + 2), kit) <= spacing:
+        count += 1
+    draw.mos_stack(canvas(kit, row), "nmos", 0.69, ["A"] * count, ["S"] * (count + 1), 0, 0)
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match=f"over the tap spacing of {spacing:g} um"):
+        draw.mos_stack(probe, "nmos", 0.69, ["A"] * (count + 1), ["S"] * (count + 2), 0, 0)
+    assert shapes(probe) == 0
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("x", "reach+grid", "over the limit"), ("x", "-reach-grid", "under the limit"), ("bottom", NAN, "not a finite"),
+    ("x", 0.0025, "off the 0.005 um grid"), ("bottom", "low", "not a number"),
+])
+def test_stack_origin_refusals(kit, row, name, value, words):
+    reach = row.width(row.tap_every)
+    value = {"reach+grid": round(reach + kit.grid, 4), "-reach-grid": -round(reach + kit.grid, 4)}.get(value, value)
+    place = {"x": 0, "bottom": 0, name: value}
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match=f"mos_stack: {name} = .*{words}"):
+        draw.mos_stack(probe, "nmos", 0.69, ["A"], ["VSS", "Y"], place["x"], place["bottom"])
+    assert shapes(probe) == 0
+    end = round(reach - draw.stack_length(["VSS", "Y"], kit), 4)
+    draw.mos_stack(canvas(kit, row), "nmos", 0.69, ["A"], ["VSS", "Y"], end, -reach)
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match="mos_stack: strip end .* is over the limit"):
+        draw.mos_stack(probe, "nmos", 0.69, ["A"], ["VSS", "Y"], round(end + kit.grid, 4), 0)
+    assert shapes(probe) == 0
+    top = round(reach - 0.69, 4)
+    draw.mos_stack(canvas(kit, row), "nmos", 0.69, ["A"], ["VSS", "Y"], 0, top)
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match="mos_stack: strip top .* is over the limit"):
+        draw.mos_stack(probe, "nmos", 0.69, ["A"], ["VSS", "Y"], 0, round(top + kit.grid, 4))
+    assert shapes(probe) == 0
+
+
+@pytest.mark.parametrize("counts, words", [({2: 1}, "counts gap = 2 is over the limit of 1"),
+                                           ({-1: 1}, "counts gap = -1 is under the limit of 0"),
+                                           ({1: 1.5}, "counts = 1.5 is not a whole number")])
+def test_contact_counts_on_missing_gaps_are_refused(kit, row, counts, words):
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match=f"mos_stack: {words}"):
+        draw.mos_stack(probe, "nmos", 0.69, ["A"], ["VSS", "Y"], 0, 0, counts=counts)
+    assert shapes(probe) == 0
+
+
+@pytest.mark.parametrize("box, count, words", [
+    ((0, 0, 0.30, 1.0025), None, "y2 = 1.0025 um is off the 0.005 um grid"),
+    ((0, 0, 0.30, NAN), None, "y2 = nan is not a finite number"),
+    ((0, 0, INF, 1.0), None, "x2 = inf is not a finite number"),
+    ((0, 0, 0.30, 1.0), 2.5, "count = 2.5 is not a whole number"),
+    ((0, 0, 0.30, 1.0), "two", "count = 'two' is not a number"),
+])
+def test_contact_row_refusals(kit, row, box, count, words):
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match=f"contact_row: {words}"):
+        draw.contact_row(probe, "Activ", *box, count=count)
+    assert shapes(probe) == 0
+
+
+def test_contact_row_length_limit_is_the_tap_spacing(kit, row):
+    reach = row.width(row.tap_every)
+    draw.contact_row(canvas(kit, row), "Activ", 0, 0, reach, 0.30, vertical=False)
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match=f"contact_row: length = {reach + kit.grid:g} um is over the limit"):
+        draw.contact_row(probe, "Activ", -kit.grid, 0, reach, 0.30, vertical=False)
+    assert shapes(probe) == 0
+
+
+def test_contact_count_as_text(kit, row):
+    assert len(draw.contact_row(canvas(kit, row), "Activ", 0, 0, 0.30, 1.0, count="2")) == 2

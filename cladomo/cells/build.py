@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# build.py    write the release 1 cell GDS files
+# build.py    write the registered cells as GDS files
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -10,34 +10,21 @@ import klayout.db as db
 
 from cladomo import tech as techfile
 from cladomo import template as templatefile
-from cladomo.cells import generators
+from cladomo.cells import registry
 from cladomo.primitives.draw import DBU, Canvas, PrimitiveError
-
-FILL_WIDTHS = (1, 2, 4, 8)
-
-CELLS = {
-    "clTAP":   lambda canvas: generators.tap(canvas),
-    "clTIE":   lambda canvas: generators.tie(canvas),
-    "clINV_2": lambda canvas: generators.inverter(canvas),
-    "clDAND2": lambda canvas: generators.domino_and2(canvas),
-}
-for _sites in FILL_WIDTHS:
-    CELLS[f"clFILL_{_sites}"] = (lambda sites: lambda canvas: generators.fill(canvas, sites))(_sites)
 
 
 def draw(name, tech, template):
-    if name not in CELLS:
-        raise PrimitiveError(f"no generator for cell {name}")
+    entry = registry.find(name)
     layout = db.Layout()
     layout.dbu = DBU
-    cell = layout.create_cell(name)
-    CELLS[name](Canvas(layout, cell, tech, template))
+    cell = layout.create_cell(entry.name)
+    entry.draw(Canvas(layout, cell, tech, template))
     return layout
 
 
-def write(name, folder, tech, template):
-    layout = draw(name, tech, template)
-    path = Path(folder) / f"{name}.gds"
+def save(layout, path):
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
@@ -46,20 +33,29 @@ def write(name, folder, tech, template):
     return path
 
 
+def write(name, folder, tech, template):
+    return save(draw(name, tech, template), Path(folder) / f"{name}.gds")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write Cladomo cell layouts.")
+    parser = argparse.ArgumentParser(prog="python3 -m cladomo.cells.build", description="Write Cladomo cell layouts.")
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--template", default=str(templatefile.DEFAULT))
-    parser.add_argument("cells", nargs="*")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="registered cells (default: all)")
     args = parser.parse_args(argv)
+
+    # Every name is checked and every cell drawn before the first file is written.
     try:
+        cells = registry.select(args.cells or registry.names())
         tech = techfile.load()
         template = templatefile.load(args.template, tech)
-        for name in args.cells or sorted(CELLS):
-            print(write(name, args.out, tech, template))
-    except (techfile.TechError, templatefile.TemplateError, PrimitiveError) as error:
-        print(f"error: {error}", file=sys.stderr)
+        layouts = [(cell.name, draw(cell.name, tech, template)) for cell in cells]
+    except (registry.RegistryError, techfile.TechError, templatefile.TemplateError, PrimitiveError) as error:
+        print(f"build: error: {error}", file=sys.stderr)
         return 1
+
+    for name, layout in layouts:
+        print(save(layout, Path(args.out) / f"{name}.gds"))
     return 0
 
 

@@ -7,11 +7,10 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from cladomo.primitives import params
+from cladomo.primitives.params import PrimitiveError
+
 DBU = 0.001
-
-
-class PrimitiveError(ValueError):
-    """A primitive was asked for a size or shape the kit does not allow."""
 
 
 def nm(value):
@@ -73,9 +72,15 @@ def contact_count(length, tech, enclosure):
 
 def contact_row(canvas, layer_below, x1, y1, x2, y2, vertical=True, count=None, metal=True):
     """A column (or row) of Cont centred in a box on Activ or GatPoly, with Metal1 over it."""
-    tech = canvas.tech
-    if layer_below not in ("Activ", "GatPoly"):
-        raise PrimitiveError(f"contact_row: layer below must be Activ or GatPoly, not {layer_below}")
+    tech, template = canvas.tech, canvas.template
+    owner = "contact_row"
+    layer_below = params.choice(owner, "layer below", layer_below, ("Activ", "GatPoly"))
+    x1, y1, x2, y2 = (params.coordinate(owner, name, value, tech.grid, template)
+                      for name, value in (("x1", x1), ("y1", y1), ("x2", x2), ("y2", y2)))
+    params.number(owner, "length", abs((y2 - y1) if vertical else (x2 - x1)),
+                  most=(template.width(template.tap_every), "the tap spacing of the row template"))
+    if count is not None:
+        count = params.whole(owner, "count", count)
     enclosure = tech.rule("Cnt.c") if layer_below == "Activ" else tech.rule("Cnt.d")
     size, space = tech.rule("Cnt.a"), tech.rule("Cnt.b")
     across = (x2 - x1) if vertical else (y2 - y1)
@@ -149,15 +154,30 @@ def mos_stack(canvas, device, width, gates, gaps, x, bottom, counts=None, align=
     diffusion gap, '' where the gap is uncontacted. counts and align give the
     number of contacts in a gap and whether they sit at the 'top' or 'bottom'.
     """
-    tech = canvas.tech
-    if device not in ("nmos", "pmos"):
-        raise PrimitiveError(f"mos_stack: device must be nmos or pmos, not {device}")
+    tech, template = canvas.tech, canvas.template
+    owner = "mos_stack"
+    device = params.choice(owner, "device", device, ("nmos", "pmos"))
+    band = template.nmos_top - template.nmos_bottom if device == "nmos" else template.pmos_top - template.pmos_bottom
+    width = params.on_grid(owner, "finger width", width, tech.grid,
+                           most=(round(band, 4), f"the {device} band of the row template"))
+    x = params.coordinate(owner, "x", x, tech.grid, template)
+    bottom = params.coordinate(owner, "bottom", bottom, tech.grid, template)
+    gates = params.nets(owner, "gates", gates)
+    gaps = params.nets(owner, "gaps", gaps, blank=True)
     if not gates:
         raise PrimitiveError("mos_stack: the gate list is empty")
     if len(gaps) != len(gates) + 1:
         raise PrimitiveError(f"mos_stack: {len(gates)} gates need {len(gates) + 1} diffusion gaps, got {len(gaps)}")
     if not gaps[0] or not gaps[-1]:
         raise PrimitiveError("mos_stack: both ends of the strip must be contacted")
+    spacing = template.width(template.tap_every)
+    length = stack_length(gaps, tech)
+    if length > spacing + 1e-9:
+        raise PrimitiveError(f"mos_stack: gates {','.join(gates)} make a {length:g} um strip, "
+                             f"over the tap spacing of {spacing:g} um")
+    reach = (spacing, "the tap spacing of the row template")
+    params.number(owner, "strip end (x + strip length)", x + length, most=reach)
+    params.number(owner, "strip top (bottom + finger width)", bottom + width, most=reach)
     if width < tech.rule("Act.a") - 1e-9:
         raise PrimitiveError(f"mos_stack: finger width {width} um is under Act.a ({tech.rule('Act.a')})")
     enclosure = tech.rule("Cnt.c")
@@ -165,10 +185,11 @@ def mos_stack(canvas, device, width, gates, gaps, x, bottom, counts=None, align=
     if width < least - 1e-9:
         raise PrimitiveError(f"mos_stack: finger width {width} um cannot hold a contact "
                              f"(Cnt.a + 2 Cnt.c = {least})")
-    if abs(width / tech.grid - round(width / tech.grid)) > 1e-6:
-        raise PrimitiveError(f"mos_stack: finger width {width} um is off the {tech.grid} um grid")
-    counts = counts or {}
-    align = align or {}
+    last = len(gaps) - 1
+    counts = {params.whole(owner, "counts gap", index, least=0, most=last): params.whole(owner, "counts", count)
+              for index, count in (counts or {}).items()}
+    align = {params.whole(owner, "align gap", index, least=0, most=last): side
+             for index, side in (align or {}).items()}
     most = contact_count(width, tech, enclosure)
     for index, count in counts.items():
         if not gaps[index] or not 1 <= count <= most:
@@ -219,10 +240,8 @@ def mos_stack(canvas, device, width, gates, gaps, x, bottom, counts=None, align=
 def rail_segment(canvas, net, sites):
     """A Metal1 rail of the template width along the cell, with pin and label."""
     template = canvas.template
-    if not isinstance(sites, int) or sites < 1:
-        raise PrimitiveError(f"rail_segment: width must be a whole number of sites of at least 1, not {sites}")
-    if net not in ("VDD", "VSS"):
-        raise PrimitiveError(f"rail_segment: net must be VDD or VSS, not {net}")
+    sites = params.sites("rail_segment", sites, template)
+    net = params.choice("rail_segment", "net", net, ("VDD", "VSS"))
     width = template.width(sites)
     half = template.rail_width / 2
     y = template.height if net == "VDD" else 0.0
@@ -234,8 +253,7 @@ def rail_segment(canvas, net, sites):
 
 def tap_size(tech, template, sites):
     """Activ boxes of the ptap and ntap of a tap strip, or an error below the kit's minimum."""
-    if not isinstance(sites, int) or sites < 1:
-        raise PrimitiveError(f"tap_strip: width must be a whole number of sites, not {sites}")
+    sites = params.sites("tap_strip", sites, template)
     width = template.width(sites)
     # The ntap keeps pSD.d1 from the pSD that neighbours extend into the strip.
     margin_n = snap(max(template.edge_activ, template.psd_side_extension + tech.rule("pSD.d1"),
@@ -250,8 +268,8 @@ def tap_size(tech, template, sites):
     for name, (x1, y1, x2, y2) in (("ntap", ntap), ("ptap", ptap)):
         across = round(x2 - x1, 4)
         if across < least - 1e-9 or across < tech.rule("Act.a") - 1e-9 or across * (y2 - y1) < tech.rule("Act.d") - 1e-9:
-            raise PrimitiveError(f"tap_strip: a {sites}-site strip leaves a {across:.3f} um {name}, "
-                                 f"under the {least} um that holds a contact with Cnt.c")
+            raise PrimitiveError(f"tap_strip: sites = {sites} leaves a {across:.3f} um {name}, "
+                                 f"under the {least:g} um that holds a contact with Cnt.c")
     return ptap, ntap
 
 
@@ -293,6 +311,7 @@ def _columns(x1, x2, count, tech):
 def frame(canvas, sites, psd=True):
     """Rails, wells, implant, DigiBnd and boundary common to every row cell."""
     tech, template = canvas.tech, canvas.template
+    sites = params.sites("frame", sites, template)
     width = template.width(sites)
     height = template.height
     rail_segment(canvas, "VSS", sites)
