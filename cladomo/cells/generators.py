@@ -2,6 +2,7 @@
 # generators.py    release 1 cell layouts from the primitives
 # ----------------------------------------------------------------------------
 
+from cladomo.primitives import params
 from cladomo.primitives.draw import PrimitiveError, frame, mos_stack, stack_length, tap_strip
 
 
@@ -24,14 +25,15 @@ def pmos_band(canvas):
     return template.pmos_bottom, top
 
 
-def finger(canvas, device, width=None):
+def finger(canvas, owner, device, width=None):
     """Bottom edge and width of a finger placed against its rail; the widest by default."""
     bottom, top = nmos_band(canvas) if device == "nmos" else pmos_band(canvas)
     widest = round(top - bottom, 4)
     if width is None:
         width = widest
+    width = params.on_grid(owner, "nwidth" if device == "nmos" else "pwidth", width, canvas.tech.grid)
     if width > widest + 1e-9:
-        raise PrimitiveError(f"{device} finger of {width} um is wider than the {widest} um that the "
+        raise PrimitiveError(f"{owner}: {device} finger of {width} um is wider than the {widest} um that the "
                              f"template's band leaves ({bottom} to {top} um)")
     if device == "nmos":
         return bottom, width
@@ -125,12 +127,14 @@ def strap_up(canvas, cuts):
 # ------------------------------------------------------------------ clFILL
 
 def fill(canvas, sites):
+    sites = params.sites("clFILL", sites, canvas.template)
     frame(canvas, sites)
 
 
 # ------------------------------------------------------------------ clTAP
 
 def tap(canvas, sites=2):
+    sites = params.sites("clTAP", sites, canvas.template)
     tap_strip(canvas, sites)
     frame(canvas, sites, psd=False)
 
@@ -139,9 +143,10 @@ def tap(canvas, sites=2):
 
 def inverter(canvas, sites=4, nwidth=None, pwidth=None):
     tech, template = canvas.tech, canvas.template
+    sites = params.sites("clINV_2", sites, template)
     m1_end = tech.rule("M1.c1")
-    nbottom, nwidth = finger(canvas, "nmos", nwidth)
-    pbottom, pwidth = finger(canvas, "pmos", pwidth)
+    nbottom, nwidth = finger(canvas, "clINV_2", "nmos", nwidth)
+    pbottom, pwidth = finger(canvas, "clINV_2", "pmos", pwidth)
     gaps = ["VSS", "Y", "VSS"]
     x = place(canvas, sites, stack_length(gaps, tech))
     n = mos_stack(canvas, "nmos", nwidth, ["A", "A"], gaps, x, nbottom)
@@ -185,10 +190,11 @@ def tie(canvas, sites=4, nwidth=0.52, pwidth=0.74):
     diode and the HI pMOS, so each gate net has one stable level.
     """
     tech, template = canvas.tech, canvas.template
+    sites = params.sites("clTIE", sites, template)
     m1_end = tech.rule("M1.c1")
     endcap = tech.rule("Gat.c")
-    nbottom, nwidth = finger(canvas, "nmos", nwidth)
-    pbottom, pwidth = finger(canvas, "pmos", pwidth)
+    nbottom, nwidth = finger(canvas, "clTIE", "nmos", nwidth)
+    pbottom, pwidth = finger(canvas, "clTIE", "pmos", pwidth)
     ngaps, pgaps = ["LO", "VSS", "NG"], ["PG", "VDD", "HI"]
     lo_land = landing(canvas, 0, 3)
     hi_land = landing(canvas, 2, 6, vertical=True)
@@ -241,12 +247,13 @@ def domino_and2(canvas, sites=5, nwidth=None, pwidth=None):
     across above track 4, so column 0 carries no pin.
     """
     tech, template = canvas.tech, canvas.template
+    sites = params.sites("clDAND2", sites, template)
     m1_end = tech.rule("M1.c1")
     m1_width = tech.rule("M1.a")
     space = tech.rule("M1.b")
     endcap = tech.rule("Gat.c")
-    nbottom, nwidth = finger(canvas, "nmos", nwidth)
-    pbottom, pwidth = finger(canvas, "pmos", pwidth)
+    nbottom, nwidth = finger(canvas, "clDAND2", "nmos", nwidth)
+    pbottom, pwidth = finger(canvas, "clDAND2", "pmos", pwidth)
     ngaps = ["X", "", "", "VSS", "Y"]
     length = stack_length(ngaps, tech)
     a_land = landing(canvas, 1, 3)
