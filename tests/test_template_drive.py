@@ -14,6 +14,8 @@ from cladomo.cells import build, generators, registry
 from cladomo.primitives import draw
 from cladomo.primitives.params import PrimitiveError
 
+import test_template as template_edits
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # One legal grid step for each value of the template. A step that the
@@ -70,28 +72,7 @@ def keys_of(data, section=None):
 
 
 def edited(section, key, value):
-    data = tomllib.loads(templatefile.DEFAULT.read_text())
-    if key is None:
-        data[section] = value
-    else:
-        data[section][key] = value
-    lines = []
-    for name, entry in data.items():
-        if not isinstance(entry, dict):
-            lines.append(f"{name} = {toml_value(entry)}")
-    for name, entry in data.items():
-        if isinstance(entry, dict):
-            lines.append(f"\n[{name}]")
-            lines += [f"{item} = {toml_value(setting)}" for item, setting in entry.items()]
-    return "\n".join(lines) + "\n"
-
-
-def toml_value(value):
-    if isinstance(value, str):
-        return f'"{value}"'
-    if isinstance(value, list):
-        return "[" + ", ".join(str(item) for item in value) + "]"
-    return repr(value)
+    return template_edits.toml_text(template_edits.edited({(section, key): value}))
 
 
 def views(folder, template_path):

@@ -3,9 +3,10 @@ clDAND2 evaluate and precharge delay at one table point
 * evaluate.sp    clDAND2 CK to Y delays, 10 fF load
 * ----------------------------------------------------------------------------
 
-* Run by hand beside the kit's .spiceinit, with corner.spi holding the
-* corner's .lib line, .param vdd and .temp, and clDAND2.spice the netlist
-* from signoff extract (PDK=ihp-sg13g2 ngspice -b evaluate.sp).
+* Not part of make check. It runs beside the kit's .spiceinit, with
+* corner.spi holding the corner's .lib line, .param vdd and .temp, and
+* clDAND2.spice the netlist from signoff extract
+* (PDK=ihp-sg13g2 ngspice -b evaluate.sp).
 .include corner.spi
 .include clDAND2.spice
 

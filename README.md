@@ -105,4 +105,4 @@ The folders are listed below.
 
 ## 8. Status
 
-`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original and rebuilt pass for every release 1 cell, and the spec row tie_powerup passes at both corners. The lock check compares the project's limits files with `../shared/lock`. It passes where that folder lies beside the checkout, as in CI, and it reports N/A in a clone without it, which the run counts as nothing judged. Liberty, Verilog, the other stated benches, the routed block and the template deck come with later work, and every such item stands in `signoff/pending`, as do the cells, spec rows and faults of the specification that are not built yet.
+`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original and rebuilt pass for every release 1 cell, and the spec row tie_powerup passes at both corners. The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. Liberty, Verilog, the other stated benches, the routed block and the template deck come with later work, and every such item stands in `signoff/pending`, as do the cells, spec rows and faults of the specification that are not built yet.
