@@ -105,10 +105,11 @@ def test_reach_on_a_rail_side_track_still_takes_the_column(tmp_path, kit, row):
 
 # ------------------------------------------------------------------ missing and garbled input
 
-def test_missing_layout_fails(tmp_path, kit, row):
+@pytest.mark.parametrize("lost", ["layout", "schematic"])
+def test_missing_input_fails(lost, tmp_path, kit, row):
     gds, cdl = cases.write(tmp_path, kit, row, 2, {"A": [cases.landing(kit, row, 0, 3)]})
-    gds.unlink()
-    with pytest.raises(pins.PinError, match="missing"):
+    (gds if lost == "layout" else cdl).unlink()
+    with pytest.raises(pins.PinError, match=f"{lost} .* is missing"):
         pins.read(gds, cdl, cases.NAME, row, kit)
 
 
@@ -116,13 +117,6 @@ def test_garbled_layout_fails(tmp_path, kit, row):
     gds, cdl = cases.write(tmp_path, kit, row, 2, {"A": [cases.landing(kit, row, 0, 3)]})
     gds.write_bytes(gds.read_bytes()[:40])
     with pytest.raises(pins.PinError):
-        pins.read(gds, cdl, cases.NAME, row, kit)
-
-
-def test_missing_schematic_fails(tmp_path, kit, row):
-    gds, cdl = cases.write(tmp_path, kit, row, 2, {"A": [cases.landing(kit, row, 0, 3)]})
-    cdl.unlink()
-    with pytest.raises(pins.PinError, match="missing"):
         pins.read(gds, cdl, cases.NAME, row, kit)
 
 

@@ -3,10 +3,10 @@ clDAND2 evaluate and precharge delay at one table point
 * evaluate.sp    clDAND2 CK to Y delays, 10 fF load
 * ----------------------------------------------------------------------------
 
-* Not part of make check. It runs beside the kit's .spiceinit, with
-* corner.spi holding the corner's .lib line, .param vdd and .temp, and
-* clDAND2.spice the netlist from signoff extract
-* (PDK=ihp-sg13g2 ngspice -b evaluate.sp).
+* Not part of make check. cladomo.ngspice.run sets up its folder, with
+* corner.spi and clDAND2.spice (the netlist from signoff extract):
+* run("benches/dand2/evaluate.sp", {"clDAND2": "build/extracted/clDAND2.spice"},
+*     "tt", folder, ["evaluate_ps", "precharge_ps"])
 .include corner.spi
 .include clDAND2.spice
 
