@@ -18,12 +18,18 @@ GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF       := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/clCoreSite.lef
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 SOURCES   := $(wildcard cladomo/*.py cladomo/*/*.py) $(TEMPLATE)
+CORNERS   := typ_1p20V_25C slow_1p08V_125C
+LIB       := $(CORNERS:%=$(BUILD)/lib/cladomo_%.lib)
+CHARACTERISER := $(wildcard cladomo/characterise/*.py) cladomo/ngspice.py char/cladomo.toml signoff/cladomo.limits.toml
+TYPICAL   := $(BUILD)/lib/cladomo_typ_1p20V_25C.lib
+VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all views gds lef extract test signoff check update-lef clean
+.PHONY: all views gds lef extract lib verilog models compare setup-bench test signoff check update-lef \
+        update-lib update-verilog clean
 
 # ------------------------------------------------------------------ views
 
-all: views
+all: views extract models
 
 views: gds lef
 
@@ -42,20 +48,49 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(GDS) $(wildcard cells/*.cdl) signoff/cladomo.toml
 	$(SIGNOFF) extract signoff/cladomo.toml
 
-# Committed LEF is refreshed only on purpose; signoff's rebuilt check holds it equal.
+# ------------------------------------------------------------------ models
+
+lib: $(LIB)
+
+$(LIB) &: $(EXTRACTED) $(CHARACTERISER)
+	$(PYTHON) -m cladomo.characterise --out $(BUILD)/lib --work $(BUILD)/char
+
+verilog: $(VERILOG)
+
+$(VERILOG) &: $(TYPICAL) cladomo/verilog.py cladomo/libparse.py
+	$(PYTHON) -m cladomo.verilog --lib $(TYPICAL) --out $(BUILD)/verilog $(CELLS)
+
+models: lib verilog
+
+compare: $(LIB)
+	for corner in $(CORNERS); do $(PYTHON) -m cladomo.compare --corner $$corner || exit 1; done
+
+# Committed views are refreshed only on purpose; signoff's rebuilt check holds them equal.
 update-lef: lef
 	cp $(BUILD)/lef/*.lef lef/
+
+update-lib: lib
+	mkdir -p lib
+	cp $(LIB) lib/
+
+update-verilog: verilog
+	mkdir -p verilog
+	cp $(VERILOG) verilog/
 
 # ------------------------------------------------------------------ checks
 
 # The bench tests read the extracted netlists.
-test: views extract
+test: views extract models
 	$(PYTHON) -m pytest -q tests
 
-signoff: views
+signoff: views extract models
 	$(SIGNOFF) run signoff/cladomo.toml
 
-check: test signoff
+# The setup bench stands in for signoff, which finds no input falling near the CK rise.
+setup-bench: extract lib
+	$(PYTHON) benches/setup/setup_bench.py --lib-dir $(BUILD)/lib --netlist $(BUILD)/extracted/clDAND2.spice
+
+check: test signoff setup-bench
 
 clean:
 	rm -rf $(BUILD)

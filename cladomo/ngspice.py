@@ -202,22 +202,26 @@ def environment():
 
 
 def prepare(deck, netlists, setting, folder):
-    deck, folder = Path(deck), Path(folder)
+    deck = Path(deck)
     if not deck.is_file():
         raise NgspiceError(f"deck {deck} is missing")
-    _, spiceinit, _ = environment()
     cells = {cell: cell_netlist(path, cell) for cell, path in netlists.items()}
     text = bench_text(deck.read_text(errors="replace"), list(cells))
+    return _write_folder(text, deck.name, cells, setting, folder)
 
+
+def _write_folder(text, name, cells, setting, folder):
+    folder = Path(folder)
+    _, spiceinit, _ = environment()
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / deck.name).write_text(text)
+    (folder / name).write_text(text)
     (folder / "corner.spi").write_text(corner_include(setting))
     for cell, netlist in cells.items():
         (folder / f"{cell}.spice").write_text(netlist)
-    return folder / deck.name
+    return folder / name
 
 
 def run(deck, netlists, setting, folder, figures):
@@ -228,9 +232,24 @@ def run(deck, netlists, setting, folder, figures):
     """
     if isinstance(setting, str):
         setting = corner(setting)
-    program, _, env = environment()
     copy = prepare(deck, netlists, setting, folder)
+    return _execute(copy, str(deck), setting, figures)
 
+
+def run_text(text, name, netlists, setting, folder, figures):
+    """Runs a written deck that already includes corner.spi and CELL.spice."""
+    if isinstance(setting, str):
+        setting = corner(setting)
+    lines = text.splitlines()
+    if not lines or not lines[0].strip():
+        raise NgspiceError("the deck has no title line")
+    cells = {cell: cell_netlist(path, cell) for cell, path in netlists.items()}
+    copy = _write_folder(text, name, cells, setting, folder)
+    return _execute(copy, name, setting, figures)
+
+
+def _execute(copy, deck, setting, figures):
+    program, _, env = environment()
     start = time.monotonic()
     result = subprocess.run([program, "-b", copy.name], cwd=copy.parent, env=env,
                             capture_output=True, text=True)
@@ -239,5 +258,5 @@ def run(deck, netlists, setting, folder, figures):
     (copy.parent / "stderr.txt").write_text(result.stderr)
 
     check_output(result.stdout, result.stderr, result.returncode)
-    return Run(str(deck), setting, copy.parent, round(seconds, 2),
+    return Run(deck, setting, copy.parent, round(seconds, 2),
                parse_figures(result.stdout, figures))

@@ -95,9 +95,9 @@ Every other row names the later part that brings its test.
      - Late-input tables of 3 by 3, setup tables of 3 by 1 seeded from the
        neighbouring point, and the side state chosen at one point (sections
        6.3, 8.3).
-     - The measured characterisation time in the closing note of the
-       characterisation issue, on the core count of the CI machine. Not built
-       yet.
+     - Measured with the release 1 characteriser on 2 cores (taskset, 2
+       workers): 34 s for every release 1 cell at both corners, in 138 ngspice
+       runs. The projection for the full library is given in section 4.2.
    * - R8
      - clDPOS needs at least 15 sites against a goal of 10, and clDSOP has no
        slack at 9.
@@ -114,8 +114,9 @@ Every other row names the later part that brings its test.
      - medium
      - Energy is characterised for every pin, and the evaluate arc uses the
        slowest true state (sections 5.3, 6.3).
-     - Signoff arcs on clDAND2 at both corners, with the characterisation
-       issue. Not built yet.
+     - signoff's arcs check passes on clDAND2 at both corners, with its
+       energy items and its evaluate arc in the slowest true state (A and B
+       high, the only one of an AND2).
    * - R10
      - A decap with plates in both bands leaks about 20 pA a fF at the typical
        corner, so 4 fF a site and 50 pA a site cannot both hold.
@@ -643,8 +644,62 @@ fix column are those of "Cladomo architecture".
 
 The setup bench states the step by which a late input fall must disturb the
 dynamic node in picoseconds, not as 30% of the setup time. The setup time of
-the extracted clDAND2 is negative (about -45 to -65 ps, as "Cladomo
-architecture", section 5.3, gives it), so a step of 30% of it would have the
-wrong sign and move the fall earlier. The bench comes with the
-characterisation issue and takes this step in place of the 30% that the issue
-asks for.
+the extracted clDAND2 is negative, so a step of 30% of it would have the
+wrong sign and move the fall earlier. The bench takes a step of 10 ps
+(``bench_step_ps`` in the characterisation settings), which is larger than
+the 6.25 ps to which the characteriser's 6-step bisection in a 400 ps bracket
+finds each value.
+
+The characterised setup times are more negative than the -45 to -65 ps that
+"Cladomo architecture", section 5.3, quotes, because the definition holds the
+node above the output threshold plus 5% of VDD and not the output alone. The
+values of the committed Liberty are listed below, in ps, for a CK slew of
+174 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input, corner
+     - data slew 18.6 ps
+     - 174 ps
+     - 640.8 ps
+   * - A, typ_1p20V_25C
+     - -87.5
+     - -131.3
+     - -156.3
+   * - B, typ_1p20V_25C
+     - -81.3
+     - -118.8
+     - -150.0
+   * - A, slow_1p08V_125C
+     - -125.0
+     - -175.0
+     - -243.8
+   * - B, slow_1p08V_125C
+     - -112.5
+     - -162.5
+     - -237.5
+
+4.2 Characterisation time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The release 1 cells at both corners took 34 s on 2 cores (``taskset -c 0,1``
+with 2 workers), in 138 ngspice runs. clDAND2 takes most of it, 29 s of run
+time a corner, of which the two setup searches take 20 s (50 runs of a 50 ns
+transient, 0.4 s each), the 25 clock-arc points 3.6 s and the two 3 by 3
+late-input tables 3.2 s.
+
+The setup transient takes steps of at most 5 ps from the input fall to 1.5 ns
+after both edges, and of up to 100 ps over the rest of the 50 ns phase. With
+a longest step of 100 ps throughout, the lowest node voltage read about 6 mV
+high at the setup time of A at the typical corner (0.682 V against 0.676 V
+with steps of 1 ps), which moves the limit by about 0.7 ps in the unsafe
+direction. Steps of 5 ps throughout gave the same setup times as the present
+settings and took 77 s.
+
+Scaled to the grids of "Cladomo architecture", section 6.3, the five domino
+cells need 125 clock-arc points, 270 late-input points and 90 setup points a
+corner, and each setup point takes 8 runs (two bracket checks and 6 steps).
+At the measured 0.14 s, 0.18 s and 0.4 s a transient of clDAND2, and with
+twice that time a transient for the larger cells, this is about 12 minutes
+on 2 cores for both corners, within the 15 minutes of its budget.

@@ -1,0 +1,332 @@
+# ----------------------------------------------------------------------------
+# arcs.py    transient jobs of each arc and their figures
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from cladomo.characterise.deck import Drive, Job, Measure, source_name
+
+PRE_EDGE = 0.1e-9
+INPUT_SETTLE = 0.5e-9
+PRECHARGE_GAP = 0.3e-9
+EVENT_LEAD = 0.2e-9
+EVENT_TAIL = 1.5e-9
+
+
+class ArcError(ValueError):
+    """A figure that is missing, or that has the wrong sign or order."""
+
+
+@dataclass
+class Edge:
+    """Figures of one input edge at one point."""
+    delay: float
+    slew: float
+    energy: float
+    charge: float
+
+
+# ------------------------------------------------------------------ shared pieces
+
+def _constant(level, edges, ramp):
+    return (level, level, level), edges, ramp
+
+
+def _drives(pins, shapes):
+    """Drive records from per-point (levels, edges, ramp) tuples of each pin."""
+    drives = []
+    for pin in pins:
+        levels, edges, ramps = zip(*shapes[pin])
+        drives.append(Drive(pin, list(levels), list(edges), list(ramps)))
+    return drives
+
+
+def _edge_measures(prefix, pin, output, start, stop, input_up, output_up, settings, vdd):
+    """Crossings, supply charge and input charge of one edge."""
+    direction_in = "rise" if input_up else "fall"
+    direction_out = "rise" if output_up else "fall"
+    key = pin.lower()
+    out = output.lower()
+    return [
+        Measure(f"in{prefix}", "cross", f"v({key})", start, level=settings.delay * vdd,
+                direction=direction_in),
+        Measure(f"out{prefix}", "cross", f"v({out})", start, level=settings.delay * vdd,
+                direction=direction_out),
+        Measure(f"lo{prefix}", "cross", f"v({out})", start, level=settings.slew_low * vdd,
+                direction=direction_out),
+        Measure(f"hi{prefix}", "cross", f"v({out})", start, level=settings.slew_high * vdd,
+                direction=direction_out),
+        Measure(f"q{prefix}", "integ", "i(vvdd)", start, stop),
+        Measure(f"qin{prefix}", "integ", f"i({source_name(pin)})", start, stop),
+    ] + _leak_measure(prefix, start)
+
+
+def _leak_measure(prefix, start):
+    """Supply current of the settled state ahead of the first edge.
+
+    The second edge uses it too, because the state between the edges may
+    still be settling (a clock edge couples charge onto a dynamic node that
+    drains back over nanoseconds), and both edges return to that state.
+    """
+    if prefix != "1":
+        return []
+    return [Measure("leak1", "avg", "i(vvdd)", "pre1", start)]
+
+
+def _edge(figures, prefix, point, output_up, load, window, vdd):
+    def value(name):
+        key = f"{name}{prefix}_{point}"
+        if key not in figures:
+            raise ArcError(f"missing figure {key}")
+        return figures[key]
+
+    delay = value("out") - value("in")
+    slew = value("hi") - value("lo") if output_up else value("lo") - value("hi")
+    if slew <= 0:
+        raise ArcError(f"point {point}: the output slew is not positive ({slew:g} s)")
+    leak = figures.get(f"leak1_{point}")
+    if leak is None:
+        raise ArcError(f"missing figure leak1_{point}")
+    supply = -vdd * (value("q") - leak * window)
+    energy = supply - (load * vdd * vdd if output_up else 0.0)
+    return Edge(delay, slew, energy, value("qin"))
+
+
+def _quiet_measures(prefix, pin, start, stop):
+    return [
+        Measure(f"q{prefix}", "integ", "i(vvdd)", start, stop),
+        Measure(f"qin{prefix}", "integ", f"i({source_name(pin)})", start, stop),
+    ] + _leak_measure(prefix, start)
+
+
+# ------------------------------------------------------------------ switching arcs
+
+def switching(settings, cell, ports, inputs, outputs, vdd, pin, output, input_up, output_up, points,
+              title):
+    """Two edges of one pin a point, the other inputs held at the point's side state.
+
+    points holds (slew, load, side) with side a dict of the other inputs. The
+    first edge moves the pin up when input_up, and the output up when
+    output_up; the second edge moves both back.
+    """
+    shapes = {name: [] for name in inputs}
+    stops, steps = [], []
+    pre = {"pre1": []}
+    loads = {name: [] for name in outputs}
+    for slew, load, side in points:
+        ramp = settings.ramp(slew)
+        hold = settings.settle_time(load) + ramp
+        first = settings.first_edge
+        second = first + ramp + hold
+        stops.append(second + ramp + hold)
+        steps.append(settings.step(ramp))
+        pre["pre1"].append(first - PRE_EDGE)
+        for name in outputs:
+            loads[name].append(load)
+        for name in inputs:
+            if name == pin:
+                levels = (0.0, vdd, 0.0) if input_up else (vdd, 0.0, vdd)
+                shapes[name].append((levels, (first, second), ramp))
+            else:
+                shapes[name].append(_constant(vdd if side[name] else 0.0, (first, second), ramp))
+
+    key = pin.lower()
+    measures = (_edge_measures("1", pin, output, f"{key}_e1", f"{key}_e2", input_up, output_up,
+                               settings, vdd)
+                + _edge_measures("2", pin, output, f"{key}_e2", "tstop", not input_up, not output_up,
+                                 settings, vdd))
+    job = Job(title, cell, ports, vdd, _drives(inputs, shapes), loads, stops, steps, pre, measures,
+              settings.method, settings.reltol)
+
+    def figures_of(figures):
+        results = []
+        for point, (slew, load, side) in enumerate(points):
+            window1 = job.drives[0].edges[point][1] - job.drives[0].edges[point][0]
+            window2 = stops[point] - job.drives[0].edges[point][1]
+            first = _edge(figures, "1", point, output_up, load, window1, vdd)
+            second = _edge(figures, "2", point, not output_up, load, window2, vdd)
+            results.append((first, second))
+        return results
+
+    return job, figures_of
+
+
+# ------------------------------------------------------------------ late input
+
+def late_input(settings, cell, ports, inputs, outputs, vdd, clock, pin, output, points, clock_slew,
+               title):
+    """The pin rises while the clock is high, then falls in the next precharge.
+
+    points holds (slew, load, side) with side a dict of the other data inputs.
+    """
+    shapes = {name: [] for name in inputs}
+    stops, steps = [], []
+    pre = {"pre1": []}
+    loads = {name: [] for name in outputs}
+    clock_ramp = settings.ramp(clock_slew)
+    for slew, load, side in points:
+        ramp = settings.ramp(slew)
+        clock_rise = settings.first_edge
+        rise = clock_rise + clock_ramp + INPUT_SETTLE
+        clock_fall = rise + ramp + settings.settle_time(load) + ramp
+        fall = clock_fall + clock_ramp + PRECHARGE_GAP
+        stops.append(fall + ramp + PRECHARGE_GAP)
+        steps.append(settings.step(min(ramp, clock_ramp)))
+        pre["pre1"].append(rise - PRE_EDGE)
+        for name in outputs:
+            loads[name].append(load)
+        for name in inputs:
+            if name == clock:
+                shapes[name].append(((0.0, vdd, 0.0), (clock_rise, clock_fall), clock_ramp))
+            elif name == pin:
+                shapes[name].append(((0.0, vdd, 0.0), (rise, fall), ramp))
+            else:
+                shapes[name].append(_constant(vdd if side[name] else 0.0, (rise, fall), ramp))
+
+    key = pin.lower()
+    measures = _edge_measures("1", pin, output, f"{key}_e1", f"{clock.lower()}_e2", True, True,
+                              settings, vdd)
+    job = Job(title, cell, ports, vdd, _drives(inputs, shapes), loads, stops, steps, pre, measures,
+              settings.method, settings.reltol)
+    clock_drive = next(drive for drive in job.drives if drive.pin == clock)
+    pin_drive = next(drive for drive in job.drives if drive.pin == pin)
+
+    def figures_of(figures):
+        results = []
+        for point, (slew, load, side) in enumerate(points):
+            window = clock_drive.edges[point][1] - pin_drive.edges[point][0]
+            results.append(_edge(figures, "1", point, True, load, window, vdd))
+        return results
+
+    return job, figures_of
+
+
+# ------------------------------------------------------------------ quiet pin energy
+
+def quiet(settings, cell, ports, inputs, outputs, vdd, pin, points, title):
+    """The pin rises and falls while every output holds; points hold (slew, load, side)."""
+    shapes = {name: [] for name in inputs}
+    stops, steps = [], []
+    pre = {"pre1": []}
+    loads = {name: [] for name in outputs}
+    for slew, load, side in points:
+        ramp = settings.ramp(slew)
+        hold = settings.settle_time(load) + ramp
+        first = settings.first_edge
+        second = first + ramp + hold
+        stops.append(second + ramp + hold)
+        steps.append(settings.step(ramp))
+        pre["pre1"].append(first - PRE_EDGE)
+        for name in outputs:
+            loads[name].append(load)
+        for name in inputs:
+            if name == pin:
+                shapes[name].append(((0.0, vdd, 0.0), (first, second), ramp))
+            else:
+                shapes[name].append(_constant(vdd if side[name] else 0.0, (first, second), ramp))
+
+    key = pin.lower()
+    measures = _quiet_measures("1", pin, f"{key}_e1", f"{key}_e2") + \
+        _quiet_measures("2", pin, f"{key}_e2", "tstop")
+    job = Job(title, cell, ports, vdd, _drives(inputs, shapes), loads, stops, steps, pre, measures,
+              settings.method, settings.reltol)
+    pin_drive = next(drive for drive in job.drives if drive.pin == pin)
+
+    def figures_of(figures):
+        results = []
+        for point in range(len(points)):
+            first, second = pin_drive.edges[point]
+            windows = {"1": second - first, "2": stops[point] - second}
+            energies, charges = [], []
+            for prefix, window in windows.items():
+                names = [f"q{prefix}_{point}", f"leak1_{point}", f"qin{prefix}_{point}"]
+                missing = [name for name in names if name not in figures]
+                if missing:
+                    raise ArcError(f"missing figure {missing[0]}")
+                charge, leak, into = (figures[name] for name in names)
+                energies.append(-vdd * (charge - leak * window))
+                charges.append(into)
+            results.append((energies, charges))
+        return results
+
+    return job, figures_of
+
+
+def capacitance(charges, vdd):
+    """Rise and fall capacitance from the input source's charge of each edge."""
+    rise, fall = -charges[0] / vdd, charges[1] / vdd
+    if rise <= 0 or fall <= 0:
+        raise ArcError(f"input charge has the wrong sign (rise {charges[0]:g} C, fall {charges[1]:g} C)")
+    return rise, fall
+
+
+# ------------------------------------------------------------------ setup trial
+
+def setup_trial(settings, cell, ports, inputs, outputs, vdd, clock, pin, output, node, slew, load,
+                side, setup, title):
+    """The pin falls so that its 50% point lies setup seconds before the clock's."""
+    clock_ramp = settings.ramp(settings.grids["setup"].clock_slew)
+    ramp = settings.ramp(slew)
+    clock_rise = settings.first_edge + 2 * (ramp + clock_ramp) + max(0.0, setup) + 0.3e-9
+    fall = clock_rise + clock_ramp / 2 - setup - ramp / 2
+    stop = clock_rise + settings.evaluate
+    later = stop + 1e-9
+    shapes = {}
+    for name in inputs:
+        if name == clock:
+            shapes[name] = [((0.0, vdd, vdd), (clock_rise, later), clock_ramp)]
+        elif name == pin:
+            shapes[name] = [((vdd, 0.0, 0.0), (fall, later), ramp)]
+        else:
+            shapes[name] = [_constant(vdd if side[name] else 0.0, (fall, later), ramp)]
+    loads = {name: [load] for name in outputs}
+    measures = [
+        Measure("node", "min", f"v(xdut.{node.lower()})", f"{pin.lower()}_e1", "tstop"),
+        Measure("out", "max", f"v({output.lower()})", f"{pin.lower()}_e1", "tstop"),
+    ]
+    event = (min(fall, clock_rise) - EVENT_LEAD, max(fall + ramp, clock_rise + clock_ramp) + EVENT_TAIL)
+    job = Job(title, cell, ports, vdd, _drives(inputs, shapes), loads, [stop], [settings.setup_longest_step],
+              {}, measures, settings.method, settings.reltol, step_grid(event, settings.event_step))
+
+    def figures_of(figures):
+        for name in ("node_0", "out_0"):
+            if name not in figures:
+                raise ArcError(f"missing figure {name}")
+        return figures["node_0"], figures["out_0"]
+
+    return job, figures_of
+
+
+def step_grid(window, step):
+    """A source with a corner every step over the window, on a node of its own.
+
+    ngspice lands a time point on every PWL corner, so the node's dip is
+    resolved to the step while the rest of the long evaluate phase runs
+    at the coarse longest step. Without it the sampled minimum reads several
+    millivolts high.
+    """
+    start, stop = window
+    count = int(round((stop - start) / step))
+    corners = [f"{start + index * step:.6e} {0.001 if index % 2 else 0}" for index in range(count + 1)]
+    lines = ["vgrid grid 0 pwl(0 0"]
+    for first in range(0, len(corners), 8):
+        lines.append("+ " + " ".join(corners[first:first + 8]))
+    lines[-1] += ")"
+    lines.append("rgrid grid 0 1k")
+    return lines
+
+
+def threshold_text(cell, ports, inputs, vdd, clock, output, node):
+    """A DC sweep of the dynamic node with the clock high and every data input low."""
+    lines = [f"{cell} output stage threshold of {output}", ".include corner.spi",
+             f".include {cell}.spice", ""]
+    lines.append(f"xdut {' '.join(port.lower() if port != 'VSS' else '0' for port in ports)} {cell}")
+    lines.append(f"vvdd vdd 0 {vdd:.12g}")
+    for name in inputs:
+        lines.append(f"{source_name(name)} {name.lower()} 0 dc {vdd if name == clock else 0:.12g}")
+    lines.append(f"vnode xdut.{node.lower()} 0 dc 0")
+    lines += ["", ".control", "set num_threads=1", "set numdgt=12",
+              f"dc vnode 0 {vdd:.12g} {vdd / 1200:.12g}",
+              f"meas dc crossing when v({output.lower()})=v(xdut.{node.lower()})",
+              "let threshold = crossing", "print threshold", "quit", ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"

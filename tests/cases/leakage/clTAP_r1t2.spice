@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------------
+* clTAP_r1t2.spice    extracted clTAP with 1.2 Tohm from VDD to VSS
+* ----------------------------------------------------------------------------
+.subckt clTAP VDD VSS
+Cw0 VDD VSS 2.835e-17
+Cw1 VDD untied_substrate 1.1391e-16
+Cw2 VSS untied_substrate 1.0615e-16
+Rleak VDD VSS 1.2T
+Rfloat0 untied_substrate 0 1e15
+Rsubstrate untied_substrate 0 1m
+.ends clTAP

@@ -1,0 +1,10 @@
+* ----------------------------------------------------------------------------
+* clTAP_substrate_on_vdd.spice    substrate resistor moved onto VDD
+* ----------------------------------------------------------------------------
+.subckt clTAP VDD VSS
+Cw0 VDD VSS 2.835e-17
+Cw1 VDD untied_substrate 1.1391e-16
+Cw2 VSS untied_substrate 1.0615e-16
+Rfloat0 VDD 0 1e15
+Rsubstrate untied_substrate 0 1m
+.ends clTAP

@@ -1,0 +1,1 @@
+/* empty.lib    nothing but this comment */

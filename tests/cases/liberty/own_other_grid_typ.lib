@@ -1,0 +1,38 @@
+/* ----------------------------------------------------------------------------
+   own_other_grid_typ.lib    own clINV_2 on points that the kit does not hold
+   ---------------------------------------------------------------------------- */
+
+library (cladomo_typ_1p20V_25C) {
+  time_unit : "1ns";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  lu_table_template (delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
+
+  cell (clINV_2) {
+    area : 6.4512;
+    cell_leakage_power : 100;
+    pin (A) { direction : input; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay) {
+          index_1 ("0.02, 0.1");
+          index_2 ("0.001, 0.0468");
+          values ("0.02, 0.06", "0.03, 0.09");
+        }
+        cell_fall (delay) {
+          index_1 ("0.02, 0.1");
+          index_2 ("0.001, 0.0468");
+          values ("0.01, 0.05", "0.04, 0.08");
+        }
+      }
+    }
+  }
+}

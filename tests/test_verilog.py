@@ -1,0 +1,308 @@
+# ----------------------------------------------------------------------------
+# test_verilog.py    Verilog models read back against their Liberty
+# ----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from decimal import ROUND_HALF_UP, Decimal
+from pathlib import Path
+
+import pytest
+
+from cladomo import libparse, verilog
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+OWN = CASES / "own_typ.lib"
+FORMS = CASES / "verilog_forms_typ.lib"
+OWN_CELLS = ["clINV_2", "clDAND2", "clTIE", "clTAP", "clFILL_1"]
+FORM_CELLS = ["clXNOR2", "clAOI21", "clSAMPLE"]
+
+PATH = re.compile(
+    r"^\s*\((?:(?P<edge>posedge|negedge) )?(?P<source>\w+) => "
+    r"(?:\((?P<edge_output>\w+) : [^)]+\)|(?P<output>\w+))\) = "
+    r"(?:\((?P<rise>-?\d+), (?P<fall>-?\d+)\)|(?P<single>-?\d+));"
+    r"\s*// (?P<kind>\w+) (?P<tables>[\w, ]+) at (?P<point>.+)$")
+CHECK = re.compile(
+    r"^\s*\$setuphold\((?P<reference_edge>posedge|negedge) (?P<reference>\w+), "
+    r"(?P<data_edge>posedge|negedge) (?P<data>\w+), (?P<setup>-?\d+), (?P<hold>-?\d+)\);"
+    r"\s*// (?P<note>.+)$")
+SPECIFY_LINE = re.compile(r"^\s*(\(|\$)")
+
+
+def expected_ps(value, unit_seconds):
+    exact = Decimal(repr(value)) * Decimal(repr(unit_seconds)) / Decimal("1e-12")
+    return int(exact.quantize(Decimal(1), rounding=ROUND_HALF_UP))
+
+
+def stated_entry(table):
+    """The entry that the banner states: second point of each index, or the only one."""
+    first = min(1, len(table.index_1) - 1) if table.index_1 else 0
+    second = min(1, len(table.index_2) - 1) if table.index_2 else 0
+    return first, second
+
+
+def point_text(table, first, second):
+    return [f"{table.index_1[first]:g}"] + ([f"{table.index_2[second]:g}"] if table.index_2 else [])
+
+
+@pytest.fixture()
+def written(tmp_path):
+    def write(library, cells):
+        verilog.write(library, tmp_path, cells)
+        return {cell: (tmp_path / f"{cell}.v").read_text() for cell in cells}
+    return write
+
+
+# ------------------------------------------------------------------ read back
+
+def read_back(library_path, texts):
+    """Every delay and limit of every file with the Liberty entry that it is."""
+    library = libparse.read(library_path)
+    unit = libparse.unit(library, "time_unit", "s")
+    found = []
+    for cell_name, text in texts.items():
+        cell = libparse.cell(library, cell_name)
+        inside = False
+        for line in text.splitlines():
+            if line.strip() == "specify":
+                inside = True
+                continue
+            if line.strip() == "endspecify":
+                inside = False
+            if not inside or not SPECIFY_LINE.match(line):
+                continue
+
+            path = PATH.match(line)
+            check = CHECK.match(line)
+            assert path or check, f"{cell_name}: unread specify line {line!r}"
+            if path:
+                output = path["output"] or path["edge_output"]
+                kind = {"posedge": "rising_edge", "negedge": "falling_edge",
+                        None: "combinational"}[path["edge"]]
+                timing = libparse.timing(libparse.pin(cell, output), path["source"], kind)
+                assert path["kind"] == kind
+                if path["single"] is not None:
+                    names = [name for name in ("cell_rise", "cell_fall") if timing.subgroups(name)]
+                    assert len(names) == 1, line
+                    written = [int(path["single"])]
+                else:
+                    names = ["cell_rise", "cell_fall"]
+                    written = [int(path["rise"]), int(path["fall"])]
+                assert path["tables"] == ", ".join(names)
+                for name, value in zip(names, written):
+                    table = libparse.table(timing, name)
+                    first, second = stated_entry(table)
+                    assert re.findall(r"[-\d.e]+(?= )", path["point"] + " ") == \
+                        point_text(table, first, second), line
+                    found.append((cell_name, line.split("//")[0].strip(), name, first, second,
+                                  table.at(first, second), value))
+                    assert value == expected_ps(table.at(first, second), unit), line
+            else:
+                edge = "rising" if check["reference_edge"] == "posedge" else "falling"
+                name = "rise_constraint" if check["data_edge"] == "posedge" else "fall_constraint"
+                for limit in ("setup", "hold"):
+                    kind = f"{limit}_{edge}"
+                    timings = [timing for timing in
+                               libparse.timings(libparse.pin(cell, check["data"]),
+                                                check["reference"], kind)
+                               if timing.subgroups(name)]
+                    if not timings:
+                        assert int(check[limit]) == 0
+                        assert f"no {limit} table, so 0" in check["note"]
+                        continue
+                    assert len(timings) == 1
+                    table = libparse.table(timings[0], name)
+                    first, second = stated_entry(table)
+                    point = ", ".join(f"{value} {'ps' if unit == 1e-12 else 'ns'}"
+                                      for value in point_text(table, first, second))
+                    assert f"{kind} {name} at {point}" in check["note"], line
+                    found.append((cell_name, line.split("//")[0].strip(), f"{kind} {name}",
+                                  first, second, table.at(first, second), int(check[limit])))
+                    assert int(check[limit]) == expected_ps(table.at(first, second), unit), line
+    return found
+
+
+def liberty_arcs(library_path, cells):
+    """Count of delay tables and constraint tables that the files must hold."""
+    library = libparse.read(library_path)
+    count = 0
+    for cell_name in cells:
+        for _, pin in libparse.pins(libparse.cell(library, cell_name)):
+            for timing in pin.subgroups("timing"):
+                names = ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint")
+                count += sum(len(timing.subgroups(name)) *
+                             len(libparse.related(timing)) for name in names)
+    return count
+
+
+def test_every_delay_is_its_stated_entry(written):
+    texts = written(OWN, OWN_CELLS)
+    found = read_back(OWN, texts)
+    for cell, statement, table, first, second, liberty, value in found:
+        print(f"{cell:8} {statement:45} {table:30} [{first}][{second}] "
+              f"{liberty:g} ns -> {value} ps")
+    assert len(found) == liberty_arcs(OWN, OWN_CELLS) == 2 + 6
+
+    # Known entries, including the halves: 0.0905 ns and -0.0555 ns.
+    values = {(cell, table, statement.split(" = ")[0]): value
+              for cell, statement, table, _, _, _, value in found}
+    assert values[("clINV_2", "cell_rise", "(A => Y)")] == 91
+    assert values[("clINV_2", "cell_fall", "(A => Y)")] == 80
+    assert values[("clDAND2", "cell_rise", "(posedge CK => (Y : 1'b1))")] == 120
+    assert values[("clDAND2", "cell_fall", "(negedge CK => (Y : 1'b0))")] == 80
+    assert values[("clDAND2", "cell_rise", "(B => Y)")] == 97
+    setups = {statement: value for cell, statement, table, _, _, _, value in found
+              if table == "setup_rising fall_constraint"}
+    assert setups == {"$setuphold(posedge CK, negedge A, -49, 0);": -49,
+                      "$setuphold(posedge CK, negedge B, -56, 0);": -56}
+
+
+def test_forms_in_picosecond_units(written):
+    texts = written(FORMS, FORM_CELLS)
+    found = read_back(FORMS, texts)
+    assert len(found) == liberty_arcs(FORMS, FORM_CELLS) == 4 + 2 + 3
+
+    # 48.5 ps rounds up and 24.4999 ps down, for both related pins.
+    xnor = sorted((table, value) for cell, _, table, _, _, _, value in found if cell == "clXNOR2")
+    assert xnor == [("cell_fall", 24)] * 2 + [("cell_rise", 49)] * 2
+    assert "$setuphold(posedge CK, posedge D, 31, 6);" in texts["clSAMPLE"]
+    assert "$setuphold(posedge CK, negedge D, -42, 0);" in texts["clSAMPLE"]
+    assert "(posedge CK => (Q : D & CK)) = (71, 81);" in texts["clSAMPLE"]
+
+
+# ------------------------------------------------------------------ module
+
+def test_ports_in_liberty_order_without_supplies(written):
+    texts = written(OWN, OWN_CELLS)
+    ports = re.search(r"module clDAND2 \((.*?)\);", texts["clDAND2"], re.S).group(1)
+    assert re.findall(r"(input|output)\s+(\w+)", ports) == [
+        ("input", "A"), ("input", "B"), ("input", "CK"), ("output", "Y")]
+    assert "VDD" not in texts["clDAND2"] and "VSS" not in texts["clDAND2"]
+
+
+def test_functions(written):
+    texts = written(OWN, OWN_CELLS)
+    assert "assign Y = ~A;" in texts["clINV_2"]
+    assert "assign Y = CK & A & B;" in texts["clDAND2"]
+    assert "assign HI = 1'b1;" in texts["clTIE"] and "assign LO = 1'b0;" in texts["clTIE"]
+    assert "specify" not in texts["clTIE"]
+    forms = written(FORMS, FORM_CELLS)
+    assert "assign Y = ~(A ^ B);" in forms["clXNOR2"]
+    assert "assign Y = ~((A1 & A2) | B);" in forms["clAOI21"]
+
+
+@pytest.mark.parametrize("cell", ["clTAP", "clFILL_1"])
+def test_cells_without_signals_are_empty_modules(written, cell):
+    text = written(OWN, [cell])[cell]
+    body = [line for line in text.splitlines() if line and not line.startswith("//")]
+    assert body == ["`timescale 1ps/1ps", "`celldefine", f"module {cell};", "endmodule",
+                    "`endcelldefine"]
+
+
+def test_banner(written):
+    text = written(OWN, ["clINV_2"])["clINV_2"]
+    lines = text.splitlines()
+    assert lines[0] == lines[2] == "// " + "-" * 76
+    assert lines[1].startswith("// clINV_2.v ")
+    banner = " ".join(lines[3:7])
+    assert "Generated by cladomo.verilog from the typical Liberty" in banner
+    assert "(own_typ.lib)" in banner
+    assert "second point of index_1 and of index_2" in banner.replace("// ", "")
+
+
+# ------------------------------------------------------------------ tools
+
+TOOL_CASES = [pytest.param(cell, marks=pytest.mark.xfail(
+                  strict=True, reason="Icarus 13 warns 'Timing checks are not supported' "
+                                      "on every $setuphold with -gspecify"))
+              if cell == "clDAND2" else cell for cell in OWN_CELLS]
+
+
+@pytest.mark.parametrize("cell", TOOL_CASES)
+def test_icarus_reads_without_warning(tmp_path, cell):
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    verilog.write(OWN, tmp_path, [cell])
+    result = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "out.vvp"),
+                             str(tmp_path / f"{cell}.v")], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout + result.stderr == ""
+
+
+@pytest.mark.parametrize("cell", OWN_CELLS + ["forms"])
+def test_yosys_reads_without_warning(tmp_path, cell):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    if cell == "forms":
+        verilog.write(FORMS, tmp_path, FORM_CELLS)
+        files = [str(tmp_path / f"{name}.v") for name in FORM_CELLS]
+    else:
+        verilog.write(OWN, tmp_path, [cell])
+        files = [str(tmp_path / f"{cell}.v")]
+    result = subprocess.run(["yosys", "-q", "-p", "read_verilog -specify " + " ".join(files)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout + result.stderr == ""
+
+
+def test_icarus_edge_paths_delay_the_domino_output(tmp_path):
+    verilog.write(OWN, tmp_path, ["clDAND2"])
+    bench = tmp_path / "bench.v"
+    bench.write_text(
+        "`timescale 1ps/1ps\n"
+        "module bench;\n"
+        "  reg CK = 0, A = 1, B = 1; wire Y;\n"
+        "  clDAND2 dut (.A(A), .B(B), .CK(CK), .Y(Y));\n"
+        "  always @(Y) $display(\"%0t %b\", $time, Y);\n"
+        "  initial begin #1000 CK = 1; #1000 CK = 0; #1000 A = 0; #500 CK = 1;\n"
+        "    #500 A = 1; #1000 $finish; end\n"
+        "endmodule\n")
+    compiled = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(compiled), str(bench),
+                    str(tmp_path / "clDAND2.v")], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True,
+                            check=True)
+    events = [line.split() for line in result.stdout.splitlines() if "$finish" not in line]
+    changes = [(int(time), value) for time, value in events]
+    assert (1000 + 120, "1") in changes
+    assert (2000 + 80, "0") in changes
+    assert (4000 + 90, "1") in changes
+
+
+# ------------------------------------------------------------------ refusals
+
+@pytest.mark.parametrize("library, cell, words", [
+    (OWN,                                  "clNAND2",       "no cell clNAND2"),
+    (CASES / "own_missing_typ.lib",        "clDAND2",       "has no cell_rise or cell_fall table"),
+    (CASES / "own_missing_typ.lib",        "clSETUP",       "has no rise_ or fall_constraint"),
+    (CASES / "own_garbled_typ.lib",        "clINV_2",       "do not fit index_1 by index_2"),
+    (CASES / "garbled/unclosed_group.lib", "clINV_2",       "is not closed"),
+    (CASES / "none_typ.lib",               "clINV_2",       "no such file"),
+    (CASES / "verilog_refused_typ.lib",    "clRECOVERY",    "recovery_rising on input R"),
+    (CASES / "verilog_refused_typ.lib",    "clPULSE",       "min_pulse_width_low on CK"),
+    (CASES / "verilog_refused_typ.lib",    "clUNKNOWN_PIN", "names Z, which is not an input"),
+    (CASES / "verilog_refused_typ.lib",    "clUNBALANCED",  "unbalanced parentheses"),
+    (CASES / "verilog_refused_typ.lib",    "clNO_FUNCTION", "output Y has no function"),
+    (CASES / "verilog_refused_typ.lib",    "clINOUT",       "direction inout"),
+    (CASES / "verilog_refused_typ.lib",    "clTWO_SETUPS",  "two setup tables for D"),
+    (CASES / "verilog_refused_typ.lib",    "clRELATED_OUTPUT", "related_pin Z of Y"),
+])
+def test_refusal(tmp_path, capsys, library, cell, words):
+    code = verilog.main(["--lib", str(library), "--out", str(tmp_path / "out"), cell])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert words in captured.err
+    assert not (tmp_path / "out").exists()
+
+
+def test_one_refused_cell_writes_no_file(tmp_path, capsys):
+    code = verilog.main(["--lib", str(CASES / "own_missing_typ.lib"), "--out", str(tmp_path),
+                         "clINV_2", "clDAND2"])
+    assert code == 1
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_single_table_arc_of_a_static_cell(tmp_path):
+    # clINV_2 of this case has cell_rise only, which the model takes for both edges.
+    verilog.write(CASES / "own_missing_typ.lib", tmp_path, ["clINV_2"])
+    text = (tmp_path / "clINV_2.v").read_text()
+    assert "(A => Y) = 90;" in text
