@@ -29,6 +29,14 @@ def area(name, template_path=template.DEFAULT):
     return round(sites * data["site"]["width"] * data["site"]["height"], 6)
 
 
+def cores():
+    """Cores this process may run on, which taskset and CI runners can narrow."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def _run_task(plan, task):
     start = time.monotonic()
     task.work(task)
@@ -41,7 +49,7 @@ def characterise(names, processes, settings_path=None, out=OUT, work=WORK, worke
     Liberty file a corner. Returns the report."""
     settings = load(settings_path) if settings_path else load()
     corners = [ngspice.corner(process) for process in processes]
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     work, out = Path(work), Path(out)
     if work.exists():
         shutil.rmtree(work)

@@ -19,7 +19,7 @@ def main(argv=None):
                         help="corner by process (default: tt and ss)")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--work", default=str(WORK))
-    parser.add_argument("--workers", type=int, default=0, help="default: the core count")
+    parser.add_argument("--workers", type=int, default=0, help="default: the cores this process may use")
     arguments = parser.parse_args(argv)
 
     try:

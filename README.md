@@ -86,7 +86,7 @@ A script places a variant with `cladomo.library.create(layout, "clFILL", {"sites
 
 The characteriser `python3 -m cladomo.characterise` (`make lib`) writes `build/lib/cladomo_typ_1p20V_25C.lib` and `build/lib/cladomo_slow_1p08V_125C.lib` from ngspice runs on `build/extracted/CELL.spice`, the netlist that `signoff extract` writes and that signoff simulates. The corners are read from the locked limits file, and the kit's corner models are used. The settings (index grids, thresholds, transient settings and the setup search) are held in `char/cladomo.toml`.
 
-Each cell and corner gets decks with a `.control` loop over its index grid, so that the models load once a deck. A pool of workers runs them, one ngspice process with one thread each in its own folder under `build/char/`, and the pool size is the core count. Inputs are driven by a straight ramp whose 0% to 100% time is the 20% to 80% slew divided by 0.6, and delays are taken at 50% of VDD, as in the kit's Liberty. A failed or garbled ngspice run, a missing netlist or a missing figure stops the characterisation, and no Liberty file is written.
+Each cell and corner gets decks with a `.control` loop over its index grid, so that the models load once a deck. A pool of workers runs them, one ngspice process with one thread each in its own folder under `build/char/`, and the pool size is the number of cores that the process may use (taskset and CI runners can narrow it). Inputs are driven by a straight ramp whose 0% to 100% time is the 20% to 80% slew divided by 0.6, and delays are taken at 50% of VDD, as in the kit's Liberty. A failed or garbled ngspice run, a missing netlist or a missing figure stops the characterisation, and no Liberty file is written.
 
 The grids are subsets of the kit's own indices, so that the project's cells can be compared with the kit's at shared points. They are listed below.
 
@@ -136,7 +136,7 @@ The folders are listed below.
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, held equal to the built ones by signoff's rebuilt check (`make update-lef`, `make update-lib` and `make update-verilog` refresh them) |
 | `benches/` | the stated benches (`tie`, `tap`, `fill`, `kit`), the setup bench, the clDAND2 delay deck and the second review's decks |
 | `signoff/` | `cladomo.toml`, the locked limits files and `pending` |
-| `doc/` | the project's design review and the results of the last sign-off run |
+| `doc/` | the project's design review and the results of a named sign-off run (`doc/results.md`) |
 | `tests/` | pytest tests, `tests/cases/` and `tests/faults/` |
 
 ## 9. Status
