@@ -3,15 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import csv
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from cladomo import compare, libparse, ngspice
+from tests import benchrun
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "kit"
@@ -41,14 +39,7 @@ PRECHARGE_STATES = {"!CK&A&B", "!CK&!A&B", "!CK&A&!B", "!CK&!A&!B"}
 # ------------------------------------------------------------------ driver call
 
 def header_text(corner):
-    # signoff's header holds a comment line, the kit's .lib lines, the seed,
-    # the temperature and vdd. Only the low-voltage MOS library is loaded here.
-    models = ngspice.MODELS.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    return (f"* {corner.name}\n"
-            f".lib {models} {corner.section}\n"
-            ".option seed=1\n"
-            f".temp {corner.temp:g}\n"
-            f".param vdd={corner.vdd:g}\n")
+    return benchrun.header_text(corner, seed=True)
 
 
 def extracted(cells=CELLS):
@@ -57,36 +48,9 @@ def extracted(cells=CELLS):
 
 def drive(folder, netlists, process="tt", header=None, kit=None, path=None, unset=None,
           settings=None):
-    """Runs the driver as signoff does, in a run folder of its own.
-
-    The netlists are joined into one file, as signoff joins a bench's cells.
-    No netlist, or a header of False, leaves that file unwritten.
-    """
-    corner = ngspice.corner(process)
-    folder.mkdir(parents=True)
-    header_file = folder / "header.spice"
-    if header is not False:
-        header_file.write_text(header if header is not None else header_text(corner))
-
-    netlist_file = folder / "cells.spice"
-    if netlists:
-        texts = [Path(netlist).read_text() for netlist in netlists]
-        netlist_file.write_text("* The cells of bench kit\n" + "\n".join(texts))
-
-    env = {key: value for key, value in os.environ.items()
-           if not key.startswith("SIGNOFF_") and key != "SPICE_USERINIT_DIR"}
-    env.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header_file),
-               SIGNOFF_NETLIST=str(netlist_file), SIGNOFF_CORNER=corner.name,
-               SIGNOFF_PROCESS=corner.process, SIGNOFF_VDD=f"{corner.vdd:g}",
-               SIGNOFF_TEMP=f"{corner.temp:g}", SIGNOFF_SEED="1")
-    env.update(settings or {})
-    if unset is not None:
-        del env[unset]
-    if path is not None:
-        env["PATH"] = f"{path}{os.pathsep}{env['PATH']}"
     arguments = ["--kit", str(kit)] if kit is not None else []
-    return subprocess.run([sys.executable, str(DRIVER), *arguments], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
+    return benchrun.run(DRIVER, arguments, folder, netlists, "kit", process=process, header=header,
+                        path=path, unset=unset, settings=settings, seed="1")
 
 
 def figures(completed):

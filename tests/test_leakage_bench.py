@@ -2,15 +2,13 @@
 # test_leakage_bench.py    clTAP and clFILL leakage driver
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from cladomo import ngspice
+from tests import benchrun
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "leakage"
@@ -25,49 +23,13 @@ LEAK_LINE = re.compile(r"^leak_pa = (\S+)$", re.MULTILINE)
 # ------------------------------------------------------------------ driver call
 
 def header_text(corner):
-    # signoff's header is a file of .lib, .include, .option, .temp and .param
-    # lines for the corner, after a comment line, and the driver only includes
-    # it. This one holds the low-voltage MOS models, the temperature and vdd.
-    # The .lib path is written out in full because ngspice 45 drops a
-    # $PDK_ROOT .lib line that follows a comment line.
-    models = ngspice.MODELS.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    return (f"* {corner.name}\n"
-            f".lib {models} {corner.section}\n"
-            f".temp {corner.temp:g}\n"
-            f".param vdd={corner.vdd:g}\n")
+    return benchrun.header_text(corner)
 
 
 def drive(tmp_path, netlists, cells=("clTAP",), process="tt", header=None, path=None,
           unset=None):
-    """Runs the driver as signoff does, in a run folder of its own.
-
-    The netlists are joined into one file, as signoff joins a bench's cells.
-    No netlist, or a header of False, leaves that file unwritten.
-    """
-    corner = ngspice.corner(process)
-    folder = tmp_path / "run"
-    folder.mkdir()
-    header_file = folder / "header.spice"
-    if header is not False:
-        header_file.write_text(header if header is not None else header_text(corner))
-
-    netlist_file = folder / "cells.spice"
-    if netlists:
-        texts = [Path(netlist).read_text() for netlist in netlists]
-        netlist_file.write_text("* The cells of bench leakage\n" + "\n".join(texts))
-
-    env = {key: value for key, value in os.environ.items()
-           if not key.startswith("SIGNOFF_") and key != "SPICE_USERINIT_DIR"}
-    env.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header_file),
-               SIGNOFF_NETLIST=str(netlist_file), SIGNOFF_CORNER=corner.name,
-               SIGNOFF_PROCESS=corner.process, SIGNOFF_VDD=f"{corner.vdd:g}",
-               SIGNOFF_TEMP=f"{corner.temp:g}", SIGNOFF_SEED="")
-    if unset is not None:
-        del env[unset]
-    if path is not None:
-        env["PATH"] = f"{path}{os.pathsep}{env['PATH']}"
-    return subprocess.run([sys.executable, str(DRIVER), *cells], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
+    return benchrun.run(DRIVER, list(cells), tmp_path / "run", netlists, "leakage", process=process,
+                        header=header, path=path, unset=unset)
 
 
 def leaks_pa(completed):

@@ -101,14 +101,9 @@ def _quiet_measures(prefix, pin, start, stop):
 
 # ------------------------------------------------------------------ switching arcs
 
-def switching(settings, cell, ports, inputs, outputs, vdd, pin, output, input_up, output_up, points,
-              title):
-    """Two edges of one pin a point, the other inputs held at the point's side state.
-
-    points holds (slew, load, side) with side a dict of the other inputs. The
-    first edge moves the pin up when input_up, and the output up when
-    output_up; the second edge moves both back.
-    """
+def _two_edges(settings, inputs, outputs, vdd, pin, levels, points):
+    """Timing of a pin that moves through levels with two edges a point, the other
+    inputs held at the point's side state; points hold (slew, load, side)."""
     shapes = {name: [] for name in inputs}
     stops, steps = [], []
     pre = {"pre1": []}
@@ -125,10 +120,27 @@ def switching(settings, cell, ports, inputs, outputs, vdd, pin, output, input_up
             loads[name].append(load)
         for name in inputs:
             if name == pin:
-                levels = (0.0, vdd, 0.0) if input_up else (vdd, 0.0, vdd)
                 shapes[name].append((levels, (first, second), ramp))
             else:
                 shapes[name].append(_constant(vdd if side[name] else 0.0, (first, second), ramp))
+    return shapes, stops, steps, pre, loads
+
+
+def _windows(drive, stops, point):
+    first, second = drive.edges[point]
+    return second - first, stops[point] - second
+
+
+def switching(settings, cell, ports, inputs, outputs, vdd, pin, output, input_up, output_up, points,
+              title):
+    """Two edges of one pin a point, the other inputs held at the point's side state.
+
+    points holds (slew, load, side) with side a dict of the other inputs. The
+    first edge moves the pin up when input_up, and the output up when
+    output_up; the second edge moves both back.
+    """
+    levels = (0.0, vdd, 0.0) if input_up else (vdd, 0.0, vdd)
+    shapes, stops, steps, pre, loads = _two_edges(settings, inputs, outputs, vdd, pin, levels, points)
 
     key = pin.lower()
     measures = (_edge_measures("1", pin, output, f"{key}_e1", f"{key}_e2", input_up, output_up,
@@ -137,12 +149,12 @@ def switching(settings, cell, ports, inputs, outputs, vdd, pin, output, input_up
                                  settings, vdd))
     job = Job(title, cell, ports, vdd, _drives(inputs, shapes), loads, stops, steps, pre, measures,
               settings.method, settings.reltol)
+    pin_drive = next(drive for drive in job.drives if drive.pin == pin)
 
     def figures_of(figures):
         results = []
         for point, (slew, load, side) in enumerate(points):
-            window1 = job.drives[0].edges[point][1] - job.drives[0].edges[point][0]
-            window2 = stops[point] - job.drives[0].edges[point][1]
+            window1, window2 = _windows(pin_drive, stops, point)
             first = _edge(figures, "1", point, output_up, load, window1, vdd)
             second = _edge(figures, "2", point, not output_up, load, window2, vdd)
             results.append((first, second))
@@ -205,25 +217,8 @@ def late_input(settings, cell, ports, inputs, outputs, vdd, clock, pin, output, 
 
 def quiet(settings, cell, ports, inputs, outputs, vdd, pin, points, title):
     """The pin rises and falls while every output holds; points hold (slew, load, side)."""
-    shapes = {name: [] for name in inputs}
-    stops, steps = [], []
-    pre = {"pre1": []}
-    loads = {name: [] for name in outputs}
-    for slew, load, side in points:
-        ramp = settings.ramp(slew)
-        hold = settings.settle_time(load) + ramp
-        first = settings.first_edge
-        second = first + ramp + hold
-        stops.append(second + ramp + hold)
-        steps.append(settings.step(ramp))
-        pre["pre1"].append(first - PRE_EDGE)
-        for name in outputs:
-            loads[name].append(load)
-        for name in inputs:
-            if name == pin:
-                shapes[name].append(((0.0, vdd, 0.0), (first, second), ramp))
-            else:
-                shapes[name].append(_constant(vdd if side[name] else 0.0, (first, second), ramp))
+    shapes, stops, steps, pre, loads = _two_edges(settings, inputs, outputs, vdd, pin, (0.0, vdd, 0.0),
+                                                  points)
 
     key = pin.lower()
     measures = _quiet_measures("1", pin, f"{key}_e1", f"{key}_e2") + \
@@ -235,8 +230,7 @@ def quiet(settings, cell, ports, inputs, outputs, vdd, pin, points, title):
     def figures_of(figures):
         results = []
         for point in range(len(points)):
-            first, second = pin_drive.edges[point]
-            windows = {"1": second - first, "2": stops[point] - second}
+            windows = dict(zip(("1", "2"), _windows(pin_drive, stops, point)))
             energies, charges = [], []
             for prefix, window in windows.items():
                 names = [f"q{prefix}_{point}", f"leak1_{point}", f"qin{prefix}_{point}"]
