@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from cladomo.characterise.deck import Drive, Job, Measure, source_name
+from cladomo.characterise.deck import Drive, Job, Measure, header, source_name
 
 PRE_EDGE = 0.1e-9
 INPUT_SETTLE = 0.5e-9
@@ -312,10 +312,7 @@ def step_grid(window, step):
 
 def threshold_text(cell, ports, inputs, vdd, clock, output, node):
     """A DC sweep of the dynamic node with the clock high and every data input low."""
-    lines = [f"{cell} output stage threshold of {output}", ".include corner.spi",
-             f".include {cell}.spice", ""]
-    lines.append(f"xdut {' '.join(port.lower() if port != 'VSS' else '0' for port in ports)} {cell}")
-    lines.append(f"vvdd vdd 0 {vdd:.12g}")
+    lines = header(f"{cell} output stage threshold of {output}", cell, ports, vdd)
     for name in inputs:
         lines.append(f"{source_name(name)} {name.lower()} 0 dc {vdd if name == clock else 0:.12g}")
     lines.append(f"vnode xdut.{node.lower()} 0 dc 0")

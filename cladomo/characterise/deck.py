@@ -114,6 +114,13 @@ def load_name(pin):
     return f"c{pin.lower()}"
 
 
+def header(title, cell, ports, vdd):
+    """Title, includes, the cell as xdut with VSS at node 0, and the supply."""
+    return [title, ".include corner.spi", f".include {cell}.spice", "",
+            f"xdut {' '.join(port.lower() if port != 'VSS' else '0' for port in ports)} {cell}",
+            f"vvdd vdd 0 {_number(vdd)}"]
+
+
 def text(job):
     """The deck of a job, for cladomo.ngspice.run_text."""
     count = job.points
@@ -125,9 +132,7 @@ def text(job):
     if len(names) != len(job.measures):
         raise DeckError(f"{job.title}: a measure name is used twice")
 
-    lines = [f"{job.title}", ".include corner.spi", f".include {job.cell}.spice", ""]
-    lines.append(f"xdut {' '.join(port.lower() if port != 'VSS' else '0' for port in job.ports)} {job.cell}")
-    lines.append(f"vvdd vdd 0 {_number(job.vdd)}")
+    lines = header(job.title, job.cell, job.ports, job.vdd)
     for drive in job.drives:
         lines.append(f"{source_name(drive.pin)} {drive.pin.lower()} 0 pwl(0 0 1 0)")
     for pin in job.loads:
@@ -200,9 +205,7 @@ class OperatingPoints:
 def op_text(job):
     if not job.states:
         raise DeckError(f"{job.title}: no state")
-    lines = [f"{job.title}", ".include corner.spi", f".include {job.cell}.spice", ""]
-    lines.append(f"xdut {' '.join(port.lower() if port != 'VSS' else '0' for port in job.ports)} {job.cell}")
-    lines.append(f"vvdd vdd 0 {_number(job.vdd)}")
+    lines = header(job.title, job.cell, job.ports, job.vdd)
     for pin in job.inputs:
         lines.append(f"{source_name(pin)} {pin.lower()} 0 dc 0")
     lines += ["", ".control", "set num_threads=1", f"set numdgt={PRECISION}"]
