@@ -80,7 +80,7 @@ def check_corner(library, corner):
 
 # Points are matched to ten significant digits, so that a grid scaled from
 # ps or fF still meets the same grid written in ns or pF.
-def _key(value):
+def point_key(value):
     return float(f"{value:.10g}")
 
 
@@ -101,7 +101,7 @@ def grid(library, arc, kind):
 
     time = libparse.unit(library, "time_unit", "s") / 1e-9
     load = libparse.unit(library, "capacitive_load_unit", "f") / 1e-12
-    return {(_key(slew * time), _key(cap * load)): rows[i][j] * time
+    return {(point_key(slew * time), point_key(cap * load)): rows[i][j] * time
             for i, slew in enumerate(slews) for j, cap in enumerate(loads)}
 
 

@@ -113,6 +113,48 @@ def spice_from_cdl(text):
     return "\n".join(lines) + "\n"
 
 
+def subcircuit_ports(path):
+    """Ports of every subcircuit of a netlist file, by upper-case name.
+
+    Continuation lines are joined, and parameters after the ports are left out.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"netlist {path} is missing")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as failure:
+        raise NgspiceError(f"netlist {path} cannot be read ({failure})") from failure
+
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1][1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append([number, stripped])
+
+    found = {}
+    inside = None
+    for number, line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside is not None:
+                raise NgspiceError(f"{path}:{number}: .subckt inside subcircuit {inside}")
+            if len(words) < 2:
+                raise NgspiceError(f"{path}:{number}: .subckt without a name")
+            inside = words[1]
+            found[inside.upper()] = [word.upper() for word in words[2:] if "=" not in word]
+        elif keyword == ".ends":
+            if inside is None:
+                raise NgspiceError(f"{path}:{number}: .ends outside a subcircuit")
+            inside = None
+    if inside is not None:
+        raise NgspiceError(f"{path}: subcircuit {inside} has no .ends")
+    return found
+
+
 def cell_netlist(path, cell):
     """SPICE text of a CDL schematic or a SPICE netlist that defines the cell."""
     path = Path(path)
@@ -249,14 +291,34 @@ def run_text(text, name, netlists, setting, folder, figures):
 
 
 def _execute(copy, deck, setting, figures):
+    found, seconds = _ngspice(copy, figures)
+    return Run(deck, setting, copy.parent, round(seconds, 2), found)
+
+
+def run_written(text, name, folder, figures):
+    """Runs a deck that includes its own models and netlists, in a folder of its own.
+
+    Only the kit's .spiceinit is added beside it. Returns the figures.
+    """
+    folder = Path(folder)
+    _, spiceinit, _ = environment()
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / name).write_text(text)
+    return _ngspice(folder / name, figures)[0]
+
+
+def _ngspice(copy, figures):
     program, _, env = environment()
     start = time.monotonic()
-    result = subprocess.run([program, "-b", copy.name], cwd=copy.parent, env=env,
-                            capture_output=True, text=True)
+    try:
+        result = subprocess.run([program, "-b", copy.name], cwd=copy.parent, env=env,
+                                capture_output=True, text=True)
+    except OSError as failure:
+        raise NgspiceError(f"ngspice could not start: {failure}") from failure
     seconds = time.monotonic() - start
     (copy.parent / "stdout.txt").write_text(result.stdout)
     (copy.parent / "stderr.txt").write_text(result.stderr)
 
     check_output(result.stdout, result.stderr, result.returncode)
-    return Run(deck, setting, copy.parent, round(seconds, 2),
-               parse_figures(result.stdout, figures))
+    return parse_figures(result.stdout, figures), seconds

@@ -326,3 +326,23 @@ def test_inverter_arc_against_a_hand_calculation(tmp_path):
     assert fall_table == pytest.approx(fall_estimate, rel=0.15)
     # The pMOS pair is the weaker one, and a swapped edge inverts this ratio.
     assert rise_table / fall_table == pytest.approx(rise_estimate / fall_estimate, rel=0.05)
+
+
+# ------------------------------------------------------------------ setup over outputs
+
+def setup_timing(values):
+    table = liberty.Table((1e-11, 2e-11), (2e-10,), [[value] for value in values], ())
+    return liberty.Timing("CK", "setup_rising", {"fall_constraint": table})
+
+
+@pytest.mark.parametrize("first, second", [((-80e-12, -60e-12), (-70e-12, -90e-12)),
+                                           ((-70e-12, -90e-12), (-80e-12, -60e-12))])
+def test_setup_takes_the_greatest_over_outputs_in_both_orders(first, second):
+    results = {("constraint", "A", "X"): setup_timing(first), ("constraint", "A", "Y"): setup_timing(second)}
+    merged = cells._latest_setup(FakePlan({}), "A", results)
+    assert merged.tables["fall_constraint"].values == [[-70e-12], [-60e-12]]
+
+
+def test_setup_missing_fails():
+    with pytest.raises(cells.CellError, match="no setup constraint"):
+        cells._latest_setup(FakePlan({}), "A", {})

@@ -8,8 +8,6 @@ import csv
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -26,7 +24,7 @@ from cladomo import compare, libparse, ngspice  # noqa: E402
 from cladomo.characterise import arcs, deck, settings  # noqa: E402
 
 DECK = "deck.sp"
-LOG = "ngspice.log"
+LOG = "stdout.txt"
 POINTS = "kit_points.csv"
 LEF = ROOT / "lef" / "{cell}.lef"
 SUPPLIES = ("VDD", "VSS")
@@ -158,7 +156,7 @@ def kit_delays(library, comparison, grid):
             raise KitError(f"kit library: {failure}") from failure
         delays = {}
         for slew, load in ours:
-            key = (point_key(slew / 1e-9), point_key(load / 1e-12))
+            key = (compare.point_key(slew / 1e-9), compare.point_key(load / 1e-12))
             if key not in table:
                 continue
             if table[key] <= 0:
@@ -170,11 +168,6 @@ def kit_delays(library, comparison, grid):
                            f"grid {grid.name} of {comparison.cell}")
         found[own_kind] = delays
     return found
-
-
-def point_key(value):
-    # Matched to ten digits, as cladomo.compare matches table points.
-    return float(f"{value:.10g}")
 
 
 def kit_leakage_states(library, comparison):
@@ -223,42 +216,10 @@ def kit_area(library, comparison):
 # ------------------------------------------------------------------ own cells
 
 def subcircuit_ports(path):
-    """Ports of every subcircuit in the netlist, by upper-case name."""
-    path = Path(path)
-    if not path.is_file():
-        raise KitError(f"netlist {path} is missing")
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as failure:
-        raise KitError(f"netlist {path} cannot be read ({failure})") from failure
-
-    lines = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1][1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            lines.append([number, stripped])
-
-    found = {}
-    inside = None
-    for number, line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if inside is not None:
-                raise KitError(f"{path}:{number}: .subckt inside subcircuit {inside}")
-            if len(words) < 2:
-                raise KitError(f"{path}:{number}: .subckt without a name")
-            inside = words[1]
-            found[inside.upper()] = [word.upper() for word in words[2:] if "=" not in word]
-        elif keyword == ".ends":
-            if inside is None:
-                raise KitError(f"{path}:{number}: .ends outside a subcircuit")
-            inside = None
-    if inside is not None:
-        raise KitError(f"{path}: subcircuit {inside} has no .ends")
-    return found
+        return ngspice.subcircuit_ports(path)
+    except ngspice.NgspiceError as failure:
+        raise KitError(str(failure)) from failure
 
 
 def cell_ports(found, path, comparison):
@@ -306,20 +267,9 @@ def deck_text(written, cell, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def execute(run, folder, program, spiceinit, env):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / DECK).write_text(run.text)
+def execute(run, folder):
     try:
-        completed = subprocess.run([program, "-b", DECK], cwd=folder, env=env,
-                                   capture_output=True, text=True)
-    except OSError as failure:
-        run.failure = f"{run.label}: ngspice could not start ({failure})"
-        return run
-    (folder / LOG).write_text(completed.stdout + completed.stderr)
-    try:
-        ngspice.check_output(completed.stdout, completed.stderr, completed.returncode)
-        run.figures = ngspice.parse_figures(completed.stdout, run.names)
+        run.figures = ngspice.run_written(run.text, DECK, folder, run.names)
     except ngspice.NgspiceError as failure:
         run.failure = f"{run.label}: {failure} (see {folder / LOG})"
     return run
@@ -327,12 +277,12 @@ def execute(run, folder, program, spiceinit, env):
 
 def execute_all(runs, folder):
     try:
-        program, spiceinit, env = ngspice.environment()
+        ngspice.environment()
     except ngspice.NgspiceError as failure:
         raise KitError(str(failure)) from failure
     workers = max(1, min(len(runs), len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(lambda run: execute(run, folder / run.label, program, spiceinit, env), runs))
+        list(pool.map(lambda run: execute(run, folder / run.label), runs))
     failures = [run.failure for run in runs if run.failure]
     if failures:
         raise KitError("\n".join(failures))

@@ -7,8 +7,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,7 +22,7 @@ from cladomo import ngspice  # noqa: E402
 
 FIGURE = "leak_pa"
 DECK = "leakage.sp"
-LOG = "ngspice.log"
+LOG = "stdout.txt"
 SUPPLY = "VDD"
 GROUND = "VSS"
 SUPPLY_TOLERANCE_V = 1e-6
@@ -253,23 +251,11 @@ def simulate(accounts, header, netlist, vdd, folder):
     """Operating point with VDD at the corner's voltage; each cell's current in pA."""
     if not Path(header).is_file():
         raise LeakageError(f"header {header} is missing")
-    try:
-        program, spiceinit, env = ngspice.environment()
-    except ngspice.NgspiceError as failure:
-        raise LeakageError(str(failure)) from failure
-
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / DECK).write_text(deck_text(accounts, Path(header).resolve(),
-                                         Path(netlist).resolve(), vdd))
-    completed = subprocess.run([program, "-b", DECK], cwd=folder, env=env,
-                               capture_output=True, text=True)
-    (folder / LOG).write_text(completed.stdout + completed.stderr)
-
     names = [f"{kind}_{index}" for index in range(1, len(accounts) + 1)
              for kind in ("drawn_a", "supply_v")]
+    text = deck_text(accounts, Path(header).resolve(), Path(netlist).resolve(), vdd)
     try:
-        ngspice.check_output(completed.stdout, completed.stderr, completed.returncode)
-        figures = ngspice.parse_figures(completed.stdout, names)
+        figures = ngspice.run_written(text, DECK, folder, names)
     except ngspice.NgspiceError as failure:
         raise LeakageError(f"{failure} (see {folder / LOG})") from failure
 

@@ -186,19 +186,13 @@ def _pick_edges(plan, task, pin, output, positive, sides, grid, what):
 
 # ------------------------------------------------------------------ domino cells
 
-def _full_state(cell, data_state, clock_value):
-    return {cell.clock: clock_value, **data_state}
-
-
 def _clock_arcs(plan, cell, data, output, task):
     settings, vdd = plan.settings, plan.corner.vdd
     grid = settings.grids[cell.grid]
     candidates = logic.minimal_true(cell.functions[output], data)
     if not candidates:
         raise CellError(f"{plan.cell}: {output} is never true")
-    sides = [_full_state(cell, state, 0)for state in candidates]
-    sides = [{pin: state[pin] for pin in plan.inputs if pin != cell.clock} for state in sides]
-    rise_side, fall_side = _pick_edges(plan, task, cell.clock, output, True, sides, grid,
+    rise_side, fall_side = _pick_edges(plan, task, cell.clock, output, True, candidates, grid,
                                        f"evaluate and precharge of {output}")
     tables = {}
     for side in {logic.condition(rise_side): rise_side, logic.condition(fall_side): fall_side}.values():
@@ -303,10 +297,9 @@ def _setup(plan, cell, data, pin, output, task):
         found[index] = search_at(index, side, search.around(neighbour.value, settings.bracket))
 
     values = [[found[index].value] for index in range(len(grid.slews))]
-    plan.keep(("constraint", pin), Timing(cell.clock, "setup_rising", {
+    plan.keep(("constraint", pin, output), Timing(cell.clock, "setup_rising", {
         "fall_constraint": Table(grid.slews, (grid.clock_slew,), values,
                                  ("constrained_pin_transition", "related_pin_transition"))}))
-    plan.keep(("brackets", pin), {index: item.bracket for index, item in found.items()})
 
 
 # ------------------------------------------------------------------ pins and leakage
@@ -400,6 +393,17 @@ def _leakage(plan, cell, task):
 
 # ------------------------------------------------------------------ assembly
 
+def _latest_setup(plan, pin, results):
+    """The pin's setup table, entry by entry the greatest over the outputs it reaches."""
+    found = [results[key] for key in results if key[:2] == ("constraint", pin)]
+    if not found:
+        raise CellError(f"{plan.cell} at {plan.corner.name}: no setup constraint for {pin}")
+    first = found[0].tables["fall_constraint"]
+    values = [[max(timing.tables["fall_constraint"].values[row][0] for timing in found)]
+              for row in range(len(first.values))]
+    return Timing(found[0].related, found[0].kind, {
+        "fall_constraint": Table(first.index_1, first.index_2, values, first.variables)})
+
 def model(plan):
     """The Liberty cell of a finished plan; every figure that its kind needs must be there."""
     cell = plan.settings.cells[plan.cell]
@@ -423,11 +427,7 @@ def model(plan):
         if ("quiet", pin) in results:
             entry.powers.append(results[("quiet", pin)])
         if cell.kind == "domino" and pin != cell.clock:
-            for output in plan.outputs:
-                if ("constraint", pin) in results:
-                    entry.timings.append(results[("constraint", pin)])
-            if not entry.timings:
-                raise CellError(f"{plan.cell}: input {pin} has no setup constraint")
+            entry.timings.append(_latest_setup(plan, pin, results))
         built.pins.append(entry)
 
     for output in plan.outputs:

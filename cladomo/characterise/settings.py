@@ -3,17 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import math
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from cladomo import ngspice
 from cladomo.characterise.logic import Function, LogicError
 
 ROOT = Path(__file__).resolve().parents[2]
 DEFAULT = ROOT / "char" / "cladomo.toml"
 KINDS = ("static", "domino", "tie", "tap", "fill")
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -264,15 +263,17 @@ def load(path=DEFAULT):
 # ------------------------------------------------------------------ netlist ports
 
 def ports(netlist, cell):
-    """The port order of the cell's subcircuit in its netlist."""
+    """The port order of the cell's subcircuit in its netlist, in upper case."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SettingsError(f"{cell}: netlist {netlist} is missing; run make extract")
-    for name, rest in SUBCKT.findall(netlist.read_text(errors="replace")):
-        if name == cell:
-            found = rest.split()
-            missing = [supply for supply in SUPPLIES if supply not in found]
-            if missing:
-                raise SettingsError(f"{cell}: netlist {netlist} has no port {', '.join(missing)}")
-            return found
-    raise SettingsError(f"{cell}: netlist {netlist} does not define subcircuit {cell}")
+    try:
+        found = ngspice.subcircuit_ports(netlist).get(cell.upper())
+    except ngspice.NgspiceError as failure:
+        raise SettingsError(f"{cell}: {failure}") from failure
+    if found is None:
+        raise SettingsError(f"{cell}: netlist {netlist} does not define subcircuit {cell}")
+    missing = [supply for supply in SUPPLIES if supply not in found]
+    if missing:
+        raise SettingsError(f"{cell}: netlist {netlist} has no port {', '.join(missing)}")
+    return found
