@@ -4,6 +4,7 @@
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+KLAYOUT  ?= klayout
 BUILD    := build
 TEMPLATE := template/cladomo_row.toml
 CELLS    := $(shell $(PYTHON) -m cladomo.cells.registry)
@@ -24,8 +25,8 @@ CHARACTERISER := $(wildcard cladomo/characterise/*.py) cladomo/ngspice.py char/c
 TYPICAL   := $(BUILD)/lib/cladomo_typ_1p20V_25C.lib
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all views gds lef extract lib verilog models compare setup-bench test signoff check update-lef \
-        update-lib update-verilog clean
+.PHONY: all views gds lef extract lib verilog models compare template setup-bench test signoff check \
+        update-lef update-lib update-verilog clean
 
 # ------------------------------------------------------------------ views
 
@@ -78,6 +79,20 @@ update-verilog: verilog
 	cp $(VERILOG) verilog/
 
 # ------------------------------------------------------------------ checks
+
+# The deck takes the template's values as -rd arguments and types none of them.
+# Given TEMPLATE_NETLIST (signoff's bench passes its own), it judges the layouts
+# of the subcircuits in that netlist instead of every registry cell.
+TEMPLATE_DECK    := rules/cladomo_template.lydrc
+TEMPLATE_NETLIST ?=
+TEMPLATE_CELLS   := $(if $(TEMPLATE_NETLIST),$(shell sed -n 's/^\.subckt[[:space:]]\+\([^[:space:]]\+\).*/\1/Ip' $(TEMPLATE_NETLIST)),$(CELLS))
+TEMPLATE_GDS     ?= $(TEMPLATE_CELLS:%=$(BUILD)/gds/%.gds)
+TEMPLATE_REPORT  ?= $(BUILD)/template/cladomo_template.lyrdb
+
+template: $(TEMPLATE_GDS) $(TEMPLATE_DECK)
+	@mkdir -p $(dir $(TEMPLATE_REPORT))
+	@values=$$($(PYTHON) -m cladomo.template $(TEMPLATE)) || exit 1; \
+	$(KLAYOUT) -b -r $(TEMPLATE_DECK) $$values -rd gds="$(TEMPLATE_GDS)" -rd report=$(TEMPLATE_REPORT)
 
 # The bench tests read the extracted netlists.
 test: views extract models

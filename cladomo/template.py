@@ -2,7 +2,9 @@
 # template.py    row template loader and its rule checks
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -240,3 +242,49 @@ def check(t, tech):
     need(2 * t.edge_gatpoly >= rule("Gat.b") - eps, f"GatPoly edge margin is under half of Gat.b ({rule('Gat.b')})")
     need(2 * t.edge_metal1 >= rule("M1.b") - eps, f"Metal1 edge margin is under half of M1.b ({rule('M1.b')})")
     return problems
+
+
+# ------------------------------------------------------------------ rule deck values
+
+def deck_values(template, tech):
+    """Name and text of every value that the template rule deck takes as -rd."""
+    def layer(name, purpose):
+        number, datatype = tech.layer(name, purpose)
+        return f"{number}/{datatype}"
+
+    return [
+        ("site_width",     template.site_width),
+        ("row_height",     template.height),
+        ("rail_width",     template.rail_width),
+        ("m1_pitch",       template.m1_pitch),
+        ("pin_tracks",     ",".join(str(track) for track in template.pin_tracks)),
+        ("m2_offset",      template.m2_offset),
+        ("m2_pitch",       template.m2_pitch),
+        ("grid",           tech.grid),
+        ("via1_size",      tech.rule("V1.a")),
+        ("via1_enclosure", tech.rule("V1.c")),
+        ("via1_endcap",    tech.rule("V1.c1")),
+        ("metal1",         layer("Metal1", "drawing")),
+        ("metal1_pin",     layer("Metal1", "pin")),
+        ("metal1_text",    layer("Metal1", "text")),
+        ("boundary",       layer("prBoundary", "boundary")),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cladomo.template",
+                                     description="Print the row template's values as KLayout -rd arguments.")
+    parser.add_argument("template", nargs="?", default=str(DEFAULT))
+    args = parser.parse_args(argv)
+    try:
+        template = load(args.template)
+        values = deck_values(template, techfile.load(template.kit))
+    except (TemplateError, techfile.TechError) as error:
+        print(f"template: error: {error}", file=sys.stderr)
+        return 1
+    print(" ".join(f"-rd {name}={value}" for name, value in values))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -82,6 +82,11 @@ def test_signoff_cell_list_is_the_registry():
     assert registry.differences(signoff_library()["cells"], "signoff [library] cells") == []
 
 
+def test_template_bench_judges_every_registered_cell():
+    benches = {bench["name"]: bench for bench in tomllib.loads(SIGNOFF.read_text())["bench"]}
+    assert registry.differences(benches["template"]["cell"], "signoff template bench cells") == []
+
+
 def test_tap_cell_agrees_in_registry_template_and_signoff(row):
     assert registry.TAP == row.tap_cell == signoff_library()["tap"]
     assert [cell.name for cell in registry.CELLS if cell.role == "tap"] == [row.tap_cell]

@@ -437,3 +437,30 @@ def test_fractional_tap_spacing_fails(tmp_path, kit):
 
 def test_zero_site_width_fails(tmp_path, kit):
     load_error(tmp_path, kit, {("site", "width"): 0.0, ("metal2", "pitch"): 0.0})
+
+
+# ------------------------------------------------------------------ values for the rule deck
+
+def test_deck_values_command_prints_the_template(row, kit, capsys):
+    assert templatefile.main([]) == 0
+    words = capsys.readouterr().out.split()
+    assert words[0::2] == ["-rd"] * (len(words) // 2)
+    printed = dict(word.split("=", 1) for word in words[1::2])
+    assert printed == {name: str(value) for name, value in templatefile.deck_values(row, kit)}
+    assert printed["rail_width"] == str(row.rail_width) and printed["pin_tracks"] == "2,3,4,5,6"
+
+
+def test_deck_values_follow_an_edited_template(tmp_path, capsys):
+    path = write(tmp_path, edited({("metal1", "rail_width"): 0.27}))
+    assert templatefile.main([str(path)]) == 0
+    assert "-rd rail_width=0.27 " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", [None, "kit = [unclosed\n"])
+def test_deck_values_command_fails_on_a_missing_or_garbled_template(tmp_path, capsys, text):
+    path = tmp_path / "row.toml"
+    if text is not None:
+        path.write_text(text)
+    assert templatefile.main([str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "template: error:" in captured.err

@@ -50,6 +50,17 @@ A gate finger in the nMOS band starts at y = 0.27 um, not at the band edge, beca
 
 Every signal pin holds an on-grid Via1 landing on a pin track in a Metal2 column that no other pin of the cell reaches, so that the router can leave each pin in its own column. Tracks 1 and 7 are not pin tracks, because the Metal2 pads that a power grid's via stacks put over a rail come within 0.13 um of a landing there. `python3 -m cladomo.pins CELL ...` prints the landings and own columns of each pin.
 
+The KLayout Ruby deck `rules/cladomo_template.lydrc` checks the rules below on every row cell (`make template`). The Makefile passes the template's values, the kit's Via1 rule values and the layer numbers as `-rd` arguments, which `python3 -m cladomo.template` prints, so the deck holds none of them. The deck prints one line for each cell and pin and a last line `violations = N`, and it writes each marker to `build/template/cladomo_template.lyrdb` for KLayout's marker browser. A missing value, a missing or garbled GDS file, or a file without exactly one top cell stops the run, and no total is printed.
+
+| rule | marker | requirement |
+|---|---|---|
+| rail | the sliver of metal missing or extra | the Metal1 that runs the whole cell width within half a Metal1 pitch of a row edge is the rail width, centred on that edge, from side to side |
+| site | prBoundary | prBoundary is one rectangle, a whole number of sites wide and one row high |
+| origin | prBoundary | prBoundary starts at the cell origin |
+| pin | the pin's shapes | every labelled Metal1 pin that crosses no row edge holds a Via1 landing (V1.c on two sides, V1.c1 on the other two) centred on a crossing of a pin track and a Metal2 track, in a column where no other pin holds a landing on any of tracks 1 to 7 |
+
+A rail widened over part of its length is not flagged, because such a bump cannot be told from a strap to a device, but a rail narrowed or broken anywhere is. Each rule has planted cases just past its limit and a clean case at the limit, listed in tests/cases/template/cases.toml and drawn by `python3 tests/cases/template/template_cases.py [FOLDER]`. tests/test_template_deck.py runs the deck on each, and also on a missing file, a garbled file, an empty file, a file with two top cells and missing or garbled values, all of which must stop the run. The spec row template_rules takes its figure from the bench `template`, which runs `make template` on the cells of the netlist that signoff gives it, and the fault rail_narrow, a VSS rail one grid step narrow in every cell, must make that row fail.
+
 ## 4. Cells
 
 The release 1 cells are listed below with their widths against the width goal of the architecture. The area is the `CELL.area_um2` figure of `signoff run signoff/cladomo.toml`, and the own Metal2 columns are counted from the cell's left edge (column k at x = 0.24 + 0.48 k).
@@ -131,14 +142,15 @@ The folders are listed below.
 | `template/` | the row template |
 | `cladomo/` | the Python package: `tech.py`, `template.py`, `library.py`, `primitives/`, `cells/` (generators and registry), `gds.py`, `lef.py`, `pins.py`, `ngspice.py`, `tapcheck.py`, `characterise/`, `libparse.py`, `verilog.py`, `compare.py` |
 | `klayout/` | the macro that registers the library in the GUI |
+| `rules/` | `cladomo_template.lydrc`, the template rule deck |
 | `cells/` | the CDL schematic of each cell |
 | `char/` | the characterisation settings |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, held equal to the built ones by signoff's rebuilt check (`make update-lef`, `make update-lib` and `make update-verilog` refresh them) |
-| `benches/` | the stated benches (`tie`, `tap`, `fill`, `kit`), the setup bench, the clDAND2 delay deck and the second review's decks |
+| `benches/` | the stated benches (`tie`, `tap`, `fill`, `kit`; the bench `template` runs the rule deck), the setup bench, the clDAND2 delay deck and the second review's decks |
 | `signoff/` | `cladomo.toml`, the locked limits files and `pending` |
 | `doc/` | the project's design review and the results of a named sign-off run (`doc/results.md`) |
 | `tests/` | pytest tests, `tests/cases/` and `tests/faults/` |
 
 ## 9. Status
 
-`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original, rebuilt, liberty, logic and arcs pass for every release 1 cell, and the spec rows tie_powerup, tap_leakage and fill_leakage pass at both corners. The stretch row kit_inv2_delay is met and kit_dand2_delay is not (section 6 and `doc/results.md`). The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. The routed block and the template deck come with later work, and every such item stands in `signoff/pending`, as do the cells, spec rows and faults of the specification that are not built yet.
+`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original, rebuilt, liberty, logic and arcs pass for every release 1 cell, and the spec rows tie_powerup, tap_leakage, fill_leakage and template_rules pass (the first three at both corners). The stretch row kit_inv2_delay is met and kit_dand2_delay is not (section 6 and `doc/results.md`). The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. The routed block comes with later work, and every such item stands in `signoff/pending`, as do the cells, spec rows and faults of the specification that are not built yet.
