@@ -85,7 +85,7 @@ update-verilog: verilog
 # of the subcircuits in that netlist instead of every registry cell.
 TEMPLATE_DECK    := rules/cladomo_template.lydrc
 TEMPLATE_NETLIST ?=
-TEMPLATE_CELLS   := $(if $(TEMPLATE_NETLIST),$(shell sed -n 's/^\.subckt[[:space:]]\+\([^[:space:]]\+\).*/\1/Ip' $(TEMPLATE_NETLIST)),$(CELLS))
+TEMPLATE_CELLS   := $(if $(TEMPLATE_NETLIST),$(shell $(PYTHON) -m cladomo.cells.registry --netlist $(TEMPLATE_NETLIST)),$(CELLS))
 TEMPLATE_GDS     ?= $(TEMPLATE_CELLS:%=$(BUILD)/gds/%.gds)
 TEMPLATE_REPORT  ?= $(BUILD)/template/cladomo_template.lyrdb
 

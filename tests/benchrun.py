@@ -57,3 +57,12 @@ def run(driver, arguments, folder, netlists, bench, process="tt", header=None, p
         env["PATH"] = f"{path}{os.pathsep}{env['PATH']}"
     return subprocess.run([sys.executable, str(driver), *arguments], cwd=ROOT, env=env,
                           capture_output=True, text=True)
+
+
+def fake_ngspice(folder, script):
+    """A folder holding an ngspice that runs the given shell lines instead, to put first on PATH."""
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(f"#!/bin/sh\n{script}\n")
+    program.chmod(0o755)
+    return folder

@@ -66,14 +66,6 @@ def points(folder):
         return list(csv.DictReader(handle))
 
 
-def fake_ngspice(folder, script):
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text(f"#!/bin/sh\n{script}\n")
-    program.chmod(0o755)
-    return folder
-
-
 def fails(completed, message):
     assert completed.returncode == 1
     assert message in completed.stderr, completed.stderr
@@ -329,7 +321,7 @@ def test_ngspice_error_fails(tmp_path):
     ('echo "power_0 = 1e-10"; echo "power_0 = 1e-10"', "printed twice"),
 ])
 def test_garbled_ngspice_run_fails(tmp_path, script, message):
-    path = fake_ngspice(tmp_path / "bin", script)
+    path = benchrun.fake_ngspice(tmp_path / "bin", script)
     completed = drive(tmp_path / "run", extracted(), path=path)
 
     fails(completed, message)

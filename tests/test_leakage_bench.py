@@ -36,14 +36,6 @@ def leaks_pa(completed):
     return [float(value) for value in LEAK_LINE.findall(completed.stdout)]
 
 
-def fake_ngspice(folder, script):
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text(f"#!/bin/sh\n{script}\n")
-    program.chmod(0o755)
-    return folder
-
-
 # ------------------------------------------------------------------ extracted cells
 
 @pytest.mark.parametrize("process", ["tt", "ss"])
@@ -189,7 +181,7 @@ def test_ngspice_error_fails(tmp_path):
      "ngspice error"),
 ])
 def test_garbled_ngspice_output_fails(tmp_path, script, message):
-    path = fake_ngspice(tmp_path / "bin", script)
+    path = benchrun.fake_ngspice(tmp_path / "bin", script)
     completed = drive(tmp_path, [EXTRACTED / "clTAP.spice"], path=path)
 
     assert completed.returncode == 1
@@ -198,7 +190,7 @@ def test_garbled_ngspice_output_fails(tmp_path, script, message):
 
 
 def test_supply_within_tolerance_passes(tmp_path):
-    path = fake_ngspice(tmp_path / "bin",
+    path = benchrun.fake_ngspice(tmp_path / "bin",
                         'echo "drawn_a_1 = -1e-12"; echo "supply_v_1 = 1.2000005"')
     completed = drive(tmp_path, [EXTRACTED / "clTAP.spice"], path=path)
 

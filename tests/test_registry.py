@@ -119,3 +119,34 @@ def test_makefile_builds_the_registered_cells(tmp_path):
     commands = [line.split() for line in done.stdout.splitlines() if "cladomo.cells.build" in line]
     assert len(commands) == 1
     assert commands[0][-len(registry.names()):] == registry.names()
+
+
+# ------------------------------------------------------------------ cells of a netlist
+
+def netlist(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("order", [("clFILL_1", "clINV_2"), ("clINV_2", "clFILL_1")])
+def test_netlist_cells_come_in_registry_order(tmp_path, order):
+    text = "".join(f".subckt {name} VDD VSS\n.ends\n" for name in order)
+    assert registry.in_netlist(netlist(tmp_path, text)) == ["clINV_2", "clFILL_1"]
+
+
+@pytest.mark.parametrize("text, words", [
+    (".subckt clINV_2 A Y VDD VSS\n.ends\n.subckt nokit_cell A\n.ends\n", "defines NOKIT_CELL, which the registry"),
+    ("* nothing\nR1 a b 1\n", "defines no subcircuit"),
+    (".subckt clINV_2 A Y VDD VSS\n", "has no .ends"),
+])
+def test_netlist_with_other_or_no_cells_fails(tmp_path, text, words):
+    with pytest.raises(registry.RegistryError, match=words):
+        registry.in_netlist(netlist(tmp_path, text))
+
+
+def test_netlist_command_fails_on_a_missing_file(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "cladomo.cells.registry", "--netlist", str(tmp_path / "none.spice")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and done.stdout == ""
+    assert "is missing" in done.stderr

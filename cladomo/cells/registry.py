@@ -2,9 +2,12 @@
 # registry.py    every library cell with its generator and width
 # ----------------------------------------------------------------------------
 
+import argparse
+import sys
 from dataclasses import dataclass
 from typing import Callable
 
+from cladomo import ngspice
 from cladomo.cells import generators
 
 TAP = "clTAP"
@@ -109,5 +112,36 @@ def differences(listed, where, ordered=True):
     return found
 
 
+def in_netlist(path):
+    """The registered cells that a netlist defines, in registry order; an error for any other subcircuit."""
+    try:
+        defined = ngspice.subcircuit_ports(path)
+    except ngspice.NgspiceError as failure:
+        raise RegistryError(str(failure)) from failure
+    upper = {name.upper(): name for name in names()}
+    unknown = sorted(name for name in defined if name not in upper)
+    if unknown:
+        raise RegistryError(f"netlist {path} defines {' '.join(unknown)}, which the registry does not")
+    if not defined:
+        raise RegistryError(f"netlist {path} defines no subcircuit")
+    return [upper[name] for name in upper if name in defined]
+
+
+# ------------------------------------------------------------------ command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cladomo.cells.registry",
+                                     description="Print the registered cells, or those that a netlist defines.")
+    parser.add_argument("--netlist", help="print only the registered cells that this netlist defines")
+    args = parser.parse_args(argv)
+    try:
+        listed = in_netlist(args.netlist) if args.netlist else names()
+    except RegistryError as error:
+        print(f"registry: error: {error}", file=sys.stderr)
+        return 1
+    print(" ".join(listed))
+    return 0
+
+
 if __name__ == "__main__":
-    print(" ".join(names()))
+    sys.exit(main())

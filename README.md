@@ -77,7 +77,7 @@ clTIE sets the gate of its HI pMOS with a diode-connected nMOS and the gate of i
 
 clDAND2 has no keeper. Its dynamic node X precharges while CK is low and discharges through A, B and the foot while CK is high, and the output inverter drives Y. Its inputs must be stable or rising while CK is high. X runs up the left edge of the cell, so Metal2 column 0 of clDAND2 carries no pin.
 
-Every cell is named once, in the registry `cladomo/cells/registry.py`, with its generator and width. The build, the PCell library, the LEF writer, the Makefile (`python3 -m cladomo.cells.registry` prints the list) and the tests read it. `signoff/cladomo.toml` keeps its own cell list, and tests/test_registry.py holds the two equal.
+Every cell is named once, in the registry `cladomo/cells/registry.py`, with its generator and width. The build, the PCell library, the LEF writer, the Makefile (`python3 -m cladomo.cells.registry` prints the list, and with `--netlist FILE` only the cells that the netlist defines) and the tests read it. `signoff/cladomo.toml` keeps its own cell list, and tests/test_registry.py holds the two equal.
 
 ## 5. Library in KLayout
 
