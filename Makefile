@@ -25,7 +25,7 @@ CHARACTERISER := $(wildcard cladomo/characterise/*.py) cladomo/ngspice.py char/c
 TYPICAL   := $(BUILD)/lib/cladomo_typ_1p20V_25C.lib
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all views gds lef extract lib verilog models compare template setup-bench test signoff check \
+.PHONY: all views gds lef extract lib verilog models compare template setup-bench tie-bench test signoff check \
         update-lef update-lib update-verilog clean
 
 # ------------------------------------------------------------------ views
@@ -104,6 +104,11 @@ signoff: views extract models
 # The setup bench stands in for signoff, which finds no input falling near the CK rise.
 setup-bench: extract lib
 	$(PYTHON) benches/setup/setup_bench.py --lib-dir $(BUILD)/lib --netlist $(BUILD)/extracted/clDAND2.spice
+
+# The tie deck at one corner, by hand. CORNER takes a corner name or its process (tt, ss).
+tie-bench: extract
+	$(PYTHON) benches/tie/tie_bench.py --corner $(or $(CORNER),typ_1p20V_25C) \
+		--netlist $(BUILD)/extracted/clTIE.spice --work $(BUILD)/tie
 
 check: test signoff setup-bench
 

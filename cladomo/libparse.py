@@ -433,6 +433,24 @@ def table(group, kind):
     return Table(kind, name, variables, index_1, index_2 or [], values, node.line, node.path)
 
 
+def measured(group, kind):
+    """The measured_KIND string of a timing group as a table on the indices of its
+    KIND table, which holds the value written for STA."""
+    written = table(group, kind)
+    name = f"measured_{kind}"
+    found = group.attributes.get(name)
+    if found is None:
+        raise group.error(f"{_owner(group)} has no {name}")
+    values = _numbers(found.value, f"{name} of {_owner(group)}", group.path, found.line)
+    columns = len(written.index_2) or 1
+    if len(values) != len(written.values) * columns:
+        raise group.error(f"{name} of {_owner(group)} holds {len(values)} values for a "
+                          f"{len(written.values)} by {columns} table", found.line)
+    rows = [values[row * columns:(row + 1) * columns] for row in range(len(written.values))]
+    return Table(name, written.template, written.variables, written.index_1, written.index_2, rows,
+                 found.line, group.path)
+
+
 def _owner(group):
     parts = []
     while group is not None and group.kind != "library":

@@ -95,9 +95,11 @@ class ContactRow(_Base):
     def checked(self, values):
         owner = "contact_row"
         spacing = (self.template.width(self.template.tap_every), "the tap spacing of the row template")
+        below = params.choice(owner, "layer_below", values["layer_below"], ("Activ", "GatPoly"))
         return {
-            "layer_below": params.choice(owner, "layer_below", values["layer_below"], ("Activ", "GatPoly")),
-            "length":      params.on_grid(owner, "length", values["length"], self.tech.grid, most=spacing),
+            "layer_below": below,
+            "length":      params.on_grid(owner, "length", values["length"], self.tech.grid,
+                                          least=draw.shortest_row(self.tech, below), most=spacing),
             "count":       params.whole(owner, "count", values["count"], least=0),
         }
 

@@ -42,8 +42,22 @@ def _rail(layout, cell, tech, metal, net):
     return found
 
 
+def in_a_row(length, size, space, enclosure):
+    """How many cuts of a size and spacing fit along a length with an enclosure at both ends."""
+    count = 0
+    while 2 * enclosure + (count + 1) * size + count * space <= length:
+        count += 1
+    return count
+
+
+def contacts_that_fit(box, tech, dbu):
+    """Cont cuts that a rectangular tap of this box holds in a regular array."""
+    size, space, enclosure = (int(round(tech.rule(name) / dbu)) for name in ("Cnt.a", "Cnt.b", "Cnt.c"))
+    return in_a_row(box.width(), size, space, enclosure) * in_a_row(box.height(), size, space, enclosure)
+
+
 def tie_faults(gds, cell_name, tech):
-    """Each tie of the cell that is missing or does not reach its rail, as a sentence."""
+    """Each tie of the cell that is missing, short of contacts or off its rail, as a sentence."""
     layout, cell = read_cell(gds, cell_name, TapCheckError)
 
     activ = _region(layout, cell, tech, "Activ")
@@ -63,12 +77,19 @@ def tie_faults(gds, cell_name, tech):
             continue
         rail = _rail(layout, cell, tech, metal, net)
         for piece in tap.each():
-            cuts = cont.interacting(db.Region(piece))
+            where = f"{cell_name}: the {name} at {piece.bbox().to_dtype(layout.dbu)}"
+            if not piece.is_box():
+                raise TapCheckError(f"{where} is not a rectangle, so the contacts that fit are not counted")
+            cuts = cont.inside(db.Region(piece))
+            found, fit = cuts.count(), contacts_that_fit(piece.bbox(), tech, layout.dbu)
             if cuts.is_empty():
-                faults.append(f"{cell_name}: the {name} at {piece.bbox().to_dtype(layout.dbu)} has no contact")
-            elif cuts.interacting(rail).is_empty():
-                faults.append(f"{cell_name}: the {name} at {piece.bbox().to_dtype(layout.dbu)} "
-                              f"does not reach the {net} rail on Metal1")
+                faults.append(f"{where} has no contact")
+                continue
+            if found < fit:
+                faults.append(f"{where} holds {found} contact{'s' if found > 1 else ''} where {fit} fit "
+                              f"by Cnt.a, Cnt.b and Cnt.c")
+            if cuts.interacting(rail).is_empty():
+                faults.append(f"{where} does not reach the {net} rail on Metal1")
     return faults
 
 

@@ -8,7 +8,8 @@ R12 and the fix made to the plan for each. A second review of the plan later
 raised four timing cases for the domino cells, and drawing the release 1 cells
 raised two points of layout. Measurement of the first cells after the first
 landing then changed the plan again, and section 3 of the same review lists
-these changes as findings M1 to M4 and D1 to D5. This document records, in the
+these changes as findings M1 to M4 and D1 to D5, and its section 4 lists the
+changes after the release 1 characterisation. This document records, in the
 present state of the project, how each finding and each case is covered.
 
 1. Findings of the plan's review
@@ -653,8 +654,9 @@ finds each value.
 The characterised setup times are more negative than the -45 to -65 ps that
 "Cladomo architecture", section 5.3, quotes, because the definition holds the
 node above the output threshold plus 5% of VDD and not the output alone. The
-values of the committed Liberty are listed below, in ps, for a CK slew of
-174 ps.
+values of the release 1 characterisation, taken at a CK slew of 174 ps, are
+listed below in ps. Section 5 gives the values taken since then at the
+sharpest CK slew.
 
 .. list-table::
    :header-rows: 1
@@ -703,3 +705,154 @@ corner, and each setup point takes 8 runs (two bracket checks and 6 steps).
 At the measured 0.14 s, 0.18 s and 0.4 s a transient of clDAND2, and with
 twice that time a transient for the larger cells, this is about 12 minutes
 on 2 cores for both corners, within the 15 minutes of its budget.
+
+5. Changes after the release 1 characterisation
+-----------------------------------------------
+
+The characterised Liberty, the template deck and the repaired cells were
+measured against decks and cases written apart from the project's, and "Design
+review of the architecture", section 4, lists the changes as M5 to M14 and D6
+to D14. The rows that the release 1 repairs issue covers are listed below with
+the test or run that covers each. M8 and D9 belong to the block SDCs, so they
+name the part that brings them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M5
+     - The setup of clDAND2 was taken at a CK slew of 174 ps only, and
+       OpenSTA reads a one-point index as flat. At tt with an 18.6 ps input
+       slew, A may fall only 50.0 ps after an 18.6 ps CK rise, against
+       87.5 ps in the Liberty.
+     - high
+     - The setup is taken at the sharpest CK slew of the grid (sections 5.3,
+       6.3).
+     - The settings loader refuses any other CK slew for the setup grid
+       (tests/test_characterise.py, test_setup_is_taken_at_the_sharpest_clock_slew,
+       with 0.0187 ns just past it). The setup bench (``make setup-bench``, run
+       by ``make check``) proves the measured value of A and B at the 18.6 ps
+       CK slew at both corners and finds the node disturbed 10 ps later. The
+       measured A value at tt and 18.6 ps is now -50.0 ps.
+   * - M6
+     - A domino input rises in evaluate, when its channel is fully formed.
+       clDAND2 A then draws 1.55 fF (tt) and 1.50 fF (ss), against 0.755 fF
+       in the Liberty, which was taken with CK low.
+     - medium
+     - The rise capacitance range runs from the CK-low to the CK-high value,
+       and CK's capacitance is the greatest over the input states (section
+       5.3).
+     - The Liberty now gives A 1.547 fF (tt) and 1.500 fF (ss) at the upper
+       end. tests/test_input_capacitance.py compares the evaluate value at tt
+       with a deck of its own that charges A with a constant current (1.386 fF,
+       10.4% under, within the 15% bound), and tests/test_characterise.py holds
+       the choice of each value by phase, CK's greatest value in both orders
+       of the states. At ss the constant-current deck reads 20% to 31% under
+       the Liberty, because the node under A is still falling when A reaches
+       VDD, so the second method is bound at tt only. signoff's arcs and
+       liberty checks pass with no ``differs`` key.
+   * - M7
+     - The template deck named a pin only through a text inside its shape and
+       judged the landing on the pin layer alone. A label moved off its pin, a
+       label on the pin layer and a landing with no Metal1 under it passed.
+     - medium
+     - Every Metal1 pin shape is judged, and a landing must be held by Metal1
+       drawing (section 7.5).
+     - The label rule and the pin rule of rules/cladomo_template.lydrc, with
+       planted cases just past each limit in tests/cases/template/ and
+       tests/test_template_deck.py.
+   * - M8
+     - OpenSTA takes clDAND2 as a register on CK rise, reports the level to
+       level evaluate paths of a routed and8 as unconstrained, and times an
+       input launched in precharge straight through to Y.
+     - high
+     - Block SDCs launch inputs at the CK fall and take outputs at the next
+       CK fall, and the late-rise constraint bounds each level (section 6.4).
+     - The and8 timing report with the release 1 block issue, and the
+       OpenSTA cases of the domino constraints issue. Not built yet.
+   * - M9
+     - The mos_stack PCell accepted an nMOS finger of 0.74 um, although the
+       GatPoly endcap must keep half of Gat.b from the row edge, which leaves
+       0.69 um.
+     - low
+     - The widest nMOS finger is 0.69 um (section 2).
+     - tests/test_primitives.py: a 0.69 um finger is drawn and one grid step
+       more is refused, through the primitive and through the PCell.
+   * - D6
+     - A setup table over both the data slew and the CK slew triples the setup
+       runs, about 82 minutes of CI on 2 cores for the release 2 cells.
+     - high
+     - One CK-slew point, the sharpest, which is safe for every slower clock
+       (sections 6.3, 8.3).
+     - The settings loader, as for M5, and the characterisation time of
+       section 5.1.
+   * - D7
+     - A negative setup lets OpenSTA pass an input that falls 110 ps after the
+       CK rise on and8.
+     - medium
+     - The Liberty gives the greater of the measured setup and 0, and the
+       measured figure is kept as the margin (section 5.3).
+     - tests/test_characterise.py, test_no_setup_in_the_liberty_is_negative,
+       over every committed Liberty, and the values just past 0 in
+       test_setup_is_raised_to_zero_just_past_it. The measured values stand in
+       the ``measured_fall_constraint`` attribute, which the setup bench reads.
+   * - D8
+     - OpenSTA's max analysis reads ``rise_capacitance_range``, not
+       ``rise_capacitance``, so a driving clINV_2 still saw 0.78 fF with only
+       the latter raised.
+     - medium
+     - The evaluate-phase value is the upper end of the range (section 5.3).
+     - tests/test_input_capacitance.py reads the committed Liberty in OpenSTA
+       and shows that the delay of a clINV_2 driving A follows the upper end of
+       the range, also with ``rise_capacitance`` alone edited.
+   * - D9
+     - With an ideal clock, OpenSTA reads the CK-slew index at
+       ``set_clock_transition``.
+     - low
+     - Block SDCs set a propagated clock with a stated CK port drive (section
+       6.4).
+     - The and8 and cla4 SDCs, with the release 1 block issue and release 2.
+       Not built yet.
+
+5.1 Measured setup times and characterisation time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The setup times measured at the 18.6 ps CK slew are listed below in ps. The
+Liberty writes each as 0 and keeps the measured value beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input, corner
+     - data slew 18.6 ps
+     - 174 ps
+     - 640.8 ps
+   * - A, typ_1p20V_25C
+     - -50.0
+     - -93.75
+     - -125.0
+   * - B, typ_1p20V_25C
+     - -43.75
+     - -87.5
+     - -125.0
+   * - A, slow_1p08V_125C
+     - -75.0
+     - -131.25
+     - -200.0
+   * - B, slow_1p08V_125C
+     - -62.5
+     - -118.75
+     - -200.0
+
+The release 1 cells at both corners now take 54 s on 2 cores (``taskset -c
+0,1`` with 2 workers, idle machine), in 142 ngspice runs, against the 34 s of
+section 4.2. clDAND2 takes 49 s of run time at tt, of which the two setup
+searches take 31 s (50 runs of a 50 ns transient, 0.63 s each on the sharper
+CK edge), the 25 clock-arc points 6.5 s, the two late-input tables 5.9 s and
+the three pins 5.3 s, which hold the two new runs with CK high for the
+evaluate capacitance and the settled clock cycle before each quiet toggle.

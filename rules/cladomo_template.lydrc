@@ -89,7 +89,8 @@ RULES = {
   "rail"   => "Metal1 rail of the template width, centred on the row edge, along the whole cell",
   "site"   => "prBoundary is one rectangle, a whole number of sites wide and one row high",
   "origin" => "prBoundary starts at the cell origin",
-  "pin"    => "signal pin holds a Via1 landing on a pin track in a Metal2 column of its own",
+  "pin"    => "signal pin holds a Via1 landing, on Metal1 drawing and pin, on a pin track in a Metal2 column of its own",
+  "label"  => "every Metal1 pin shape holds one label, and every Metal1 label lies on a pin shape",
 }
 
 rdb = RBA::ReportDatabase.new("cladomo template rules")
@@ -154,10 +155,31 @@ FILES.each do |path|
     raise "template deck: pin_tracks #{PIN_TRACKS.join(',')} must lie between the rail tracks 0 and #{last_track}"
   end
 
-  metal    = input(*METAL1).data.merged
-  pins     = input(*METAL1_PIN).data.merged
+  metal    = polygons(*METAL1).data.merged
+  pins     = polygons(*METAL1_PIN).data.merged
   texts    = labels(*METAL1_TEXT).data
   boundary = input(*BOUNDARY).data.merged
+
+  # labels
+  # A second label is flagged even when it names the same net, so a pin
+  # drawn from overlapping boxes must be labelled once, not once per box.
+  named = Hash.new { |hash, key| hash[key] = RBA::Region.new }
+  pins.each do |polygon|
+    labelled = texts.each.select { |text| polygon.inside?(RBA::Point.new(text.x, text.y)) }.map(&:string).sort
+    if labelled.empty?
+      flag.call("label", "Metal1 pin shape holds no label", [polygon])
+    elsif labelled.size > 1
+      flag.call("label", "Metal1 pin shape holds #{labelled.size} labels (#{labelled.join(' ')})", [polygon])
+    else
+      named[labelled.first].insert(polygon)
+    end
+  end
+  texts.each do |text|
+    point = RBA::Point.new(text.x, text.y)
+    next if pins.each.any? { |polygon| polygon.inside?(point) }
+    spot = RBA::Polygon.new(RBA::Box.new(point.x - grid, point.y - grid, point.x + grid, point.y + grid))
+    flag.call("label", "label #{text.string} lies on no Metal1 pin shape", [spot])
+  end
 
   # boundary and origin
   if boundary.is_empty?
@@ -197,12 +219,6 @@ FILES.each do |path|
     end
 
     # pins
-    named = Hash.new { |hash, key| hash[key] = RBA::Region.new }
-    pins.each do |polygon|
-      texts.each do |text|
-        named[text.string].insert(polygon) if polygon.inside?(RBA::Point.new(text.x, text.y))
-      end
-    end
     # A pin that crosses a row edge is a rail; every other labelled pin is a signal.
     signals = named.keys.sort.select { |name| (named[name] & edges).is_empty? }
 
@@ -226,16 +242,17 @@ FILES.each do |path|
     reached = {}
     landed = {}
     signals.each do |name|
-      reached[name] = landings.call(named[name], inner)
-      landed[name] = landings.call(named[name], PIN_TRACKS)
+      held = named[name] & metal
+      reached[name] = landings.call(held, inner)
+      landed[name] = landings.call(held, PIN_TRACKS)
     end
     signals.each do |name|
       taken = signals.reject { |other| other == name }.flat_map { |other| reached[other] }
       own = landed[name] - taken
       puts "template: #{cell} pin #{name} own columns #{own.empty? ? 'none' : own.join(' ')}"
       if own.empty?
-        flag.call("pin", "pin #{name} has no Via1 landing on tracks #{PIN_TRACKS.join(',')} in a Metal2 column " \
-                         "that no other pin reaches", named[name].each.to_a)
+        flag.call("pin", "pin #{name} has no Via1 landing, on Metal1 drawing and pin, on tracks #{PIN_TRACKS.join(',')} " \
+                         "in a Metal2 column that no other pin reaches", named[name].each.to_a)
       end
     end
   end

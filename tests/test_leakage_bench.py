@@ -8,13 +8,14 @@ from pathlib import Path
 import pytest
 
 from cladomo import ngspice
+from cladomo.cells import registry
 from tests import benchrun
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "leakage"
 DRIVER = ROOT / "benches" / "leakage" / "leakage.py"
 EXTRACTED = ROOT / "build" / "extracted"
-FILLS = ["clFILL_1", "clFILL_2", "clFILL_4", "clFILL_8"]
+FILLS = [cell.name for cell in registry.CELLS if cell.role == "fill"]
 
 CROSS_TOLERANCE = 0.01
 LEAK_LINE = re.compile(r"^leak_pa = (\S+)$", re.MULTILINE)

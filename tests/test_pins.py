@@ -8,18 +8,19 @@ from pathlib import Path
 import pytest
 
 from cladomo import pins
+from cladomo.cells import registry
 
 ROOT = Path(__file__).resolve().parent.parent
 _spec = importlib.util.spec_from_file_location("pin_cases", ROOT / "tests" / "cases" / "pins" / "pin_cases.py")
 cases = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(cases)
 
+# Own columns of the cells with signal pins; every other registered cell has none.
 OWN_COLUMNS = {
     "clTIE":   {"HI": [2], "LO": [0]},
     "clINV_2": {"A": [0], "Y": [2]},
     "clDAND2": {"A": [1], "B": [2], "CK": [3], "Y": [4]},
 }
-NO_SIGNAL = ["clTAP", "clFILL_1", "clFILL_2", "clFILL_4", "clFILL_8"]
 
 
 def measure(tmp_path, kit, row, sites, layout):
@@ -33,19 +34,17 @@ def own(result):
 
 # ------------------------------------------------------------------ library cells
 
-@pytest.mark.parametrize("cell", sorted(OWN_COLUMNS))
+@pytest.mark.parametrize("cell", registry.names())
 def test_library_cell_pins_have_their_own_columns(cell, kit, row):
     result = pins.read(ROOT / "build" / "gds" / f"{cell}.gds", ROOT / "cells" / f"{cell}.cdl", cell, row, kit)
     assert result.failures == []
-    assert own(result) == OWN_COLUMNS[cell]
+    assert own(result) == OWN_COLUMNS.get(cell, {})
     for pin in result.pins:
         assert all(track in row.pin_tracks for _, track in pin.landings)
 
 
-@pytest.mark.parametrize("cell", NO_SIGNAL)
-def test_cells_without_signal_pins_pass(cell, kit, row):
-    result = pins.read(ROOT / "build" / "gds" / f"{cell}.gds", ROOT / "cells" / f"{cell}.cdl", cell, row, kit)
-    assert result.pins == [] and result.failures == []
+def test_own_columns_are_given_for_registered_cells():
+    assert [cell.name for cell in registry.select(OWN_COLUMNS)] == list(OWN_COLUMNS)
 
 
 def test_first_dand2_shares_the_input_column(tmp_path, kit, row):

@@ -7,6 +7,8 @@ import dataclasses
 import klayout.db as db
 import pytest
 
+from cladomo import library
+from cladomo.cells import generators
 from cladomo.primitives import draw, params
 from cladomo.primitives.draw import PrimitiveError
 
@@ -263,15 +265,31 @@ def test_finger_width_refusals(kit, row, width, words):
     assert shapes(probe) == 0
 
 
-@pytest.mark.parametrize("device", ["nmos", "pmos"])
-def test_finger_width_limit_is_the_band(kit, row, device):
-    band = round(row.nmos_top - row.nmos_bottom if device == "nmos" else row.pmos_top - row.pmos_bottom, 4)
-    draw.mos_stack(canvas(kit, row), device, band, ["A"], ["VSS", "Y"], 0, 0)
+@pytest.mark.parametrize("device, widest", [("nmos", 0.69), ("pmos", 1.12)])
+def test_finger_width_limit_is_the_widest_finger(kit, row, device, widest):
+    low, high = draw.finger_band(kit, row, device)
+    assert round(high - low, 4) == widest
+    draw.mos_stack(canvas(kit, row), device, widest, ["A"], ["VSS", "Y"], 0, 0)
+    past = round(widest + kit.grid, 4)
     probe = canvas(kit, row)
-    with pytest.raises(PrimitiveError, match=f"finger width = {round(band + kit.grid, 4):g} um is over the limit of "
-                                             f"{band:g} um \\(the {device} band"):
-        draw.mos_stack(probe, device, round(band + kit.grid, 4), ["A"], ["VSS", "Y"], 0, 0)
+    with pytest.raises(PrimitiveError, match=f"mos_stack: finger width = {past:g} um is over the limit of "
+                                             f"{widest:g} um \\(the widest {device} finger"):
+        draw.mos_stack(probe, device, past, ["A"], ["VSS", "Y"], 0, 0)
     assert shapes(probe) == 0
+
+
+def test_nmos_finger_limit_leaves_the_endcap_clear_of_a_mirrored_row(kit, row):
+    bottom, top = draw.finger_band(kit, row, "nmos")
+    assert bottom > row.nmos_bottom and top == row.nmos_top
+    assert 2 * (bottom - kit.rule("Gat.c")) >= kit.rule("Gat.b") - 1e-9
+    assert 2 * (bottom - kit.grid - kit.rule("Gat.c")) < kit.rule("Gat.b")
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_finger_limit_is_the_generators_band(kit, row, device):
+    probe = canvas(kit, row)
+    band = generators.nmos_band(probe) if device == "nmos" else generators.pmos_band(probe)
+    assert draw.finger_band(kit, row, device) == pytest.approx(band)
 
 
 def test_finger_width_as_text(kit, row):
@@ -352,6 +370,29 @@ def test_contact_row_refusals(kit, row, box, count, words):
     assert shapes(probe) == 0
 
 
+@pytest.mark.parametrize("below, rule", [("Activ", "Cnt.c"), ("GatPoly", "Cnt.d")])
+def test_contact_row_shortest_box_holds_one_contact(kit, row, below, rule):
+    shortest = round(kit.rule("Cnt.a") + 2 * kit.rule(rule), 4)
+    assert len(draw.contact_row(canvas(kit, row), below, 0, 0, 0.30, shortest)) == 1
+    for length in (round(shortest - kit.grid, 4), 0.0, -shortest):
+        probe = canvas(kit, row)
+        with pytest.raises(PrimitiveError, match=f"contact_row: length = {length:g} um is under the limit of "
+                                                 f"{shortest:g} um \\(one Cont with its {rule} enclosure"):
+            draw.contact_row(probe, below, 0, 0, 0.30, length)
+        assert shapes(probe) == 0
+
+
+def test_contact_row_drawn_from_its_far_end_is_refused(kit, row):
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match="contact_row: length = -1 um is under the limit"):
+        draw.contact_row(probe, "Activ", 0, 1.0, 0.30, 0)
+    assert shapes(probe) == 0
+    probe = canvas(kit, row)
+    with pytest.raises(PrimitiveError, match="contact_row: length = -1 um is under the limit"):
+        draw.contact_row(probe, "Activ", 1.0, 0, 0, 0.30, vertical=False)
+    assert shapes(probe) == 0
+
+
 def test_contact_row_length_limit_is_the_tap_spacing(kit, row):
     reach = row.width(row.tap_every)
     draw.contact_row(canvas(kit, row), "Activ", 0, 0, reach, 0.30, vertical=False)
@@ -363,3 +404,22 @@ def test_contact_row_length_limit_is_the_tap_spacing(kit, row):
 
 def test_contact_count_as_text(kit, row):
     assert len(draw.contact_row(canvas(kit, row), "Activ", 0, 0, 0.30, 1.0, count="2")) == 2
+
+
+# ------------------------------------------------------------------ limits through the PCells
+
+@pytest.mark.parametrize("name, good, bad, words", [
+    ("mos_stack", {"w": 0.69}, {"w": 0.695}, "mos_stack: finger width = 0.695 um is over the limit of 0.69 um"),
+    ("contact_row", {"length": 0.3}, {"length": 0.295}, "contact_row: length = 0.295 um is under the limit of 0.3 um"),
+    ("contact_row", {"length": 0.3}, {"length": 0}, "contact_row: length = 0 um is under the limit of 0.3 um"),
+    ("contact_row", {"length": 0.3}, {"length": -0.3}, "contact_row: length = -0.3 um is under the limit of 0.3 um"),
+])
+def test_pcell_refusal_just_past_the_limit_leaves_the_layout(name, good, bad, words):
+    library.register()
+    layout = db.Layout()
+    kept = library.create(layout, name, good)
+    assert drawn(layout, kept) > 0
+    before = sorted(cell.name for cell in layout.each_cell())
+    with pytest.raises(PrimitiveError, match=words):
+        library.create(layout, name, bad)
+    assert sorted(cell.name for cell in layout.each_cell()) == before

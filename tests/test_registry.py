@@ -15,6 +15,7 @@ from cladomo.primitives import params
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = ROOT / "signoff" / "cladomo.toml"
+CHARACTERISATION = ROOT / "char" / "cladomo.toml"
 
 
 def signoff_library():
@@ -85,6 +86,12 @@ def test_signoff_cell_list_is_the_registry():
 def test_template_bench_judges_every_registered_cell():
     benches = {bench["name"]: bench for bench in tomllib.loads(SIGNOFF.read_text())["bench"]}
     assert registry.differences(benches["template"]["cell"], "signoff template bench cells") == []
+
+
+def test_characterisation_settings_name_the_registered_cells():
+    entries = tomllib.loads(CHARACTERISATION.read_text())["cell"]
+    listed = [entry["name"] for entry in entries]
+    assert registry.differences(listed, "char/cladomo.toml [[cell]]", ordered=False) == []
 
 
 def test_tap_cell_agrees_in_registry_template_and_signoff(row):

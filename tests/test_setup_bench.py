@@ -72,15 +72,15 @@ def test_real_libraries_pass_at_both_corners(real_run):
     assert summary(real_run) == (4, 4)
 
 
-def test_setup_values_come_from_the_middle_entry(real_run):
+def test_setup_values_come_from_the_measured_middle_entry(real_run):
     found = cases_of(real_run)
     for process in ("tt", "ss"):
         library = libparse.read(ROOT / "lib" / f"cladomo_{ngspice.corner(process).name}.lib")
         cell = libparse.cell(library, "clDAND2")
         for pin in ("A", "B"):
             timing = libparse.timing(libparse.pin(cell, pin), "CK", "setup_rising")
-            table = libparse.table(timing, "fall_constraint")
-            assert table.index_1[1] == 0.174 and table.index_2 == [0.174]
+            table = libparse.measured(timing, "fall_constraint")
+            assert table.index_1[1] == 0.174 and table.index_2 == [0.0186]
             assert found[(process, pin)][0] == pytest.approx(table.values[1][0] * 1000, abs=0.005)
 
 
@@ -144,9 +144,10 @@ def test_trimmed_copy_in_swapped_order_passes(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("garbled_value", "not a number"),
-    ("short_table", "do not fit"),
+    ("short_table", "holds 2 values for a 3 by 1 table"),
     ("no_entry", "has no entry at"),
     ("no_setup", "no setup_rising timing"),
+    ("no_measured", "has no measured_fall_constraint"),
 ])
 def test_garbled_liberty_fails(tmp_path, case, message):
     completed = bench(tmp_path / "work", "--lib-dir", str(CASES / case), "--process", "tt")
@@ -235,7 +236,7 @@ def test_ngspice_exit_code_fails(tmp_path):
 # ------------------------------------------------------------------ judgement limits
 
 SETTINGS_FIXED = bench_module.Settings(library="cladomo_{corner}", data_slew=0.174e-9,
-                                       clock_slew=0.174e-9, slew_span=0.6, evaluate=50e-9,
+                                       clock_slew=0.0186e-9, slew_span=0.6, evaluate=50e-9,
                                        margin=0.05, step=10e-12)
 CORNER = ngspice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 
@@ -278,9 +279,9 @@ def test_threshold_must_lie_inside_the_supply(threshold, accepted):
 # ------------------------------------------------------------------ Liberty entry and deck
 
 @pytest.mark.parametrize("case, values", [
-    ("typ_swapped", {"A": -0.13125e-9, "B": -0.11875e-9}),
-    ("a_later_swapped", {"A": -0.16125e-9, "B": -0.11875e-9}),
-    ("b_later", {"A": -0.13125e-9, "B": -0.14875e-9}),
+    ("typ_swapped", {"A": -0.09375e-9, "B": -0.0875e-9}),
+    ("a_later_swapped", {"A": -0.12375e-9, "B": -0.0875e-9}),
+    ("b_later", {"A": -0.09375e-9, "B": -0.1175e-9}),
 ])
 def test_entry_reads_each_pin_in_either_order(case, values):
     settings = bench_module.load_settings(SETTINGS)

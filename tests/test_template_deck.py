@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "rules" / "cladomo_template.lydrc"
 CASES = ROOT / "tests" / "cases" / "template"
 KLAYOUT = os.environ.get("KLAYOUT", "klayout")
-RULES = ("rail", "site", "origin", "pin")
+RULES = ("rail", "site", "origin", "pin", "label")
 
 _spec = importlib.util.spec_from_file_location("template_cases", CASES / "template_cases.py")
 template_cases = importlib.util.module_from_spec(_spec)
@@ -30,7 +30,7 @@ _spec.loader.exec_module(template_cases)
 PLANTED = {case["name"]: case for case in template_cases.planted()}
 JUDGED = [name for name, case in PLANTED.items() if case["expect"] != "error"]
 
-SUMMARY = re.compile(r"^template: (\S+) rail (\d+), site (\d+), origin (\d+), pin (\d+)$")
+SUMMARY = re.compile(r"^template: (\S+) rail (\d+), site (\d+), origin (\d+), pin (\d+), label (\d+)$")
 OWN = re.compile(r"^template: (\S+) pin (\S+) own columns (none|[\d ]+)$")
 NOT_JUDGED = re.compile(r"^template: (\S+) rail and pin rules not judged, because .+$")
 TOTAL = re.compile(r"^violations = (\d+)$")
@@ -157,16 +157,43 @@ def unreadable(planted, values, tmp_path_factory):
     return {key: (completed, jobs[key][1]) for key, completed in run_all(jobs).items()}
 
 
-def test_narrow_rail_marker_is_the_missing_sliver(judged, kit, row):
-    _, report = judged["forward"]
+def markers(report, cell, rule=None):
+    """Bounding boxes of the marker polygons of one cell, of one rule or of all."""
     database = rdb.ReportDatabase("template")
     database.load(str(report))
-    cells = {cell.rdb_id(): cell.name() for cell in database.each_cell()}
-    markers = [value.polygon() for item in database.each_item() if cells[item.cell_id()] == "rail_narrow"
-               for value in item.each_value() if value.is_polygon()]
+    cells = {item.rdb_id(): item.name() for item in database.each_cell()}
+    names = {category.rdb_id(): category.name() for category in database.each_category()}
+    return sorted((value.polygon().bbox() for item in database.each_item()
+                   if cells[item.cell_id()] == cell and rule in (None, names[item.category_id()])
+                   for value in item.each_value() if value.is_polygon()), key=str)
+
+
+def test_narrow_rail_marker_is_the_missing_sliver(judged, kit, row):
+    _, report = judged["forward"]
     half = row.rail_width / 2
-    assert [marker.bbox() for marker in markers] == [
+    assert markers(report, "rail_narrow") == [
         db.DBox(0, round(half - kit.grid, 4), template_cases.SITES * row.site_width, half)]
+
+
+def test_wide_run_marker_is_the_widening(judged, kit, row):
+    _, report = judged["forward"]
+    width = template_cases.SITES * row.site_width
+    inner = row.height - row.rail_width / 2
+    widening = db.DBox(0, round(inner - kit.grid, 4), round(width - kit.grid, 4), inner)
+    assert markers(report, "rail_wide_run") == [widening]
+
+
+def test_label_markers_are_the_pin_shape_and_the_stray_label(judged, kit, row):
+    _, report = judged["forward"]
+    shapes, _ = template_cases.draw("clean", kit, row)
+    pin = db.DBox(*shapes[("Metal1", "pin")][template_cases.PIN_A])
+    middle = pin.center().y
+    stray = db.DBox(pin.left - 2 * kit.grid, middle - kit.grid, pin.left, middle + kit.grid)
+    assert markers(report, "label_off_pin", "label") == sorted([pin, stray], key=str)
+    for name in ("label_none", "label_two_nets", "label_two_same", "label_same_point", "label_on_pin_layer"):
+        assert markers(report, name, "label") == [pin], name
+    assert markers(report, "label_two_boxes", "label") == [db.DBox(pin.left, pin.bottom, pin.right + kit.grid, pin.top)]
+    assert markers(report, "landing_no_metal", "pin") == [pin]
 
 
 PIN_CASES = [name for name in JUDGED if name.startswith("pin_") or name == "clean"]
@@ -213,6 +240,7 @@ BAD_VALUES = [
     ("rail_width", "0.26um"),
     ("rail_width", "0.2605"),
     ("metal1_pin", "8-2"),
+    ("metal1_text", None),
     ("pin_tracks", "0,3"),
 ]
 

@@ -124,7 +124,8 @@ def test_one_step_changes_a_view_or_is_refused(section, key, baseline, tmp_path,
     assert differences(baseline, tmp_path), f"[{section}] {key} = {STEPS[(section, key)]!r} changed no view"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a legal step of these values changes no view")
+@pytest.mark.xfail(strict=True, reason="listed miss (test:template_unbound_steps): a legal step of these "
+                                       "values changes no view")
 @pytest.mark.parametrize("section, key", list(UNBOUND), ids=[f"{section}.{key}" for section, key in UNBOUND])
 def test_step_that_binds_nothing(section, key, baseline, tmp_path, capsys):
     path = tmp_path / "row.toml"

@@ -2,6 +2,10 @@
 # test_tie_bench.py    clTIE power-up deck and its hand cross-check
 # ----------------------------------------------------------------------------
 
+import importlib.util
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -14,6 +18,11 @@ POWERUP_DECK = ROOT / "benches" / "tie" / "tie_powerup.sp"
 RON_DECK = ROOT / "benches" / "tie" / "tie_ron.sp"
 SCHEMATIC = ROOT / "cells" / "clTIE.cdl"
 EXTRACTED = ROOT / "build" / "extracted" / "clTIE.spice"
+HAND_BENCH = ROOT / "benches" / "tie" / "tie_bench.py"
+
+_spec = importlib.util.spec_from_file_location("tie_bench", HAND_BENCH)
+tie_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(tie_bench)
 
 FIGURES = ["powerup_pct", "hi_pct", "lo_pct"]
 LIMIT_PCT = 95.0
@@ -92,3 +101,50 @@ def test_levels_match_the_output_resistance(tmp_path, corner):
     lo_level = vdd * run.figures["lo_pct"] / 100
     assert hi_drop == pytest.approx(LOAD_A * resistance["hi_ron_ohm"], rel=CROSS_TOLERANCE)
     assert lo_level == pytest.approx(LOAD_A * resistance["lo_ron_ohm"], rel=CROSS_TOLERANCE)
+
+
+# hand run through make tie-bench
+
+def hand_run(*arguments):
+    return subprocess.run([sys.executable, str(HAND_BENCH), *arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_hand_run_prints_the_figures(tmp_path):
+    done = hand_run("--corner", "tt", "--netlist", str(SCHEMATIC), "--work", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    figures = ngspice.parse_figures(done.stdout, FIGURES)
+    assert figures["powerup_pct"] >= LIMIT_PCT
+    assert done.stdout.startswith("clTIE at typ_1p20V_25C")
+    assert (tmp_path / "typ_1p20V_25C" / "tie_powerup.sp").is_file()
+
+
+@pytest.mark.parametrize("name", ["tt", "typ_1p20V_25C"])
+def test_corner_by_name_or_process(name):
+    assert tie_bench.find_corner(name) == ngspice.corner("tt")
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--corner", "nokit"], "no corner nokit in .* \\(known: typ_1p20V_25C \\(tt\\), slow_1p08V_125C \\(ss\\)\\)"),
+    (["--corner", "ff"], "no corner ff in"),
+    (["--netlist", "tests/cases/tie/clTIE_absent.spice"], "clTIE: netlist .* is missing"),
+], ids=["unknown corner", "process without a corner", "missing netlist"])
+def test_hand_run_fails(tmp_path, arguments, words):
+    done = hand_run(*arguments, "--work", str(tmp_path))
+    assert done.returncode == 1 and done.stdout == ""
+    assert re.search(f"tie-bench: error: {words}", done.stderr), done.stderr
+
+
+def test_garbled_limits_file_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[corner]]\nname = typ\n")
+    with pytest.raises(ngspice.NgspiceError, match="unreadable corner"):
+        tie_bench.find_corner("tt", limits)
+
+
+@pytest.mark.parametrize("given, corner", [([], "typ_1p20V_25C"), (["CORNER=ss"], "ss")])
+def test_make_target_passes_the_corner(given, corner):
+    done = subprocess.run(["make", "-n", "-o", "extract", "tie-bench", *given], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    words = " ".join(done.stdout.replace("\\\n", " ").split())
+    assert f"benches/tie/tie_bench.py --corner {corner} --netlist build/extracted/clTIE.spice" in words

@@ -214,8 +214,8 @@ def test_banner(written):
 # ------------------------------------------------------------------ tools
 
 TOOL_CASES = [pytest.param(cell, marks=pytest.mark.xfail(
-                  strict=True, reason="Icarus 13 warns 'Timing checks are not supported' "
-                                      "on every $setuphold with -gspecify"))
+                  strict=True, reason="listed miss (test:icarus_timing_checks): Icarus 13 warns 'Timing "
+                                      "checks are not supported' on every $setuphold with -gspecify"))
               if cell == "clDAND2" else cell for cell in OWN_CELLS]
 
 

@@ -19,12 +19,12 @@ module clDAND2 (
   assign Y = CK & A & B;
 
   specify
-    (posedge CK => (Y : 1'b1)) = 178;            // rising_edge cell_rise at 0.0966 ns, 0.0234 pF
-    (negedge CK => (Y : 1'b0)) = 140;            // falling_edge cell_fall at 0.0966 ns, 0.0234 pF
-    (A => Y) = 240;                              // combinational cell_rise at 0.174 ns, 0.039 pF
-    (B => Y) = 246;                              // combinational cell_rise at 0.174 ns, 0.039 pF
-    $setuphold(posedge CK, negedge A, -131, 0);  // setup_rising fall_constraint at 0.174 ns, 0.174 ns; no hold table, so 0
-    $setuphold(posedge CK, negedge B, -119, 0);  // setup_rising fall_constraint at 0.174 ns, 0.174 ns; no hold table, so 0
+    (posedge CK => (Y : 1'b1)) = 178;         // rising_edge cell_rise at 0.0966 ns, 0.0234 pF
+    (negedge CK => (Y : 1'b0)) = 140;         // falling_edge cell_fall at 0.0966 ns, 0.0234 pF
+    (A => Y) = 240;                           // combinational cell_rise at 0.174 ns, 0.039 pF
+    (B => Y) = 246;                           // combinational cell_rise at 0.174 ns, 0.039 pF
+    $setuphold(posedge CK, negedge A, 0, 0);  // setup_rising fall_constraint at 0.174 ns, 0.0186 ns; no hold table, so 0
+    $setuphold(posedge CK, negedge B, 0, 0);  // setup_rising fall_constraint at 0.174 ns, 0.0186 ns; no hold table, so 0
   endspecify
 endmodule
 `endcelldefine

@@ -128,12 +128,13 @@ def _position(index, value, name, table):
 
 
 def setup_entry(path, pin_name, settings):
-    """The fall_constraint of pin_name to the CK rise at the bench's slews, in seconds."""
+    """The measured fall_constraint of pin_name to the CK rise at the bench's slews, in
+    seconds. The Liberty raises it to 0 for STA and keeps the measured table beside it."""
     library = libparse.read(path)
     second = libparse.unit(library, "time_unit", "s")
     cell = libparse.cell(library, CELL)
     timing = libparse.timing(libparse.pin(cell, pin_name), CLOCK, "setup_rising")
-    table = libparse.table(timing, "fall_constraint")
+    table = libparse.measured(timing, "fall_constraint")
     if not table.index_2:
         raise BenchError(f"{table.where()}: fall_constraint of {pin_name} has no CK slew index")
     row = _position([value * second for value in table.index_1], settings.data_slew,

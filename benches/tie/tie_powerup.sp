@@ -8,6 +8,11 @@ clTIE power-up levels after a supply ramp with 1 uA on each output
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../../cells/clTIE.cdl
 
+* supply level
+* vdd is not set here. It comes from the corner file that the runner writes
+* beside the deck (corner.spi of cladomo.ngspice, or signoff's corner
+* parameters), from the corner's vdd in the limits file.
+
 * supply timing
 * The supply is held 20 us after the ramp. The cross-coupled pair took up to
 * 16 us to leave its wrong state, and the clTIE outputs move less than

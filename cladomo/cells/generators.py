@@ -176,8 +176,8 @@ def inverter(canvas, sites=4, nwidth=None, pwidth=None):
     # Y
     ncut, pcut = n.column(1)[3], p.column(1)[3]
     y_land = landing(canvas, 2, 4)
-    canvas.pin("Y", ncut[0][0], ncut[0][1] - m1_end, ncut[0][2], pcut[-1][3] + m1_end)
-    canvas.pin("Y", ncut[0][0], y_land[1], y_land[2], y_land[3])
+    canvas.pin_shape("Y", [(ncut[0][0], ncut[0][1] - m1_end, ncut[0][2], pcut[-1][3] + m1_end),
+                           (ncut[0][0], y_land[1], y_land[2], y_land[3])])
     frame(canvas, sites)
 
 
@@ -324,7 +324,7 @@ def domino_and2(canvas, sites=5, nwidth=None, pwidth=None):
 
     # Y
     ncut, pcut = n.column(4)[3], p.column(2)[3]
-    canvas.pin("Y", ncut[0][0], ncut[0][1] - m1_end, ncut[0][2], pcut[-1][3] + m1_end)
-    canvas.pin("Y", ncut[0][0], y_land[1], y_land[2], y_land[3])
+    canvas.pin_shape("Y", [(ncut[0][0], ncut[0][1] - m1_end, ncut[0][2], pcut[-1][3] + m1_end),
+                           (ncut[0][0], y_land[1], y_land[2], y_land[3])])
     check_space(canvas, ck_pin[2], ncut[0][0], "clDAND2: CK pin beside the Y column")
     frame(canvas, sites)

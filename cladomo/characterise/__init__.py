@@ -74,11 +74,12 @@ def characterise(names, processes, settings_path=None, out=OUT, work=WORK, worke
         raise CharacteriseError("characterisation failed:\n  " + "\n  ".join(sorted(failures)))
 
     written = []
+    max_transition, max_capacitance = cellplans.library_limits(settings, names)
     for corner in corners:
         models = [cellplans.model(plan) for plan in plans if plan.corner is corner]
         library = liberty.Library(settings.library_name(corner.name), corner.vdd, corner.temp,
                                   settings.delay * 100, settings.slew_low * 100, settings.slew_high * 100,
-                                  models)
+                                  models, max_transition, max_capacitance)
         text = liberty.text(library)
         out.mkdir(parents=True, exist_ok=True)
         path = out / f"{library.name}.lib"

@@ -101,9 +101,12 @@ def _quiet_measures(prefix, pin, start, stop):
 
 # ------------------------------------------------------------------ switching arcs
 
-def _two_edges(settings, inputs, outputs, vdd, pin, levels, points):
-    """Timing of a pin that moves through levels with two edges a point, the other
-    inputs held at the point's side state; points hold (slew, load, side)."""
+def _evenly_spaced(settings, inputs, outputs, points, count, measured, shape):
+    """Drives with count edges a point, each a ramp and a settle time after the last.
+
+    shape(name, side, edges, ramp) gives an input's (levels, edges, ramp); the
+    leakage window ends at edge number measured.
+    """
     shapes = {name: [] for name in inputs}
     stops, steps = [], []
     pre = {"pre1": []}
@@ -111,19 +114,26 @@ def _two_edges(settings, inputs, outputs, vdd, pin, levels, points):
     for slew, load, side in points:
         ramp = settings.ramp(slew)
         hold = settings.settle_time(load) + ramp
-        first = settings.first_edge
-        second = first + ramp + hold
-        stops.append(second + ramp + hold)
+        edges = tuple(settings.first_edge + index * (ramp + hold) for index in range(count))
+        stops.append(edges[-1] + ramp + hold)
         steps.append(settings.step(ramp))
-        pre["pre1"].append(first - PRE_EDGE)
+        pre["pre1"].append(edges[measured - 1] - PRE_EDGE)
         for name in outputs:
             loads[name].append(load)
         for name in inputs:
-            if name == pin:
-                shapes[name].append((levels, (first, second), ramp))
-            else:
-                shapes[name].append(_constant(vdd if side[name] else 0.0, (first, second), ramp))
+            shapes[name].append(shape(name, side, edges, ramp))
     return shapes, stops, steps, pre, loads
+
+
+def _two_edges(settings, inputs, outputs, vdd, pin, levels, points):
+    """Timing of a pin that moves through levels with two edges a point, the other
+    inputs held at the point's side state; points hold (slew, load, side)."""
+    def shape(name, side, edges, ramp):
+        if name == pin:
+            return levels, edges, ramp
+        return _constant(vdd if side[name] else 0.0, edges, ramp)
+
+    return _evenly_spaced(settings, inputs, outputs, points, 2, 1, shape)
 
 
 def _windows(drive, stops, point):
@@ -215,14 +225,38 @@ def late_input(settings, cell, ports, inputs, outputs, vdd, clock, pin, output, 
 
 # ------------------------------------------------------------------ quiet pin energy
 
-def quiet(settings, cell, ports, inputs, outputs, vdd, pin, points, title):
-    """The pin rises and falls while every output holds; points hold (slew, load, side)."""
-    shapes, stops, steps, pre, loads = _two_edges(settings, inputs, outputs, vdd, pin, (0.0, vdd, 0.0),
-                                                  points)
+def _settled_cycle(settings, inputs, outputs, vdd, clock, pin, points):
+    """One clock cycle, evaluate then precharge, ahead of the pin's measured rise and
+    fall, so that every stack node holds the charge that operation leaves in it.
+    The clock's own measured cycle is its second pulse."""
+    def shape(name, side, edges, ramp):
+        if name == clock and name == pin:
+            return (0.0, vdd, 0.0, vdd, 0.0), edges, ramp
+        if name == clock:
+            return (0.0, vdd, 0.0), edges[:2], ramp
+        if name == pin:
+            return (0.0, vdd, 0.0), edges[2:], ramp
+        return _constant(vdd if side[name] else 0.0, edges[2:], ramp)
+
+    return _evenly_spaced(settings, inputs, outputs, points, 4, 3, shape)
+
+
+def quiet(settings, cell, ports, inputs, outputs, vdd, pin, points, title, clock=None):
+    """The pin rises and falls while every output holds; points hold (slew, load, side).
+
+    Given the clock of a domino cell, a settled clock cycle runs first.
+    """
+    if clock:
+        shapes, stops, steps, pre, loads = _settled_cycle(settings, inputs, outputs, vdd, clock, pin,
+                                                          points)
+    else:
+        shapes, stops, steps, pre, loads = _two_edges(settings, inputs, outputs, vdd, pin,
+                                                      (0.0, vdd, 0.0), points)
+    first, second = (3, 4) if pin == clock else (1, 2)
 
     key = pin.lower()
-    measures = _quiet_measures("1", pin, f"{key}_e1", f"{key}_e2") + \
-        _quiet_measures("2", pin, f"{key}_e2", "tstop")
+    measures = _quiet_measures("1", pin, f"{key}_e{first}", f"{key}_e{second}") + \
+        _quiet_measures("2", pin, f"{key}_e{second}", "tstop")
     job = Job(title, cell, ports, vdd, _drives(inputs, shapes), loads, stops, steps, pre, measures,
               settings.method, settings.reltol)
     pin_drive = next(drive for drive in job.drives if drive.pin == pin)
@@ -230,7 +264,8 @@ def quiet(settings, cell, ports, inputs, outputs, vdd, pin, points, title):
     def figures_of(figures):
         results = []
         for point in range(len(points)):
-            windows = dict(zip(("1", "2"), _windows(pin_drive, stops, point)))
+            edges = pin_drive.edges[point]
+            windows = {"1": edges[second - 1] - edges[first - 1], "2": stops[point] - edges[second - 1]}
             energies, charges = [], []
             for prefix, window in windows.items():
                 names = [f"q{prefix}_{point}", f"leak1_{point}", f"qin{prefix}_{point}"]

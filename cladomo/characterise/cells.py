@@ -8,7 +8,7 @@ from pathlib import Path
 
 from cladomo import ngspice
 from cladomo.characterise import arcs, deck, logic, search
-from cladomo.characterise.liberty import Cell, Pin, Power, Table, Timing
+from cladomo.characterise.liberty import Capacitance, Cell, Pin, Power, Table, Timing
 from cladomo.characterise.settings import SUPPLIES, ports
 
 DELAY = ("input_net_transition", "total_output_net_capacitance")
@@ -297,9 +297,17 @@ def _setup(plan, cell, data, pin, output, task):
         found[index] = search_at(index, side, search.around(neighbour.value, settings.bracket))
 
     values = [[found[index].value] for index in range(len(grid.slews))]
-    plan.keep(("constraint", pin, output), Timing(cell.clock, "setup_rising", {
-        "fall_constraint": Table(grid.slews, (grid.clock_slew,), values,
-                                 ("constrained_pin_transition", "related_pin_transition"))}))
+    plan.keep(("constraint", pin, output), _setup_timing(cell.clock, grid.slews, grid.clock_slew, values))
+
+
+def _setup_timing(clock, slews, clock_slew, measured):
+    """The setup group: the measured table is kept, and the written one is raised to 0,
+    because a negative setup would let STA pass an input that falls while CK is high."""
+    variables = ("constrained_pin_transition", "related_pin_transition")
+    written = [[max(value, 0.0) for value in row] for row in measured]
+    return Timing(clock, "setup_rising",
+                  {"fall_constraint": Table(slews, (clock_slew,), written, variables)},
+                  measured={"fall_constraint": Table(slews, (clock_slew,), measured, variables)})
 
 
 # ------------------------------------------------------------------ pins and leakage
@@ -349,19 +357,46 @@ def _pin(plan, cell, pin, task):
         rises.append(rise)
         falls.append(fall)
     plan.keep(("capacitance", pin), (rises, falls))
+    if cell.kind == "domino" and pin != cell.clock:
+        plan.keep(("evaluate capacitance", pin), _evaluate_capacitance(plan, cell, pin, task))
 
     state = _quiet_state(plan, cell, pin)
     if state is None:
         return
+    clock = cell.clock if cell.kind == "domino" else None
     points = [(slew, load, state) for slew in grid.slews]
     job, figures_of = arcs.quiet(settings, plan.cell, plan.ports, plan.inputs, plan.outputs, vdd, pin,
-                                 points, f"{plan.cell} {pin} energy from {logic.describe(state)}")
+                                 points, f"{plan.cell} {pin} energy from {logic.describe(state)}",
+                                 clock=clock)
     energies = [energy for energy, _ in figures_of(plan.run(task, job, f"{task.name}_energy"))]
     plan.keep(("quiet", pin), Power({
         "rise_power": Table(grid.slews, (), [[rise] for rise, _ in energies], ("input_transition_time",)),
         "fall_power": Table(grid.slews, (), [[fall] for _, fall in energies], ("input_transition_time",))},
         when=logic.condition(state)))
     plan.choices[f"energy of {pin}"] = logic.describe(state)
+
+
+def _evaluate_capacitance(plan, cell, pin, task):
+    """Rise capacitance of a data input while CK is high and every other input is
+    true, when the stack under it conducts and its channel is fully formed."""
+    settings, vdd = plan.settings, plan.corner.vdd
+    data = [name for name in plan.inputs if name != cell.clock]
+    output = next((name for name in plan.outputs if pin in cell.functions[name].inputs), None)
+    if output is None:
+        raise CellError(f"{plan.cell}: no output depends on {pin}")
+    side = {name: 1 for name in data if name != pin}
+    if not cell.functions[output]({**side, pin: 1}):
+        raise CellError(f"{plan.cell}: {output} is not true with every input high")
+    load = settings.grids[cell.grid].loads[0]
+    job, figures_of = arcs.late_input(settings, plan.cell, plan.ports, plan.inputs, plan.outputs, vdd,
+                                      cell.clock, pin, output, [(settings.capacitance_slew, load, side)],
+                                      settings.grids[cell.late].clock_slew,
+                                      f"{plan.cell} {pin} capacitance while {cell.clock} is high")
+    edge, = figures_of(plan.run(task, job, f"{task.name}_evaluate"))
+    rise = -edge.charge / vdd
+    if rise <= 0:
+        raise CellError(f"{plan.cell}: {pin} draws no charge while {cell.clock} is high ({edge.charge:g} C)")
+    return rise
 
 
 def leakage_states(plan, cell):
@@ -395,14 +430,54 @@ def _leakage(plan, cell, task):
 
 def _latest_setup(plan, pin, results):
     """The pin's setup table, entry by entry the greatest over the outputs it reaches."""
-    found = [results[key] for key in results if key[:2] == ("constraint", pin)]
+    found = [results[key] for key in sorted(key for key in results if key[:2] == ("constraint", pin))]
     if not found:
         raise CellError(f"{plan.cell} at {plan.corner.name}: no setup constraint for {pin}")
-    first = found[0].tables["fall_constraint"]
-    values = [[max(timing.tables["fall_constraint"].values[row][0] for timing in found)]
+    first = found[0].measured["fall_constraint"]
+    values = [[max(timing.measured["fall_constraint"].values[row][0] for timing in found)]
               for row in range(len(first.values))]
-    return Timing(found[0].related, found[0].kind, {
-        "fall_constraint": Table(first.index_1, first.index_2, values, first.variables)})
+    return _setup_timing(found[0].related, first.index_1, first.index_2[0], values)
+
+def _capacitance(plan, cell, pin, need):
+    """Capacitances of an input by the phase in which it moves.
+
+    A static input gives the mean over its states, with the range kept. A domino
+    data input rises in evaluate, so its rise capacitance is the value while CK is
+    high, and the range runs down to its values with CK low, the only phase in
+    which it falls. CK takes the greatest over the input states.
+    """
+    rises, falls = need(("capacitance", pin))
+    rise_range, fall_range = (min(rises), max(rises)), (min(falls), max(falls))
+    if cell.kind == "domino" and pin == cell.clock:
+        rise, fall = max(rises), max(falls)
+        return Capacitance(max(rise, fall), rise, rise_range, fall, fall_range)
+    if cell.kind == "domino":
+        rise = need(("evaluate capacitance", pin))
+        fall = sum(falls) / len(falls)
+        return Capacitance(max(rise, fall), rise, (min(rises), max(rise, max(rises))), fall, fall_range)
+    plain = (sum(rises) + sum(falls)) / (len(rises) + len(falls))
+    return Capacitance(plain, sum(rises) / len(rises), rise_range, sum(falls) / len(falls), fall_range)
+
+
+def library_limits(settings, names):
+    """Default max_transition and max_capacitance: the tightest of the cells' own
+    limits, so that a pin without one is held to what every table covers."""
+    grids = []
+    for name in names:
+        cell = settings.cells[name]
+        grids += [settings.grids[grid] for grid in (cell.grid, cell.late) if grid]
+    if not grids:
+        raise CellError("no characterised cell gives a grid for the library's default limits")
+    return min(grid.slews[-1] for grid in grids), min(grid.loads[-1] for grid in grids if grid.loads)
+
+
+def max_capacitance(settings, cell):
+    """An output's load limit: the largest load of its table, and for a cell with no
+    table (a tie) the largest load of any grid, because it carries no arc."""
+    if cell.grid:
+        return settings.grids[cell.grid].loads[-1]
+    return max(load for grid in settings.grids.values() for load in grid.loads)
+
 
 def model(plan):
     """The Liberty cell of a finished plan; every figure that its kind needs must be there."""
@@ -416,13 +491,11 @@ def model(plan):
 
     built = Cell(plan.cell, plan.area, leakage=need(("leakage",)),
                  filler=cell.kind == "fill", physical=cell.kind == "tap")
-    grid = plan.settings.grids.get(cell.grid)
     slews = [plan.settings.grids[name].slews[-1] for name in (cell.grid, cell.late) if name]
 
     for pin in plan.inputs:
-        rises, falls = need(("capacitance", pin))
         entry = Pin(pin, "input", clock=cell.kind == "domino" and pin == cell.clock,
-                    rise_capacitance=tuple(rises), fall_capacitance=tuple(falls),
+                    capacitance=_capacitance(plan, cell, pin, need),
                     max_transition=max(slews) if slews else 0.0)
         if ("quiet", pin) in results:
             entry.powers.append(results[("quiet", pin)])
@@ -437,7 +510,7 @@ def model(plan):
             text = f"({cell.clock} & {logic_text})"
         else:
             text = function.text
-        entry = Pin(output, "output", function=text, max_capacitance=grid.loads[-1] if grid else 0.0)
+        entry = Pin(output, "output", function=text, max_capacitance=max_capacitance(plan.settings, cell))
         if cell.kind == "static":
             for pin in plan.inputs:
                 if ("timing", output, pin) in results:

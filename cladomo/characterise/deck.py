@@ -20,15 +20,25 @@ class DeckError(ValueError):
 
 @dataclass
 class Drive:
-    """An input driven by a straight ramp PWL with two edges a point.
+    """An input driven by a straight ramp PWL with the same number of edges a point.
 
-    levels holds (before, between, after) in volts and edges the start of
-    each ramp in seconds, for every point.
+    levels holds the level before the first edge and after each edge in
+    volts, and edges the start of each ramp in seconds, for every point.
     """
     pin: str
     levels: list
     edges: list
     ramps: list
+
+    @property
+    def count(self):
+        counts = {len(edges) for edges in self.edges}
+        if len(counts) != 1 or not counts.issubset(range(1, 100)):
+            raise DeckError(f"{self.pin}: every point needs the same number of edges")
+        count = counts.pop()
+        if any(len(levels) != count + 1 for levels in self.levels):
+            raise DeckError(f"{self.pin}: {count} edges need {count + 1} levels a point")
+        return count
 
 
 @dataclass
@@ -147,14 +157,13 @@ def text(job):
         key = drive.pin.lower()
         for index, column in enumerate(zip(*drive.levels)):
             vectors[f"{key}_l{index}"] = list(column)
-        starts = [edges[0] for edges in drive.edges]
-        seconds = [edges[1] for edges in drive.edges]
-        vectors[f"{key}_e1"] = starts
-        vectors[f"{key}_e1r"] = [start + ramp for start, ramp in zip(starts, drive.ramps)]
-        vectors[f"{key}_e2"] = seconds
-        vectors[f"{key}_e2r"] = [second + ramp for second, ramp in zip(seconds, drive.ramps)]
-        for first, ramp, second in zip(starts, drive.ramps, seconds):
-            if not (0 < first and ramp > 0 and first + ramp <= second):
+        for number in range(1, drive.count + 1):
+            starts = [edges[number - 1] for edges in drive.edges]
+            vectors[f"{key}_e{number}"] = starts
+            vectors[f"{key}_e{number}r"] = [start + ramp for start, ramp in zip(starts, drive.ramps)]
+        for edges, ramp in zip(drive.edges, drive.ramps):
+            ends = [0.0] + [start + ramp for start in edges]
+            if not (ramp > 0 and all(end <= start for end, start in zip(ends, edges)) and edges[0] > 0):
                 raise DeckError(f"{job.title}: edges of {drive.pin} are out of order")
     for pin, values in job.loads.items():
         vectors[f"{pin.lower()}_load"] = values
@@ -170,8 +179,10 @@ def text(job):
         lines.append(f"  let {name} = {name}_all" + ("[$point]" if count > 1 else ""))
     for drive in job.drives:
         key = drive.pin.lower()
-        lines.append(f"  alter @{source_name(drive.pin)}[pwl] = [ 0 $&{key}_l0 $&{key}_e1 $&{key}_l0 "
-                     f"$&{key}_e1r $&{key}_l1 $&{key}_e2 $&{key}_l1 $&{key}_e2r $&{key}_l2 ]")
+        corners = [f"0 $&{key}_l0"]
+        for number in range(1, drive.count + 1):
+            corners.append(f"$&{key}_e{number} $&{key}_l{number - 1} $&{key}_e{number}r $&{key}_l{number}")
+        lines.append(f"  alter @{source_name(drive.pin)}[pwl] = [ {' '.join(corners)} ]")
     for pin in job.loads:
         lines.append(f"  alter {load_name(pin)} = {pin.lower()}_load")
     lines.append("  tran $&tmax $&tstop 0 $&tmax")

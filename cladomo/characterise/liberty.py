@@ -39,10 +39,13 @@ class Table:
 
 @dataclass
 class Timing:
+    """A timing group; measured holds a constraint's tables before they were
+    raised to the written bound, and is written as a string attribute."""
     related: str
     kind: str
     tables: dict
     sense: str = ""
+    measured: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -53,13 +56,35 @@ class Power:
 
 
 @dataclass
+class Capacitance:
+    """An input's capacitances in farads; each range is (least, greatest)."""
+    plain: float
+    rise: float
+    rise_range: tuple
+    fall: float
+    fall_range: tuple
+
+    def check(self, what):
+        values = [self.plain, self.rise, self.fall, *self.rise_range, *self.fall_range]
+        if len(self.rise_range) != 2 or len(self.fall_range) != 2:
+            raise LibertyError(f"{what}: a capacitance range needs two values")
+        if any(not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0
+               for value in values):
+            raise LibertyError(f"{what}: capacitance {values} must be positive and finite")
+        for name, value, (least, greatest) in (("rise", self.rise, self.rise_range),
+                                               ("fall", self.fall, self.fall_range)):
+            if not least <= value <= greatest:
+                raise LibertyError(f"{what}: {name} capacitance {value:g} F lies outside its range "
+                                   f"({least:g}, {greatest:g})")
+
+
+@dataclass
 class Pin:
     name: str
     direction: str
     function: str = ""
     clock: bool = False
-    rise_capacitance: tuple = ()
-    fall_capacitance: tuple = ()
+    capacitance: Capacitance = None
     max_capacitance: float = 0.0
     max_transition: float = 0.0
     timings: list = field(default_factory=list)
@@ -85,6 +110,8 @@ class Library:
     slew_low_pct: float
     slew_high_pct: float
     cells: list
+    max_transition: float = 0.0
+    max_capacitance: float = 0.0
     comment: str = ""
 
 
@@ -153,6 +180,22 @@ def _table_lines(name, table, indent, what):
     return lines
 
 
+MEASURED = "measured_{}"
+
+
+def _measured(name, table, what):
+    """A measured table's values in Liberty units, row by row, as one string."""
+    if name not in TABLE_SCALE or not name.endswith("_constraint"):
+        raise LibertyError(f"{what}: only a constraint table is kept as measured, not {name}")
+    table.check(f"{what}/{MEASURED.format(name)}")
+    return ", ".join(_row(row, TABLE_SCALE[name][0]) for row in table.values)
+
+
+def _measured_names(library):
+    return sorted({name for cell in library.cells for pin in cell.pins for timing in pin.timings
+                   for name in timing.measured})
+
+
 def _templates(library):
     found = {}
     for cell in library.cells:
@@ -192,17 +235,16 @@ def _pin_lines(cell, pin):
         lines.append(f'      function : "{pin.function}";')
     lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
     if pin.direction == "input":
-        if not pin.rise_capacitance or not pin.fall_capacitance:
+        if pin.capacitance is None:
             raise LibertyError(f"{cell.name}/{pin.name}: no capacitance")
-        rises, falls = pin.rise_capacitance, pin.fall_capacitance
-        mean = (sum(rises) + sum(falls)) / (len(rises) + len(falls))
-        lines.append(f"      capacitance : {_number(mean, CAPACITANCE)};")
-        lines.append(f"      rise_capacitance : {_number(sum(rises) / len(rises), CAPACITANCE)};")
-        lines.append(f"      rise_capacitance_range ({_number(min(rises), CAPACITANCE)}, "
-                     f"{_number(max(rises), CAPACITANCE)});")
-        lines.append(f"      fall_capacitance : {_number(sum(falls) / len(falls), CAPACITANCE)};")
-        lines.append(f"      fall_capacitance_range ({_number(min(falls), CAPACITANCE)}, "
-                     f"{_number(max(falls), CAPACITANCE)});")
+        capacitance = pin.capacitance
+        capacitance.check(f"{cell.name}/{pin.name}")
+        lines.append(f"      capacitance : {_number(capacitance.plain, CAPACITANCE)};")
+        for name in ("rise", "fall"):
+            least, greatest = getattr(capacitance, f"{name}_range")
+            lines.append(f"      {name}_capacitance : {_number(getattr(capacitance, name), CAPACITANCE)};")
+            lines.append(f"      {name}_capacitance_range ({_number(least, CAPACITANCE)}, "
+                         f"{_number(greatest, CAPACITANCE)});")
         if pin.max_transition:
             lines.append(f"      max_transition : {_number(pin.max_transition, TIME)};")
     if pin.max_capacitance:
@@ -215,6 +257,9 @@ def _pin_lines(cell, pin):
         if timing.sense:
             lines.append(f"        timing_sense : {timing.sense};")
         lines.append(f"        timing_type : {timing.kind};")
+        for name, table in timing.measured.items():
+            lines.append(f"        {MEASURED.format(name)} : "
+                         f"\"{_measured(name, table, f'{cell.name}/{pin.name}/{timing.related}')}\";")
         for name, table in timing.tables.items():
             lines += _table_lines(name, table, 8, f"{cell.name}/{pin.name}/{timing.related}/{name}")
         lines.append("      }")
@@ -257,10 +302,16 @@ def _cell_lines(cell):
 
 def text(library):
     name = library.name
+    if library.max_transition <= 0 or library.max_capacitance <= 0:
+        raise LibertyError(f"{name}: the library needs a default max_transition and max_capacitance")
     header = [
         f"/* {name}.lib    Cladomo cells at {name.split('_', 1)[-1]}",
         "   Generated by cladomo.characterise from ngspice runs on the extracted netlists;",
-        "   do not edit. */",
+        "   do not edit.",
+        "   Leakage is the power drawn from every source at a DC operating point, the",
+        "   supply and each input held high, so the inputs' gate leakage is included.",
+        "   A measured_fall_constraint attribute holds the setup found by simulation",
+        "   before it was raised to 0, the margin of an input that falls earlier. */",
         "",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
@@ -289,6 +340,8 @@ def text(library):
         "  default_input_pin_cap : 0;",
         "  default_output_pin_cap : 0;",
         "  default_leakage_power_density : 0;",
+        f"  default_max_transition : {_number(library.max_transition, TIME)};",
+        f"  default_max_capacitance : {_number(library.max_capacitance, CAPACITANCE)};",
         f"  voltage_map (VDD, {_number(library.vdd)});",
         "  voltage_map (VSS, 0);",
         f"  operating_conditions ({name.split('_', 1)[-1]}) {{",
@@ -299,6 +352,7 @@ def text(library):
         f"  default_operating_conditions : {name.split('_', 1)[-1]};",
     ]
     lines = [line for line in header if line is not None]
+    lines += [f"  define ({MEASURED.format(item)}, timing, string);" for item in _measured_names(library)]
     lines += _templates(library)
     for cell in library.cells:
         lines += _cell_lines(cell)

@@ -233,6 +233,14 @@ def load(path=DEFAULT):
             raise SettingsError(f"{path}: cell {cell.name} is given twice")
         cells[cell.name] = cell
 
+    # A slower CK edge turns the foot on later and lets a data input fall later,
+    # so a setup taken at the sharpest edge is safe for every slower one.
+    clock_slew = grids["setup"].clock_slew
+    for cell in cells.values():
+        if cell.kind == "domino" and not math.isclose(clock_slew, grids[cell.grid].slews[0], rel_tol=1e-9):
+            raise SettingsError(f"{path}: [grid.setup] clock_slew_ns must be {grids[cell.grid].slews[0] * 1e9:g}, "
+                                f"the sharpest CK slew of grid {cell.grid} of {cell.name}")
+
     return Settings(
         path=path,
         netlist=data["netlist"],

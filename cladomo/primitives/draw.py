@@ -43,9 +43,29 @@ class Canvas:
 
     def pin(self, net, x1, y1, x2, y2, at=None):
         """Metal1 drawing, pin shape and net label over one rectangle."""
-        self.rect("Metal1", x1, y1, x2, y2)
-        self.rect("Metal1", x1, y1, x2, y2, "pin")
+        self.pin_shape(net, [(x1, y1, x2, y2)], at)
+
+    def pin_shape(self, net, boxes, at=None):
+        """Metal1 drawing and pin over boxes that merge into one shape, with one label.
+
+        The label is placed at the centre of the first box unless at is given.
+        A pin drawn from overlapping boxes is labelled once, because the
+        template deck flags a pin shape that holds two labels.
+        """
+        shape = db.Region()
+        for x1, y1, x2, y2 in boxes:
+            shape.insert(box(x1, y1, x2, y2))
+        pieces = list(shape.merged().each())
+        if len(pieces) != 1:
+            raise PrimitiveError(f"pin {net}: {len(boxes)} boxes merge into {len(pieces)} shapes, not one")
+        x1, y1, x2, y2 = boxes[0]
         x, y = at if at else ((x1 + x2) / 2, (y1 + y2) / 2)
+        if not pieces[0].inside(db.Point(nm(x), nm(y))):
+            raise PrimitiveError(f"pin {net}: label at ({x:.3f}, {y:.3f}) lies off its pin shape")
+
+        for corners in boxes:
+            self.rect("Metal1", *corners)
+            self.rect("Metal1", *corners, purpose="pin")
         self.label("Metal1", net, x, y)
 
     def snap(self, value):
@@ -63,11 +83,21 @@ def snap_up(value, grid):
     return round(math.ceil(round(value / grid, 6)) * grid, 4)
 
 
+def snap_down(value, grid):
+    return round(math.floor(round(value / grid, 6)) * grid, 4)
+
+
 # ------------------------------------------------------------------ contact_row
 
 def contact_count(length, tech, enclosure):
     size, space = tech.rule("Cnt.a"), tech.rule("Cnt.b")
     return int((length - 2 * enclosure + space + 1e-9) // (size + space))
+
+
+def shortest_row(tech, layer_below):
+    """Length of a box that holds one contact with its enclosure at both ends."""
+    rule = "Cnt.c" if layer_below == "Activ" else "Cnt.d"
+    return round(tech.rule("Cnt.a") + 2 * tech.rule(rule), 4), f"one Cont with its {rule} enclosure at both ends"
 
 
 def contact_row(canvas, layer_below, x1, y1, x2, y2, vertical=True, count=None, metal=True):
@@ -77,7 +107,10 @@ def contact_row(canvas, layer_below, x1, y1, x2, y2, vertical=True, count=None, 
     layer_below = params.choice(owner, "layer below", layer_below, ("Activ", "GatPoly"))
     x1, y1, x2, y2 = (params.coordinate(owner, name, value, tech.grid, template)
                       for name, value in (("x1", x1), ("y1", y1), ("x2", x2), ("y2", y2)))
-    params.number(owner, "length", abs((y2 - y1) if vertical else (x2 - x1)),
+
+    # The length is signed, so a box drawn from its far end is refused here.
+    params.number(owner, "length", round((y2 - y1) if vertical else (x2 - x1), 4),
+                  least=shortest_row(tech, layer_below),
                   most=(template.width(template.tap_every), "the tap spacing of the row template"))
     if count is not None:
         count = params.whole(owner, "count", count)
@@ -147,6 +180,21 @@ def stack_length(gaps, tech):
     return round(length, 4)
 
 
+def finger_band(tech, template, device):
+    """Lowest and highest Activ edge of a finger in its band of the row template.
+
+    An nMOS finger starts above the band edge where its GatPoly endcap keeps
+    half of Gat.b from the row edge, at which a mirrored row's endcap meets it.
+    The pMOS band is held to the same rule at the top edge.
+    """
+    endcap = tech.rule("Gat.c")
+    if device == "nmos":
+        bottom = snap_up(max(template.nmos_bottom, template.edge_gatpoly + endcap), tech.grid)
+        return bottom, template.nmos_top
+    top = snap_down(min(template.pmos_top, template.height - template.edge_gatpoly - endcap), tech.grid)
+    return template.pmos_bottom, top
+
+
 def mos_stack(canvas, device, width, gates, gaps, x, bottom, counts=None, align=None):
     """One diffusion strip with a row of gates and contacts where a net leaves it.
 
@@ -157,9 +205,9 @@ def mos_stack(canvas, device, width, gates, gaps, x, bottom, counts=None, align=
     tech, template = canvas.tech, canvas.template
     owner = "mos_stack"
     device = params.choice(owner, "device", device, ("nmos", "pmos"))
-    band = template.nmos_top - template.nmos_bottom if device == "nmos" else template.pmos_top - template.pmos_bottom
+    low, high = finger_band(tech, template, device)
     width = params.on_grid(owner, "finger width", width, tech.grid,
-                           most=(round(band, 4), f"the {device} band of the row template"))
+                           most=(round(high - low, 4), f"the widest {device} finger in the band of the row template"))
     x = params.coordinate(owner, "x", x, tech.grid, template)
     bottom = params.coordinate(owner, "bottom", bottom, tech.grid, template)
     gates = params.nets(owner, "gates", gates)

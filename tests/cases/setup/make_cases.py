@@ -33,14 +33,16 @@ CASES = [
     ("short_table",       "typ_1p20V_25C",   "AB", "B",           "short"),
     ("no_entry",          "typ_1p20V_25C",   "AB", "A",           "index"),
     ("no_setup",          "typ_1p20V_25C",   "AB", "B",           "drop"),
+    ("no_measured",       "typ_1p20V_25C",   "AB", "A",           "bare"),
 ]
 
 NOTES = {
     None: "no value is changed",
-    "word": "the middle value of {pin} is a word",
-    "short": "the values of {pin} hold two rows for three index points",
+    "word": "the middle measured value of {pin} is a word",
+    "short": "the measured values of {pin} hold two values for three index points",
     "index": "the index_1 list of {pin} has no 0.174 point",
     "drop": "pin {pin} has no setup timing",
+    "bare": "pin {pin} has no measured_fall_constraint, only the table written for STA",
 }
 
 
@@ -53,7 +55,7 @@ def real_tables(path):
     tables = {}
     for pin in "AB":
         timing = libparse.timing(libparse.pin(cell, pin), "CK", "setup_rising")
-        tables[pin] = libparse.table(timing, "fall_constraint")
+        tables[pin] = libparse.measured(timing, "fall_constraint")
     return library, shape, tables
 
 
@@ -66,7 +68,7 @@ def _list(values):
 def note_of(pin, change):
     if isinstance(change, float):
         direction = "later" if change < 0 else "earlier"
-        return (f"the middle value of {pin} is moved {abs(change) * 1000:g} ps {direction} "
+        return (f"the middle measured value of {pin} is moved {abs(change) * 1000:g} ps {direction} "
                 f"(setup {'-' if change < 0 else '+'} {abs(change):g} ns)")
     return NOTES[change].format(pin=pin)
 
@@ -75,28 +77,28 @@ def pin_text(pin, table, change):
     if change == "drop":
         return [f"    pin ({pin}) {{", "      direction : input;", "    }"]
     index_1 = list(table.index_1)
-    rows = [f'"{row[0]:g}"' for row in table.values]
+    measured = [row[0] for row in table.values]
     if isinstance(change, float):
-        rows[MIDDLE] = f'"{table.values[MIDDLE][0] + change:g}"'
-    elif change == "word":
-        rows[MIDDLE] = '"early"'
+        measured[MIDDLE] += change
+    texts = [f"{value:g}" for value in measured]
+    if change == "word":
+        texts[MIDDLE] = "early"
     elif change == "short":
-        rows = rows[:2]
+        texts = texts[:2]
     elif change == "index":
         index_1[MIDDLE] = round(index_1[MIDDLE] + 0.001, 6)
+    rows = ", ".join(f'"{max(value, 0.0):g}"' for value in measured)
     return [
         f"    pin ({pin}) {{",
         "      direction : input;",
         "      timing () {",
         '        related_pin : "CK";',
         "        timing_type : setup_rising;",
+        *([] if change == "bare" else [f'        measured_fall_constraint : "{", ".join(texts)}";']),
         f"        fall_constraint ({table.template}) {{",
         f'          index_1 ("{_list(index_1)}");',
         f'          index_2 ("{_list(table.index_2)}");',
-        "          values ( \\",
-        *[f"            {row}{', ' if number < len(rows) - 1 else ' '}\\"
-          for number, row in enumerate(rows)],
-        "          );",
+        f"          values ({rows});",
         "        }",
         "      }",
         "    }",
@@ -115,6 +117,7 @@ def case_text(name, corner, order, pin, change, source):
         "",
         f"library ({library.name}) {{",
         f'  time_unit : "{library.attr("time_unit")}";',
+        "  define (measured_fall_constraint, timing, string);",
         f"  lu_table_template ({shape.name}) {{",
         f"    variable_1 : {shape.attr('variable_1')};",
         f"    variable_2 : {shape.attr('variable_2')};",

@@ -28,6 +28,16 @@ name   = "rail_short"
 about  = "bottom rail ends one grid step before the right cell edge"
 expect = { rail = 1 }
 
+[[case]]
+name   = "rail_wide_run"
+about  = "top rail one grid step wide on its inner edge from the left cell edge to one grid step short of the right"
+expect = { rail = 1 }
+
+[[case]]
+name   = "rail_wide_run_short"
+about  = "rail_wide_run with the widening one grid step shorter, so it is not a run along the cell"
+expect = {}
+
 # ------------------------------------------------------------------ site grid
 
 [[case]]
@@ -93,6 +103,65 @@ name    = "pin_column_taken_swapped"
 about   = "pin_column_taken with the two labels swapped"
 expect  = { pin = 1 }
 flagged = ["B"]
+
+[[case]]
+name    = "landing_no_metal"
+about   = "pin A's pin shape holds its landing exactly, and its Metal1 drawing ends one grid step short"
+expect  = { pin = 1 }
+flagged = ["A"]
+
+[[case]]
+name    = "landing_pin_short"
+about   = "pin A's Metal1 drawing one grid step wider than its landing all round, and its pin shape one step short"
+expect  = { pin = 1 }
+flagged = ["A"]
+
+[[case]]
+name   = "landing_metal_exact"
+about  = "pin A's Metal1 drawing holds its landing exactly, inside a pin shape one grid step larger all round"
+expect = {}
+
+# ------------------------------------------------------------------ labels
+
+[[case]]
+name   = "label_none"
+about  = "pin A's shape with no label"
+expect = { label = 1 }
+
+[[case]]
+name   = "label_two_nets"
+about  = "pin A's shape holds a second label, C, one grid step inside its left edge"
+expect = { label = 1 }
+
+[[case]]
+name   = "label_two_same"
+about  = "pin A's shape holds a second label A, one grid step inside its left edge"
+expect = { label = 1 }
+
+[[case]]
+name   = "label_same_point"
+about  = "pin A's shape holds a second label A at the point of the first"
+expect = { label = 1 }
+
+[[case]]
+name   = "label_two_boxes"
+about  = "pin A drawn as its landing and a copy one grid step right, each box with its own label A"
+expect = { label = 1 }
+
+[[case]]
+name   = "label_off_pin"
+about  = "label A one grid step left of its pin shape, so the shape holds no label and the label lies on no pin"
+expect = { label = 2 }
+
+[[case]]
+name   = "label_on_edge"
+about  = "label A on the left edge of its pin shape"
+expect = {}
+
+[[case]]
+name   = "label_on_pin_layer"
+about  = "label A on the Metal1 pin layer instead of the Metal1 text layer"
+expect = { label = 1 }
 
 # ------------------------------------------------------------------ inputs that cannot be judged
 

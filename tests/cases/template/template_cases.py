@@ -24,7 +24,7 @@ pin_cases = _load("pin_cases", HERE.parent / "pins" / "pin_cases.py")
 two_site_cell = pin_cases.two_site_cell
 
 SITES = 3
-VSS, VDD = 0, 1
+VSS, VDD, PIN_A = 0, 1, 2
 
 
 def planted():
@@ -51,6 +51,11 @@ def moved(box, dx=0.0, dy=0.0):
 def grown(box, left=0.0, bottom=0.0, right=0.0, top=0.0):
     x1, y1, x2, y2 = box
     return (round(x1 - left, 4), round(y1 - bottom, 4), round(x2 + right, 4), round(y2 + top, 4))
+
+
+def relabelled(labels, net, *points):
+    """Labels with the net's own label replaced by one at each point."""
+    return [label for label in labels if label[0] != net] + [(net, x, y) for x, y in points]
 
 
 def bar(tech, template, first, last, track):
@@ -90,6 +95,9 @@ def draw(name, tech, template):
     shapes, labels = base(tech, template)
     boundary = shapes[("prBoundary", "boundary")]
     metal = shapes[("Metal1", "drawing")]
+    pin = metal[PIN_A]
+    middle = round((pin[1] + pin[3]) / 2, 4)
+    width = template.width(SITES)
     if name == "clean":
         pass
     elif name == "rail_narrow":
@@ -111,9 +119,66 @@ def draw(name, tech, template):
         labels = [(net, round(x + grid, 4), y) for net, x, y in labels]
     elif name == "no_boundary":
         del shapes[("prBoundary", "boundary")]
+    elif name in ("rail_wide_run", "rail_wide_run_short"):
+        length = round(width - grid, 4) if name == "rail_wide_run" else round(width - 2 * grid, 4)
+        top = metal[VDD]
+        metal.append((0, round(top[1] - grid, 4), length, top[1]))
+
+    # labels
+    elif name == "label_none":
+        labels = relabelled(labels, "A")
+    elif name == "label_two_nets":
+        labels.append(("C", round(pin[0] + grid, 4), middle))
+    elif name == "label_two_same":
+        labels.append(("A", round(pin[0] + grid, 4), middle))
+    elif name == "label_same_point":
+        labels.append(next(label for label in labels if label[0] == "A"))
+    elif name == "label_two_boxes":
+        copy = moved(pin, dx=grid)
+        metal.append(copy)
+        labels.append(("A", round((copy[0] + copy[2]) / 2, 4), middle))
+    elif name == "label_off_pin":
+        labels = relabelled(labels, "A", (round(pin[0] - grid, 4), middle))
+    elif name == "label_on_edge":
+        labels = relabelled(labels, "A", (pin[0], middle))
+    elif name == "label_on_pin_layer":
+        labels = relabelled(labels, "A")
+
+    # landings on Metal1 drawing and pin
+    elif name in ("landing_no_metal", "landing_metal_exact", "landing_pin_short"):
+        pins = shapes[("Metal1", "pin")] = list(metal)
+        if name == "landing_no_metal":
+            metal[PIN_A] = grown(pin, right=-grid)
+        elif name == "landing_metal_exact":
+            pins[PIN_A] = grown(pin, grid, grid, grid, grid)
+        else:
+            metal[PIN_A] = grown(pin, grid, grid, grid, grid)
+            pins[PIN_A] = grown(pin, right=-grid)
     else:
         raise KeyError(f"no drawing for case {name}")
     return shapes, labels
+
+
+def stray_labels(name, tech, template):
+    """Labels drawn on a layer other than Metal1 text, as (layer, purpose, net, x, y)."""
+    if name == "label_on_pin_layer":
+        x1, y1, x2, y2 = draw("clean", tech, template)[0][("Metal1", "pin")][PIN_A]
+        return [("Metal1", "pin", "A", round((x1 + x2) / 2, 4), round((y1 + y2) / 2, 4))]
+    return []
+
+
+def write_case(path, tech, template, name):
+    two_site_cell.write(path, tech, *draw(name, tech, template), name=name)
+    stray = stray_labels(name, tech, template)
+    if stray:
+        layout = db.Layout()
+        layout.read(str(path))
+        top = layout.top_cell()
+        for layer, purpose, net, x, y in stray:
+            target = top.shapes(layout.layer(*tech.layer(layer, purpose)))
+            target.insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+        layout.write(str(path))
+    return path
 
 
 def write(folder, tech, template):
@@ -137,7 +202,7 @@ def write(folder, tech, template):
             path.parent.mkdir(parents=True, exist_ok=True)
             layout.write(str(path))
         else:
-            two_site_cell.write(path, tech, *draw(name, tech, template), name=name)
+            write_case(path, tech, template, name)
     return paths
 
 

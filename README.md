@@ -57,9 +57,12 @@ The KLayout Ruby deck `rules/cladomo_template.lydrc` checks the rules below on e
 | rail | the sliver of metal missing or extra | the Metal1 that runs the whole cell width within half a Metal1 pitch of a row edge is the rail width, centred on that edge, from side to side |
 | site | prBoundary | prBoundary is one rectangle, a whole number of sites wide and one row high |
 | origin | prBoundary | prBoundary starts at the cell origin |
-| pin | the pin's shapes | every labelled Metal1 pin that crosses no row edge holds a Via1 landing (V1.c on two sides, V1.c1 on the other two) centred on a crossing of a pin track and a Metal2 track, in a column where no other pin holds a landing on any of tracks 1 to 7 |
+| pin | the pin's shapes | every labelled Metal1 pin that crosses no row edge holds a Via1 landing (V1.c on two sides, V1.c1 on the other two) inside both its pin shape and Metal1 drawing, centred on a crossing of a pin track and a Metal2 track, in a column where no other pin holds a landing on any of tracks 1 to 7 |
+| label | the pin shape, or a 0.01 um square on the label | every Metal1 pin shape holds exactly one label, and every label on the Metal1 text layer lies on a Metal1 pin shape or its edge |
 
-A rail widened over part of its length is not flagged, because such a bump cannot be told from a strap to a device, but a rail narrowed or broken anywhere is. Each rule has planted cases just past its limit and a clean case at the limit, listed in tests/cases/template/cases.toml and drawn by `python3 tests/cases/template/template_cases.py [FOLDER]`. tests/test_template_deck.py runs the deck on each, and also on a missing file, a garbled file, an empty file, a file with two top cells and missing or garbled values, all of which must stop the run. The spec row template_rules takes its figure from the bench `template`, which runs `make template` on the cells of the netlist that signoff gives it, and the fault rail_narrow, a VSS rail one grid step narrow in every cell, must make that row fail.
+A pin shape is a merged shape of the Metal1 pin layer. A pin shape that holds two or more labels is flagged, even when they name one net, so a pin drawn from overlapping boxes (the Y pins of clINV_2 and clDAND2) is labelled once and not once per box. The generators draw such a pin with `Canvas.pin_shape`, which places one label and refuses boxes that do not merge into one shape. A text on any other layer, the Metal1 pin layer included, is not a label, so its pin shape is flagged as holding none. A pin shape flagged by the label rule names no pin, and the pin rule does not judge it.
+
+Metal1 within half a Metal1 pitch of a row edge counts as rail where it runs longer than the cell width less two grid steps. A widened rail is therefore flagged when the widening runs at least the cell width less one grid step on the 0.005 um grid (1.435 um in a three-site cell), and a shorter widening is not flagged, because it cannot be told from a strap to a device. A rail narrowed or broken anywhere is flagged. Each rule has planted cases just past its limit and a clean case at the limit, listed in tests/cases/template/cases.toml and drawn by `python3 tests/cases/template/template_cases.py [FOLDER]`. tests/test_template_deck.py runs the deck on each, and also on a missing file, a garbled file, an empty file, a file with two top cells and missing or garbled values, all of which must stop the run. The spec row template_rules takes its figure from the bench `template`, which runs `make template` on the cells of the netlist that signoff gives it, and the fault rail_narrow, a VSS rail one grid step narrow in every cell, must make that row fail.
 
 ## 4. Cells
 
@@ -77,7 +80,19 @@ clTIE sets the gate of its HI pMOS with a diode-connected nMOS and the gate of i
 
 clDAND2 has no keeper. Its dynamic node X precharges while CK is low and discharges through A, B and the foot while CK is high, and the output inverter drives Y. Its inputs must be stable or rising while CK is high. X runs up the left edge of the cell, so Metal2 column 0 of clDAND2 carries no pin.
 
-Every cell is named once, in the registry `cladomo/cells/registry.py`, with its generator and width. The build, the PCell library, the LEF writer, the Makefile (`python3 -m cladomo.cells.registry` prints the list, and with `--netlist FILE` only the cells that the netlist defines) and the tests read it. `signoff/cladomo.toml` keeps its own cell list, and tests/test_registry.py holds the two equal.
+The registry `cladomo/cells/registry.py` holds every cell with its generator (in `cladomo/cells/generators.py`), its width in sites and its role. The build, the PCell library, the LEF writer, the characteriser (for the area), the Makefile (`python3 -m cladomo.cells.registry` prints the list, and with `--netlist FILE` only the cells that the netlist defines) and the tests that run over every cell take their cell list from it. Other files name each cell again, and a new cell must be added to every one of them, as listed below.
+
+| file | entry for the cell | held to the registry by |
+|---|---|---|
+| `signoff/cladomo.toml` | `[library] cells`, in registry order | tests/test_registry.py |
+| `signoff/cladomo.toml` | `cell` of the bench `template`, in registry order | tests/test_registry.py |
+| `signoff/cladomo.toml` | a `[[cell]]` entry where the cell needs keys of its own (`precharge` of a domino cell, `bench` and `reason` of a cell without logic), and the `cell` and `command` of a stated bench that simulates it | nothing |
+| `char/cladomo.toml` | a `[[cell]]` entry with its kind and the settings that the kind needs | tests/test_registry.py, in any order |
+| `cells/CELL.cdl` | the CDL schematic | tests/test_registry.py |
+| `lef/CELL.lef`, `lib/*.lib`, `verilog/CELL.v` | the committed views, written by `make update-lef`, `make update-lib` and `make update-verilog` | tests/test_registry.py for `lef/`, and signoff's rebuilt check |
+| tests/test_pins.py | `OWN_COLUMNS`, for a cell with signal pins | the test, in which a registered cell that is not listed must have no signal pin |
+| `signoff/pending` | the rows that hold the cell as not built (`brief:cell:CELL`), which are removed once it is built | nothing |
+| `README.md` | the cell table of this section | nothing |
 
 ## 5. Library in KLayout
 
@@ -106,7 +121,7 @@ The grids are subsets of the kit's own indices, so that the project's cells can 
 | clINV_2, A to Y | 5 by 5 | 0.0186, 0.0966, 0.174, 0.3294, 0.6408 | 0.001, 0.0468, 0.078, 0.1296, 0.216 |
 | clDAND2, CK to Y (evaluate and precharge) | 5 by 5 | as clINV_2 | 0.001, 0.0234, 0.039, 0.0648, 0.108 |
 | clDAND2, A or B to Y (late input) | 3 by 3 | 0.0186, 0.174, 0.6408 | 0.001, 0.039, 0.108 |
-| clDAND2, setup of A or B to CK rise | 3 by 1 | data 0.0186, 0.174, 0.6408, CK 0.174 | none |
+| clDAND2, setup of A or B to CK rise | 3 by 1 | data 0.0186, 0.174, 0.6408, CK 0.0186 | none |
 
 The domino arcs of clDAND2 take the forms below. The side inputs of each arc are held in their slowest state, which is chosen at the middle point of the grid when a cell has more than one candidate (clDAND2 has one).
 
@@ -117,11 +132,34 @@ The domino arcs of clDAND2 take the forms below. The side inputs of each arc are
 | late input | `positive_unate` from A or B, `cell_rise` and `rise_transition` | input rise to Y rise while CK is high, the other input high |
 | input setup | `setup_rising` on A or B, `fall_constraint` | latest fall before CK rise (50% to 50%) that keeps the dynamic node above the output stage threshold plus 5% of VDD for the rest of a 50 ns evaluate phase |
 
-Y's function is `(CK & A & B)`, and CK is a clock pin. The setup time is found by 6 bisection steps in a bracket of 400 ps, so it is known to 6.25 ps, and the safe end of the final bracket is written. The middle slew is searched first, and each neighbour starts from a bracket centred on the value next to it. The setup times come out negative, because the foot and the stack must first discharge before the dynamic node can fall. The setup bench (`make setup-bench`) runs a deck of its own on clDAND2 at the middle slew of each input and corner, and shows that the node holds when the input falls at the Liberty's setup time and is disturbed when it falls 10 ps later.
+Y's function is `(CK & A & B)`, and CK is a clock pin. The setup time is found by 6 bisection steps in a bracket of 400 ps, so it is known to 6.25 ps, and the safe end of the final bracket is kept. The middle slew is searched first, and each neighbour starts from a bracket centred on the value next to it. The search runs at the sharpest CK slew of the clock grid (18.6 ps), because a slower CK edge turns the foot on later and lets the input fall later, so the figure is safe for every slower clock. The settings loader refuses any other CK slew for the setup grid.
 
-Energy is taken from the VDD supply's charge over each edge's window, less the leakage of the settled state before the first edge and, for a rising output, less the load's C VDD^2. Every input has a capacitance (charge over swing at 0.0966 ns and the smallest load, averaged over every state in which the pin may rise and fall) and an `internal_power` group. Leakage is the power of every source at a DC operating point, for every static state of a static cell, and for precharge (CK low, every data state) and standby (CK and every input high) of a domino cell. A domino cell stopped with CK high and its node charged is no resting state, so it has no leakage entry.
+The measured setup times are negative, because the foot and the stack must first discharge before the dynamic node can fall. An input must still never fall while CK is high, so the Liberty's `fall_constraint` gives the greater of the measured value and 0, and OpenSTA holds every fall to the CK rise. The measured table is kept beside it in the same timing group as the string attribute `measured_fall_constraint` (declared by a `define` at the top of the library), one value a row of `index_1` in the library's time unit, and it is the margin that a datasheet can quote. The measured values of the committed Liberty are listed below.
 
-The Verilog writer `python3 -m cladomo.verilog` (`make verilog`) writes `build/verilog/CELL.v` with a continuous assignment of the Liberty function and a specify block. Each delay and setup limit is the typical Liberty's value at the second point of each index, rounded to whole picoseconds, and each line names its table and entry. The setup limits are negative, so the `$setuphold` checks have an empty window and never fire. iverilog 13 warns that it does not support timing checks.
+| pin | data slew (ns) | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) |
+|---|---|---|---|
+| A | 0.0186, 0.174, 0.6408 | -50.0, -93.75, -125.0 | -75.0, -131.25, -200.0 |
+| B | 0.0186, 0.174, 0.6408 | -43.75, -87.5, -125.0 | -62.5, -118.75, -200.0 |
+
+The setup bench (`make setup-bench`) runs a deck of its own on clDAND2 at the middle data slew and the sharpest CK slew of each input and corner. It reads the measured value, and shows that the node holds when the input falls at it and is disturbed when the input falls 10 ps later. Its deck puts a time point every 2 ps over the edges, because a plain 5 ps step limit read the node 3.1 mV low on the sharp CK edge.
+
+Energy is taken from the VDD supply's charge over each edge's window, less the leakage of the settled state before the first edge and, for a rising output, less the load's C VDD^2. The quiet toggles of a domino cell (an input that moves while its output holds) start from a settled cycle, not from a DC operating point. One CK cycle runs first with the pin low, so that every stack node holds the charge that an evaluate phase leaves in it, and CK's own toggle is measured on its second cycle. The stack node under a rising input then charges from VDD through subthreshold current for nanoseconds, so the figure depends on the window, which is the characteriser's settle time (1 ns plus 25 ps a fF of load). A second deck (tests/cases/characterise/dand2_quiet_b.sp) agrees with the Liberty's B figure within 1% at both corners. These figures lie outside the factor of signoff's arcs check from its own figures, and signoff/pending lists the miss with both sets of numbers.
+
+Every input has a capacitance, taken as charge over swing at 0.0966 ns and the smallest load, and an `internal_power` group. The capacitance follows the phase in which the pin moves, as listed below.
+
+| pin | rise capacitance | rise range | fall capacitance and range | `capacitance` |
+|---|---|---|---|---|
+| static input (clINV_2 A) | mean over its states | least to greatest over its states | mean, least to greatest over its states | mean of all |
+| domino data input (clDAND2 A, B) | value while CK is high and every other input is high | least value with CK low to the value with CK high | mean, least to greatest over the states with CK low | the greater of rise and fall |
+| domino clock (clDAND2 CK) | greatest over the input states | least to greatest | greatest, least to greatest | the greater of rise and fall |
+
+A domino input rises in evaluate, when the stack under it conducts and its channel is fully formed, and there it loads its driver about twice as much as with CK low (clDAND2 A at typ: 1.547 fF against 0.731 to 0.779 fF). OpenSTA's max analysis reads the upper end of `rise_capacitance_range`, not `rise_capacitance`, so the evaluate value is the upper end of the range. It falls only in precharge, so its fall capacitance is taken with CK low. tests/test_input_capacitance.py reads the Liberty in OpenSTA and shows that the delay of a clINV_2 driving A follows the upper end, and compares the evaluate value with a deck of its own that charges A with a constant current.
+
+Leakage is the power drawn from every source at a DC operating point, the supply and each input held high, so the inputs' gate leakage is included. It is taken for every static state of a static cell, and for precharge (CK low, every data state) and standby (CK and every input high) of a domino cell. A domino cell stopped with CK high and its node charged is no resting state, so it has no leakage entry. The Liberty's header comment states the same convention.
+
+Every output carries `max_capacitance`, the largest load of its own table. clTIE has no arc, so its outputs take the largest load of any grid (0.216 pF). The library sets `default_max_transition` to 0.6408 ns and `default_max_capacitance` to 0.108 pF, the tightest of the cells' own limits, so that a pin without its own limit is held to what every table covers.
+
+The Verilog writer `python3 -m cladomo.verilog` (`make verilog`) writes `build/verilog/CELL.v` with a continuous assignment of the Liberty function and a specify block. Each delay and setup limit is the typical Liberty's value at the second point of each index, rounded to whole picoseconds, and each line names its table and entry. The Liberty's setup limits are 0, so the `$setuphold` checks have an empty window and never fire. iverilog 13 warns that it does not support timing checks.
 
 The committed copies in `lib/` and `verilog/` are refreshed by `make update-lib` and `make update-verilog`, and signoff's rebuilt check holds them equal to the built ones. signoff's liberty, logic and arcs checks judge the committed Liberty and Verilog.
 
@@ -146,11 +184,11 @@ The folders are listed below.
 | `cells/` | the CDL schematic of each cell |
 | `char/` | the characterisation settings |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, held equal to the built ones by signoff's rebuilt check (`make update-lef`, `make update-lib` and `make update-verilog` refresh them) |
-| `benches/` | the stated benches (`tie`, `tap`, `fill`, `kit`; the bench `template` runs the rule deck), the setup bench, the clDAND2 delay deck and the second review's decks |
+| `benches/` | the stated benches (`tie`, `tap`, `fill`, `kit`; the bench `template` runs the rule deck), the setup bench, the clDAND2 delay deck and the second review's decks. `make tie-bench CORNER=ss` runs the tie deck by hand at one corner through `benches/tie/tie_bench.py` |
 | `signoff/` | `cladomo.toml`, the locked limits files and `pending` |
 | `doc/` | the project's design review and the results of a named sign-off run (`doc/results.md`) |
-| `tests/` | pytest tests, `tests/cases/` and `tests/faults/` |
+| `tests/` | pytest tests, `tests/cases/` and `tests/faults/`. A test case that fails is kept as a strict expected failure whose reason reads `listed miss (test:KEY): why`, and tests/test_listed_misses.py holds each such case and its `test:KEY` row in `signoff/pending` together |
 
 ## 9. Status
 
-`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original, rebuilt, liberty, logic and arcs pass for every release 1 cell, and the spec rows tie_powerup, tap_leakage, fill_leakage and template_rules pass (the first three at both corners). The stretch row kit_inv2_delay is met and kit_dand2_delay is not (section 6 and `doc/results.md`). The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. The routed block comes with later work, and every such item stands in `signoff/pending`, as do the cells, spec rows and faults of the specification that are not built yet.
+`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original, rebuilt, liberty, logic and arcs pass for every release 1 cell, and the spec rows tie_powerup, tap_leakage, fill_leakage and template_rules pass (the first three at both corners). The stretch row kit_inv2_delay is met and kit_dand2_delay is not (section 6 and `doc/results.md`). The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. The faults check catches every planted fault except tap_no_ptap, whose row in `signoff/pending` names the own tie check that stands in, and the own tie check also catches tap_one_ptap_contact, a ptap that holds one contact where two fit. The routed block comes with later work, and every such item stands in `signoff/pending`, as do the cells, spec rows and faults of the specification that are not built yet, the listed misses of the project's tests and the quiet energies of clDAND2 (section 6).
