@@ -438,6 +438,7 @@ def _latest_setup(plan, pin, results):
               for row in range(len(first.values))]
     return _setup_timing(found[0].related, first.index_1, first.index_2[0], values)
 
+
 def _capacitance(plan, cell, pin, need):
     """Capacitances of an input by the phase in which it moves.
 
