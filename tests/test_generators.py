@@ -72,7 +72,7 @@ def test_finger_off_the_grid_is_refused(name, kit, row):
 @pytest.mark.parametrize("name", WITH_FINGERS)
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
 def test_finger_one_step_wider_than_its_band_is_refused(name, device, kit, row):
-    bottom, top = (generators.nmos_band if device == "nmos" else generators.pmos_band)(probe(kit, row))
+    bottom, top = draw.finger_band(kit, row, device)
     widest = round(top - bottom, 4)
     key = "nwidth" if device == "nmos" else "pwidth"
     with pytest.raises(PrimitiveError, match=f"{name}: {device} finger of {round(widest + kit.grid, 4)} um is wider"):
@@ -85,16 +85,8 @@ def test_only_the_fill_and_tap_generators_take_no_finger_widths():
 
 
 def test_bands_of_this_template(kit, row):
-    canvas = probe(kit, row)
-    assert generators.nmos_band(canvas) == (0.27, 0.96)
-    assert generators.pmos_band(canvas) == (1.90, 3.02)
-
-
-def test_nmos_finger_starts_clear_of_a_mirrored_row(kit, row):
-    bottom, _ = generators.nmos_band(probe(kit, row))
-    endcap_gap = 2 * (bottom - kit.rule("Gat.c"))
-    assert endcap_gap >= kit.rule("Gat.b") - 1e-9
-    assert 2 * (bottom - kit.grid - kit.rule("Gat.c")) < kit.rule("Gat.b")
+    assert draw.finger_band(kit, row, "nmos") == (0.27, 0.96)
+    assert draw.finger_band(kit, row, "pmos") == (1.90, 3.02)
 
 
 def test_finger_sits_against_its_rail(kit, row):

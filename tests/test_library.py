@@ -94,7 +94,7 @@ REFUSALS = {
     "finger of nan":            ("mos_stack", {"w": NAN}, "mos_stack: w = nan is not a finite number"),
     "finger of text":           ("mos_stack", {"w": "wide"}, "mos_stack: w = 'wide' is not a number"),
     "finger under Act.a":       ("mos_stack", {"w": 0.145, "gates": "A", "gaps": "VSS,Y"}, "under Act.a"),
-    "finger past the band":     ("mos_stack", {"w": 0.745}, "mos_stack: finger width = 0.745 um is over the limit"),
+    "finger past the band":     ("mos_stack", {"w": 0.695}, "mos_stack: finger width = 0.695 um is over the limit of 0.69"),
     "unknown device":           ("mos_stack", {"device": "bjt"}, "mos_stack: device must be nmos or pmos"),
     "unknown parameter":        ("clFILL", {"site": 2}, "clFILL: no parameter named 'site'"),
     "parameter of a fixed cell": ("clTAP", {"sites": 3}, "clTAP: no parameter named 'sites'"),

@@ -285,13 +285,6 @@ def test_nmos_finger_limit_leaves_the_endcap_clear_of_a_mirrored_row(kit, row):
     assert 2 * (bottom - kit.grid - kit.rule("Gat.c")) < kit.rule("Gat.b")
 
 
-@pytest.mark.parametrize("device", ["nmos", "pmos"])
-def test_finger_limit_is_the_generators_band(kit, row, device):
-    probe = canvas(kit, row)
-    band = generators.nmos_band(probe) if device == "nmos" else generators.pmos_band(probe)
-    assert draw.finger_band(kit, row, device) == pytest.approx(band)
-
-
 def test_finger_width_as_text(kit, row):
     stack = draw.mos_stack(canvas(kit, row), "nmos", "0.69", ["A"], ["VSS", "Y"], 0, 0)
     assert stack.top == pytest.approx(0.69)

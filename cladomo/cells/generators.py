@@ -3,31 +3,14 @@
 # ----------------------------------------------------------------------------
 
 from cladomo.primitives import params
-from cladomo.primitives.draw import PrimitiveError, frame, mos_stack, stack_length, tap_strip
+from cladomo.primitives.draw import PrimitiveError, finger_band, frame, mos_stack, stack_length, tap_strip
 
 
 # ------------------------------------------------------------------ device bands
 
-def nmos_band(canvas):
-    """Lowest and highest Activ edge of an nMOS finger.
-
-    The finger starts above the band edge where its GatPoly endcap must keep
-    half of Gat.b from the row edge, at which a mirrored row's endcap meets it.
-    """
-    tech, template = canvas.tech, canvas.template
-    bottom = canvas.snap_up(max(template.nmos_bottom, template.edge_gatpoly + tech.rule("Gat.c")))
-    return bottom, template.nmos_top
-
-
-def pmos_band(canvas):
-    tech, template = canvas.tech, canvas.template
-    top = canvas.snap(min(template.pmos_top, template.height - template.edge_gatpoly - tech.rule("Gat.c")))
-    return template.pmos_bottom, top
-
-
 def finger(canvas, owner, device, width=None):
     """Bottom edge and width of a finger placed against its rail; the widest by default."""
-    bottom, top = nmos_band(canvas) if device == "nmos" else pmos_band(canvas)
+    bottom, top = finger_band(canvas.tech, canvas.template, device)
     widest = round(top - bottom, 4)
     if width is None:
         width = widest
