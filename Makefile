@@ -26,11 +26,11 @@ TYPICAL   := $(BUILD)/lib/cladomo_typ_1p20V_25C.lib
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
 .PHONY: all views gds lef extract lib verilog models compare template setup-bench tie-bench test signoff check \
-        update-lef update-lib update-verilog clean
+        update-lef update-lib update-verilog platform block block-timing clean
 
 # ------------------------------------------------------------------ views
 
-all: views extract models
+all: views extract models block
 
 views: gds lef
 
@@ -78,6 +78,38 @@ update-verilog: verilog
 	mkdir -p verilog
 	cp $(VERILOG) verilog/
 
+# ------------------------------------------------------------------ routed block
+
+# The flow reads the cells' LEF, GDS and typical Liberty from build/ and runs
+# afresh in its own folder each time. No placement step reads a Liberty
+# figure (no repair, no timing-driven placement), so a new Liberty alone does
+# not re-run it.
+BLOCK          := and8
+BLOCK_OUT      := $(BUILD)/block
+FLOW_WORK      := $(BLOCK_OUT)/flow
+FLOW_RESULTS   := $(FLOW_WORK)/results/cladomo/$(BLOCK)/base
+PLATFORM_GEN   := $(BUILD)/platform/template.tcl $(BUILD)/platform/template.mk
+PLATFORM_FILES := $(wildcard platform/cladomo/*) $(PLATFORM_GEN)
+BLOCK_FILES    := $(filter-out %/timing.tcl,$(wildcard blocks/$(BLOCK)/*))
+
+platform: $(PLATFORM_GEN)
+
+$(PLATFORM_GEN) &: $(TEMPLATE) cladomo/platform.py cladomo/template.py
+	$(PYTHON) -m cladomo.platform --template $(TEMPLATE) --out $(BUILD)/platform
+
+block: $(BLOCK_OUT)/6_final.odb
+
+$(BLOCK_OUT)/6_final.odb $(BLOCK_OUT)/6_final.gds &: $(GDS) $(LEF) $(PLATFORM_FILES) $(BLOCK_FILES) | $(LIB)
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "make: FLOW_HOME must name the OpenROAD flow scripts' flow folder" >&2; exit 1; }
+	rm -rf $(FLOW_WORK) $(BLOCK_OUT)/6_final.*
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=blocks/$(BLOCK)/config.mk \
+		WORK_HOME=$(FLOW_WORK) finish
+	for kind in odb gds def v sdc spef; do cp $(FLOW_RESULTS)/6_final.$$kind $(BLOCK_OUT)/ || exit 1; done
+
+# OpenSTA at both corners with the routed block's SPEF.
+block-timing: $(BLOCK_OUT)/6_final.odb $(LIB)
+	$(PYTHON) -m cladomo.blocktiming --lib-dir $(BUILD)/lib --output $(BUILD)/doc/$(BLOCK)_timing.md
+
 # ------------------------------------------------------------------ checks
 
 # The deck takes the template's values as -rd arguments and types none of them.
@@ -98,7 +130,7 @@ template: $(TEMPLATE_GDS) $(TEMPLATE_DECK)
 test: views extract models
 	$(PYTHON) -m pytest -q tests
 
-signoff: views extract models
+signoff: views extract models block
 	$(SIGNOFF) run signoff/cladomo.toml
 
 # The setup bench stands in for signoff, which finds no input falling near the CK rise.
@@ -110,7 +142,7 @@ tie-bench: extract
 	$(PYTHON) benches/tie/tie_bench.py --corner $(or $(CORNER),typ_1p20V_25C) \
 		--netlist $(BUILD)/extracted/clTIE.spice --work $(BUILD)/tie
 
-check: test signoff setup-bench
+check: test signoff setup-bench block-timing
 
 clean:
 	rm -rf $(BUILD)

@@ -477,8 +477,8 @@ listed, as the table shows.
        fault tap_no_ptap_ties, and the item is listed in signoff/pending with
        a reason that starts with 'tool:'.
      - tests/test_tapcheck.py and the faults check of the signoff run. The
-       routed block of the release 1 block issue will let signoff compare
-       each transistor's body.
+       routed block of the release 1 block issue lets signoff compare each
+       transistor's body, and the fault is caught there (section 6).
 
 4. Changes after the first landing
 ----------------------------------
@@ -566,8 +566,8 @@ fix column are those of "Cladomo architecture".
      - high
      - The platform makes its Metal1 and Metal2 tracks from the row template
        (sections 2, 6.4).
-     - The and8 flow run in CI, with the release 1 block issue. Not built
-       yet.
+     - The and8 flow run in CI, with the release 1 block issue (section
+       6).
    * - M4
      - A hold_falling constraint from an input to CK does not stop the input
        falling while CK is high. OpenSTA pairs it with the CK fall before
@@ -622,7 +622,7 @@ fix column are those of "Cladomo architecture".
      - clTAP is also the endcap, and the flow stops when two taps of a row
        lie more than 40 sites apart (section 6.4).
      - The and8 flow run and signoff's routed DRC (LU.a, LU.b), with the
-       release 1 block issue. Not built yet.
+       release 1 block issue (section 6).
    * - D5
      - signoff does not simulate min_pulse_width_low and finds no race for
        setup_falling. A minimum CK low of 80 ps taken from the node alone
@@ -773,8 +773,9 @@ name the part that brings them.
      - high
      - Block SDCs launch inputs at the CK fall and take outputs at the next
        CK fall, and the late-rise constraint bounds each level (section 6.4).
-     - The and8 timing report with the release 1 block issue, and the
-       OpenSTA cases of the domino constraints issue. Not built yet.
+     - The and8 timing report with the release 1 block issue (section 6),
+       and the OpenSTA cases of the domino constraints issue. Not built
+       yet.
    * - M9
      - The mos_stack PCell accepted an nMOS finger of 0.74 um, although the
        GatPoly endcap must keep half of Gat.b from the row edge, which leaves
@@ -816,8 +817,8 @@ name the part that brings them.
      - low
      - Block SDCs set a propagated clock with a stated CK port drive (section
        6.4).
-     - The and8 and cla4 SDCs, with the release 1 block issue and release 2.
-       Not built yet.
+     - The and8 SDC with the release 1 block issue (section 6), and the
+       cla4 SDC with release 2. Not built yet.
 
 5.1 Measured setup times and characterisation time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -856,3 +857,103 @@ searches take 31 s (50 runs of a 50 ns transient, 0.63 s each on the sharper
 CK edge), the 25 clock-arc points 6.5 s, the two late-input tables 5.9 s and
 the three pins 5.3 s, which hold the two new runs with CK high for the
 evaluate capacitance and the settled clock cycle before each quiet toggle.
+
+6. Changes with the release 1 block
+-----------------------------------
+
+The and8 block was placed and routed by the OpenROAD flow scripts with the
+project's platform, ``platform/cladomo``, and timed by OpenSTA at both
+corners. The findings of the earlier sections that the block covers are
+listed below. The figures come from ``make block`` and ``make block-timing``
+on the checkout of this change, and the timing report is committed as
+``doc/and8_timing.md``, which names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - id
+     - fix as built
+     - covered by
+   * - M2
+     - Every signal pin has a Metal2 column of its own.
+     - The detailed router of the and8 run ends with 0 violations on
+       111 um of wire and 49 vias. The counts of its four iterations vary
+       from run to run (2, 3, 3, 0 and 3, 6, 6, 0 in two runs of this
+       change), so a result is judged on the final count, never on the
+       iterations.
+   * - M3
+     - ``make_tracks.tcl`` of the platform makes Metal1 and Metal2 tracks
+       from the row template through ``build/platform/template.tcl``,
+       written by ``cladomo.platform``.
+     - The and8 flow run in CI (``make block``, run by ``make check``), which
+       routes every pin. tests/test_platform.py reads the tracks back in
+       OpenROAD and compares them with the template.
+   * - D2
+     - ``SKIP_PIN_SWAP = 1``. ``platform.tcl`` replaces the repair helpers
+       and ``clock_tree_synthesis`` with a message, and the flow's port
+       buffering, floorplan repair and timing-driven placement are off.
+     - The and8 flow run. The discipline check that refuses a swapped CK pin
+       comes with the domino constraints issue.
+   * - D4
+     - clTAP is the tap and the endcap at a tapcell distance of 16 sites, and
+       the tapcell step stops the flow when a row does not start and end with
+       a tap or two neighbouring taps lie more than 40 sites apart.
+     - tests/test_platform.py places taps 40 sites apart (passes) and 41
+       sites apart (fails), rows with no tap or with no tap at an end
+       (fail), and a tapcell distance of 25 um, which must stop the step.
+       signoff's routed DRC of and8 finds no marker.
+   * - L2
+     - The fault tap_no_ptap rebuilds the views and the block.
+     - signoff's faults check: the routed LVS reports that port VSS lacks 31
+       sg13_lv_nmos bodies, so the fault is caught by ``routed:lvs``, and its
+       'tool:' row is removed from ``signoff/pending``.
+   * - M8
+     - The and8 SDC launches the data ports at the CK fall and takes Y and YN
+       at the next CK fall (``blocks/and8/and8.sdc``).
+     - The timing report, section 4, says which check bounds each stage. The
+       fall of every level's data pin is checked against the next CK rise
+       by setup_rising, now that the Liberty's setup is 0 or more, so the
+       level-to-level paths are no longer unconstrained. The rise of a
+       data pin has no check until setup_falling is in the Liberty (the
+       domino constraints issue).
+   * - D9
+     - The and8 SDC sets a propagated clock and a 20 ps slew on the CK port.
+     - The timing report, section 2. The cla4 SDC follows in release 2.
+   * - M11
+     - The platform settings of "Cladomo architecture", section 6.4, with
+       TopMetal1 straps that carry the supply pins and join the rails of
+       every row.
+     - The IR analysis of the flow's final report runs on both nets
+       (worst drop under 0.07 mV on each net in two runs), and signoff's routed LVS
+       finds one VDD net.
+   * - D11
+     - Every path of the platform and the block's configuration is relative
+       to the project's root, and the fault's build re-runs the flow.
+     - signoff's faults check, as for L2.
+
+The and8 block at the period of 1.5 ns is listed below at both corners. At
+1.25 ns the evaluate chain to YN missed by 3.0 ps at slow_1p08V_125C in a
+hand run of OpenSTA on the same routed block, so the SDC states 1.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst setup slack
+     - worst hold slack
+     - worst path
+   * - typ_1p20V_25C
+     - 326.2 ps at YN
+     - 179.9 ps at Y (precharge)
+     - u_l1_3 CK to Y, u_l2_1 B to Y, u_l3_0 B to Y, u_inv to YN
+   * - slow_1p08V_125C
+     - 122.1 ps at YN
+     - 223.0 ps at Y (precharge)
+     - the same
+
+"Cladomo architecture", section 6.4, says that OpenSTA reports the
+level-to-level evaluate paths as unconstrained. That was measured with a
+negative setup in the Liberty. With the setup raised to 0, only the rise of
+a data pin is unchecked, and the one unconstrained endpoint of and8 is
+u_l1_3/B, which clTIE holds at 1.

@@ -1,0 +1,23 @@
+# ----------------------------------------------------------------------------
+# and8.sdc    CK period and port delays of the and8 block
+# ----------------------------------------------------------------------------
+
+set period     1.50
+set port_slew  0.02
+set data_slew  0.10
+set in_delay   0.20
+set out_delay  0.10
+set out_load   0.005
+
+# clock
+create_clock -name CK -period $period [get_ports CK]
+set_propagated_clock [get_clocks CK]
+set_input_transition $port_slew [get_ports CK]
+
+# Data enter during precharge, so they are launched at the CK fall, and the
+# outputs are taken at the next CK fall, when precharge starts again.
+set inputs [get_ports {A[*]}]
+set_input_delay  -clock CK -clock_fall $in_delay  $inputs
+set_input_transition $data_slew $inputs
+set_output_delay -clock CK -clock_fall $out_delay [get_ports {Y YN}]
+set_load $out_load [get_ports {Y YN}]

@@ -1,0 +1,931 @@
+# ----------------------------------------------------------------------------
+# blocktiming.py    OpenSTA timing report of the routed block
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from datetime import datetime, timezone
+from pathlib import Path
+
+from cladomo import libparse
+from cladomo.libparse import LibertyError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+LIBERTY = "cladomo_{corner}.lib"
+
+SCRIPT  = "blocks/and8/timing.tcl"
+NETLIST = "build/block/6_final.v"
+SDC     = "build/block/6_final.sdc"
+SPEF    = "build/block/6_final.spef"
+OUTPUT  = "build/doc/and8_timing.md"
+WORK    = "build/block/timing"
+DESIGN  = "and8"
+
+STA_SECONDS = 300
+TIME_LIMIT_NS = 1e6
+MATCH_NS = 2e-6
+
+
+class BlockTimingError(Exception):
+    """A run that cannot be judged: OpenSTA failed or printed what is not understood."""
+
+
+# ------------------------------------------------------------------ records
+
+@dataclass(frozen=True)
+class Clock:
+    name: str
+    period: float
+    rise: float
+    fall: float
+    propagated: bool
+
+
+@dataclass(frozen=True)
+class Point:
+    pin: str
+    edge: str
+    arrival: float
+
+
+@dataclass
+class PathEnd:
+    analysis: str
+    endpoint: str
+    edge: str
+    clock: str
+    launch: str
+    launch_edge: float
+    startpoint: str
+    start_edge: str
+    arrival: float
+    required: float
+    slack: float
+    role: str
+    check: str
+    capture: str
+    capture_edge: float
+    capture_latency: float
+    margin: float
+    launch_pin: Point = None
+    points: list = field(default_factory=list)
+
+    @property
+    def offset(self):
+        """Shift of the launching edge from the first cycle, in whole periods.
+
+        OpenSTA gives the points of a path in the first cycle and adds the shift
+        (one period on a hold check launched by the next edge) to the path's arrival."""
+        return self.arrival - self.points[-1].arrival
+
+    def launch_time(self):
+        return self.launch_edge + self.offset
+
+    def capture_time(self, period):
+        sign = 1 if self.analysis == "max" else -1
+        raw = self.required - self.capture_latency + sign * self.margin
+        return self.capture_edge + round((raw - self.capture_edge) / period) * period
+
+    def start_instance(self):
+        return instance_of(self.startpoint)
+
+
+@dataclass(frozen=True)
+class Unconstrained:
+    analysis: str
+    endpoint: str
+    edge: str
+
+
+@dataclass(frozen=True)
+class Limit:
+    check: str
+    pin: str
+    edge: str
+    limit: float
+    value: float
+    slack: float
+    met: bool
+
+
+@dataclass
+class Timing:
+    version: str
+    corner: str
+    design: str
+    spef: bool
+    clocks: list
+    paths: list
+    unconstrained: list
+    limits: list
+    floating: list
+    unannotated: list
+    partial: list
+    endpoints: int
+    late_rise: bool = False
+
+    @property
+    def clock(self):
+        return self.clocks[0]
+
+    def endpoint_names(self):
+        names = {path.endpoint for path in self.paths}
+        names.update(item.endpoint for item in self.unconstrained)
+        return names
+
+    def worst(self, analysis):
+        return worst_of([path for path in self.paths if path.analysis == analysis])
+
+
+def instance_of(pin):
+    return pin.rsplit("/", 1)[0] if "/" in pin else None
+
+
+def worst_of(paths):
+    """Path of least slack, the first in file order on a tie."""
+    found = None
+    for path in paths:
+        if found is None or path.slack < found.slack:
+            found = path
+    return found
+
+
+# ------------------------------------------------------------------ parser
+
+EDGES = ("rise", "fall")
+ANALYSES = ("max", "min")
+ROLES = {"max": ("setup", "output_setup"), "min": ("hold", "output_hold")}
+CHECKS = {"setup": "cell", "hold": "cell", "output_setup": "port", "output_hold": "port"}
+
+FIELDS = {
+    "timing":        ("version", "corner", "design", "spef"),
+    "clock":         ("name", "period", "rise", "fall", "propagated"),
+    "path":          ("analysis", "endpoint", "edge", "clock", "launch", "launch_edge",
+                      "startpoint", "start_edge", "arrival", "required", "slack", "role",
+                      "check", "capture_clock", "capture", "capture_edge",
+                      "capture_latency", "margin"),
+    "launch":        ("pin", "edge", "arrival"),
+    "point":         ("pin", "edge", "arrival"),
+    "unconstrained": ("analysis", "endpoint", "edge"),
+    "floating":      ("pin",),
+    "finished":      ("endpoints", "paths"),
+}
+
+NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+LIMIT_TITLE = re.compile(r"^(max slew|max capacitance)$")
+LIMIT_PIN = re.compile(r"^Pin (\S+)(?: ([\^v]))?$")
+LIMIT_VALUE = re.compile(rf"^(max slew|max capacitance|slew|capacitance)\s+{NUMBER}$")
+LIMIT_RULE = re.compile(r"^-+$")
+LIMIT_SLACK = re.compile(rf"^Slack\s+{NUMBER} \((MET|VIOLATED)\)$")
+FOUND = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
+DRIVER = re.compile(r"^ (\S+)$")
+
+
+class _Reader:
+
+    def __init__(self, text, where):
+        self.where = where
+        self.lines = text.splitlines()
+        while self.lines and not self.lines[-1].strip():
+            self.lines.pop()
+        self.index = 0
+
+    def fail(self, message, number=None):
+        number = self.index if number is None else number
+        return BlockTimingError(f"{self.where}:{number}: {message}")
+
+    def peek(self):
+        return self.lines[self.index] if self.index < len(self.lines) else None
+
+    def take(self):
+        line = self.peek()
+        if line is None:
+            raise self.fail("output ends before the finished line (the run was cut off)")
+        self.index += 1
+        return line
+
+    def record(self, kind):
+        line = self.take()
+        words = line.split()
+        if not words or words[0] != kind:
+            raise self.fail(f"expected a {kind} line, found {line!r}")
+        values = {}
+        for word in words[1:]:
+            key, mark, value = word.partition("=")
+            if not mark or not value or key in values:
+                raise self.fail(f"garbled field {word!r} in {line!r}")
+            values[key] = value
+        expected = FIELDS[kind]
+        if set(values) != set(expected):
+            missing = sorted(set(expected) - set(values))
+            extra = sorted(set(values) - set(expected))
+            raise self.fail(f"{kind} line has fields missing {missing} or unknown {extra}: {line!r}")
+        return values
+
+    def is_record(self, kind):
+        line = self.peek()
+        return line is not None and line.split()[:1] == [kind]
+
+    def number(self, values, key):
+        text = values[key]
+        try:
+            value = float(text)
+        except ValueError:
+            raise self.fail(f"{key}={text} is not a number") from None
+        if not math.isfinite(value) or abs(value) > TIME_LIMIT_NS:
+            raise self.fail(f"{key}={text} is not a finite time in ns")
+        return value
+
+    def choice(self, values, key, allowed):
+        if values[key] not in allowed:
+            raise self.fail(f"{key}={values[key]} is not one of {', '.join(allowed)}")
+        return values[key]
+
+    def section(self, name):
+        line = self.take()
+        if line != f"section {name}":
+            raise self.fail(f"expected section {name}, found {line!r} (a section is missing)")
+
+    def report_lines(self):
+        """Report text that the script passed on behind '| '."""
+        found = []
+        while True:
+            line = self.peek()
+            if line is None or not line.startswith("|"):
+                return found
+            self.index += 1
+            if line != "|" and not line.startswith("| "):
+                raise self.fail(f"garbled report line {line!r}")
+            found.append((self.index, line[2:]))
+
+
+def parse(text, where="<sta output>"):
+    """Every line of one run of the timing script, or BlockTimingError."""
+    reader = _Reader(text, where)
+
+    header = reader.record("timing")
+    spef = reader.choice(header, "spef", ("read", "none")) == "read"
+    clocks = []
+    while reader.is_record("clock"):
+        values = reader.record("clock")
+        clocks.append(Clock(values["name"], reader.number(values, "period"),
+                            reader.number(values, "rise"), reader.number(values, "fall"),
+                            reader.choice(values, "propagated", ("0", "1")) == "1"))
+    if len(clocks) != 1:
+        raise reader.fail(f"{len(clocks)} clocks defined, the report handles exactly one")
+    if clocks[0].period <= 0:
+        raise reader.fail(f"clock {clocks[0].name} has period {clocks[0].period}")
+
+    reader.section("paths")
+    paths = []
+    while reader.is_record("path"):
+        paths.append(_path(reader, clocks[0]))
+    if not paths:
+        raise reader.fail("no timing path was found")
+
+    reader.section("unconstrained")
+    unconstrained = []
+    while reader.is_record("unconstrained"):
+        values = reader.record("unconstrained")
+        unconstrained.append(Unconstrained(reader.choice(values, "analysis", ANALYSES),
+                                           values["endpoint"],
+                                           reader.choice(values, "edge", EDGES)))
+
+    reader.section("limits")
+    limits = _limits(reader, reader.report_lines())
+
+    reader.section("annotation")
+    floating, unannotated, partial = [], [], []
+    if spef:
+        while reader.is_record("floating"):
+            floating.append(reader.record("floating")["pin"])
+        unannotated, partial = _annotation(reader, reader.report_lines())
+    elif reader.take() != "none":
+        raise reader.fail("annotation of a run without SPEF must read 'none'")
+
+    finished = reader.record("finished")
+    if reader.peek() is not None:
+        raise reader.fail(f"text after the finished line: {reader.peek()!r}", reader.index + 1)
+
+    timing = Timing(header["version"], header["corner"], header["design"], spef, clocks, paths,
+                    unconstrained, limits, floating, unannotated, partial,
+                    int(reader.number(finished, "endpoints")))
+    _account(reader, timing, int(reader.number(finished, "paths")))
+    return timing
+
+
+def _path(reader, clock):
+    number = reader.index + 1
+    values = reader.record("path")
+    analysis = reader.choice(values, "analysis", ANALYSES)
+    role = reader.choice(values, "role", ROLES[analysis])
+    if values["check"] != CHECKS[role]:
+        raise reader.fail(f"role {role} at a {values['check']} check is not understood", number)
+    for key in ("clock", "capture_clock"):
+        if values[key] != clock.name:
+            raise reader.fail(f"{key}={values[key]} is not the clock {clock.name}", number)
+
+    path = PathEnd(analysis, values["endpoint"], reader.choice(values, "edge", EDGES),
+                values["clock"], reader.choice(values, "launch", EDGES),
+                reader.number(values, "launch_edge"), values["startpoint"],
+                reader.choice(values, "start_edge", EDGES), reader.number(values, "arrival"),
+                reader.number(values, "required"), reader.number(values, "slack"), role,
+                values["check"], reader.choice(values, "capture", EDGES),
+                reader.number(values, "capture_edge"), reader.number(values, "capture_latency"),
+                reader.number(values, "margin"))
+
+    if reader.is_record("launch"):
+        values = reader.record("launch")
+        path.launch_pin = Point(values["pin"], reader.choice(values, "edge", EDGES),
+                                reader.number(values, "arrival"))
+    while reader.is_record("point"):
+        values = reader.record("point")
+        path.points.append(Point(values["pin"], reader.choice(values, "edge", EDGES),
+                                 reader.number(values, "arrival")))
+
+    expected = path.required - path.arrival if analysis == "max" else path.arrival - path.required
+    first, last = (path.points[0], path.points[-1]) if path.points else (None, None)
+    if first is None:
+        raise reader.fail(f"path to {path.endpoint} has no points", number)
+    if (first.pin, first.edge) != (path.startpoint, path.start_edge):
+        raise reader.fail(f"path to {path.endpoint} starts at {first.pin} {first.edge}, "
+                          f"not {path.startpoint} {path.start_edge}", number)
+    cycles = (path.arrival - last.arrival) / clock.period
+    if (last.pin, last.edge) != (path.endpoint, path.edge) or abs(cycles - round(cycles)) > 1e-5:
+        raise reader.fail(f"path to {path.endpoint} ends at {last.pin} {last.edge} "
+                          f"{last.arrival:.6f}, not at its endpoint and its arrival "
+                          f"{path.arrival:.6f} less whole periods", number)
+    if abs(expected - path.slack) > MATCH_NS:
+        raise reader.fail(f"slack {path.slack:.6f} to {path.endpoint} does not follow from "
+                          f"required {path.required:.6f} and arrival {path.arrival:.6f}", number)
+    if path.launch_pin and path.launch_pin.edge != path.launch:
+        raise reader.fail(f"launch pin {path.launch_pin.pin} switches on {path.launch_pin.edge}, "
+                          f"the path was launched on {path.launch}", number)
+    return path
+
+
+def _limits(reader, lines):
+    """report_check_types -verbose: the worst pin of each of max slew and max capacitance."""
+    limits = []
+    titles = []
+    rows = [(number, text.strip(), text) for number, text in lines if text.strip()]
+    position = 0
+    while position < len(rows):
+        number, text, raw = rows[position]
+        match = LIMIT_TITLE.match(text)
+        if not match:
+            raise reader.fail(f"limit report line not understood: {raw!r}", number)
+        title = match.group(1)
+        if title in titles:
+            raise reader.fail(f"limit report gives {title} twice", number)
+        titles.append(title)
+        position += 1
+        count = 0
+        while position < len(rows) and LIMIT_PIN.match(rows[position][1]):
+            limits.append(_limit(reader, title, rows[position:position + 5]))
+            position += 5
+            count += 1
+        if not count:
+            raise reader.fail(f"limit report names no pin under {title}", number)
+    for title in ("max slew", "max capacitance"):
+        if title not in titles:
+            raise reader.fail(f"limit report has no {title} section (no limit was checked)")
+    return limits
+
+
+def _limit(reader, title, rows):
+    if len(rows) < 5:
+        raise reader.fail(f"{title} block is cut short", rows[0][0])
+    quantity = title.removeprefix("max ")
+    matches = [LIMIT_PIN.match(rows[0][1]), LIMIT_VALUE.match(rows[1][1]),
+               LIMIT_VALUE.match(rows[2][1]), LIMIT_RULE.match(rows[3][1]),
+               LIMIT_SLACK.match(rows[4][1])]
+    names = (None, title, quantity, None, None)
+    for (number, text, raw), match, name in zip(rows, matches, names):
+        if not match or (name and match.group(1) != name):
+            raise reader.fail(f"{title} line not understood: {raw!r}", number)
+    pin, limit, value, rule, slack = matches
+    found = Limit(title, pin.group(1), {"^": "rise", "v": "fall", None: ""}[pin.group(2)],
+                  float(limit.group(2)), float(value.group(2)), float(slack.group(1)),
+                  slack.group(2) == "MET")
+    if abs(found.limit - found.value - found.slack) > 2e-6 or found.met != (found.slack >= 0):
+        raise reader.fail(f"{title} at {found.pin}: slack {found.slack} does not follow from "
+                          f"limit {found.limit} and value {found.value} ({slack.group(2)})",
+                          rows[4][0])
+    return found
+
+
+def _annotation(reader, lines):
+    groups = {}
+    current = None
+    for number, text in lines:
+        if not text.strip():
+            continue
+        match = FOUND.match(text)
+        if match:
+            if match.group(2) in groups:
+                raise reader.fail(f"annotation report counts {match.group(2)} drivers twice", number)
+            current = groups[match.group(2)] = (int(match.group(1)), [])
+            continue
+        match = DRIVER.match(text)
+        if not match or current is None:
+            raise reader.fail(f"annotation report line not understood: {text!r}", number)
+        current[1].append(match.group(1))
+    for kind in ("unannotated", "partially unannotated"):
+        if kind not in groups:
+            raise reader.fail(f"annotation report has no count of {kind} drivers")
+        count, pins = groups[kind]
+        if count != len(pins):
+            raise reader.fail(f"annotation report counts {count} {kind} drivers and lists {len(pins)}")
+    return groups["unannotated"][1], groups["partially unannotated"][1]
+
+
+def _account(reader, timing, path_count):
+    """Each endpoint, analysis and transition has paths or one unconstrained line, never both."""
+    if path_count != len(timing.paths):
+        raise reader.fail(f"finished line counts {path_count} paths, {len(timing.paths)} were read")
+    names = timing.endpoint_names()
+    if timing.endpoints != len(names):
+        raise reader.fail(f"finished line counts {timing.endpoints} endpoints, "
+                          f"{len(names)} were read")
+    checked = {(path.endpoint, path.analysis, path.edge) for path in timing.paths}
+    seen = set()
+    for item in timing.unconstrained:
+        key = (item.endpoint, item.analysis, item.edge)
+        if key in checked or key in seen:
+            raise reader.fail(f"{item.endpoint} {item.analysis} {item.edge} is listed as "
+                              "unconstrained twice or also has a path")
+        seen.add(key)
+    for name in sorted(names):
+        for analysis in ANALYSES:
+            for edge in EDGES:
+                if (name, analysis, edge) not in checked | seen:
+                    raise reader.fail(f"{name} {analysis} {edge} has neither a path nor an "
+                                      "unconstrained line")
+
+
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise BlockTimingError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise BlockTimingError(f"{path}: cannot be read ({error})") from None
+    return parse(text, str(path))
+
+
+# ------------------------------------------------------------------ run
+
+@dataclass(frozen=True)
+class Inputs:
+    liberty: Path
+    netlist: Path
+    sdc: Path
+    spef: Path
+    design: str
+    script: Path
+
+
+def run_corner(corner, inputs, work, program="sta"):
+    """Run the timing script at one corner and parse what it printed."""
+    found = shutil.which(program)
+    if found is None:
+        raise BlockTimingError(f"OpenSTA ({program}) not found")
+    for name, path in (("Liberty", inputs.liberty), ("netlist", inputs.netlist),
+                       ("SDC", inputs.sdc), ("SPEF", inputs.spef), ("script", inputs.script)):
+        if path is not None and not Path(path).is_file():
+            raise BlockTimingError(f"{name} {path} does not exist")
+
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    log = work / f"{corner}.log"
+    log.unlink(missing_ok=True)
+    env = {key: value for key, value in os.environ.items() if not key.startswith("CLADOMO_")}
+    env.update(CLADOMO_LIBERTY=str(Path(inputs.liberty).resolve()),
+               CLADOMO_NETLIST=str(Path(inputs.netlist).resolve()),
+               CLADOMO_SDC=str(Path(inputs.sdc).resolve()),
+               CLADOMO_DESIGN=inputs.design, CLADOMO_CORNER=corner)
+    if inputs.spef is not None:
+        env["CLADOMO_SPEF"] = str(Path(inputs.spef).resolve())
+    try:
+        done = subprocess.run([found, "-no_init", "-no_splash", "-exit",
+                               str(Path(inputs.script).resolve())],
+                              cwd=work, env=env, capture_output=True, text=True,
+                              timeout=STA_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise BlockTimingError(f"{corner}: OpenSTA did not finish in {STA_SECONDS} s") from None
+    log.write_text(done.stdout + done.stderr)
+
+    if done.returncode != 0:
+        tail = (done.stderr.strip() or done.stdout.strip()).splitlines()[-1:] or ["no output"]
+        raise BlockTimingError(f"{corner}: OpenSTA exited with code {done.returncode} "
+                               f"({tail[0]}), see {log}")
+    if done.stderr.strip():
+        raise BlockTimingError(f"{corner}: OpenSTA wrote to stderr: "
+                               f"{done.stderr.strip().splitlines()[0]}, see {log}")
+    timing = parse(done.stdout, str(log))
+    if timing.corner != corner or timing.design != inputs.design:
+        raise BlockTimingError(f"{log}: run names corner {timing.corner} and design "
+                               f"{timing.design}, {corner} and {inputs.design} were asked for")
+    if timing.spef != (inputs.spef is not None):
+        raise BlockTimingError(f"{log}: SPEF {'read' if timing.spef else 'not read'} "
+                               "against the request")
+    return timing
+
+
+def input_problems(timing):
+    """Parasitics that leave a connected net without wiring: the run cannot be trusted."""
+    found = []
+    for pin in timing.unannotated:
+        if pin not in timing.floating:
+            found.append(f"driver {pin} has no parasitics in the SPEF")
+    for pin in timing.partial:
+        found.append(f"driver {pin} is only partly annotated by the SPEF")
+    if timing.worst("max") is None:
+        found.append("no setup check was found, so setup is undecided")
+    if timing.worst("min") is None:
+        found.append("no hold check was found, so hold is undecided")
+    return found
+
+
+def problems(timing):
+    """Failed checks of one corner; a slack of exactly 0 passes."""
+    found = []
+    for analysis, name in (("max", "setup"), ("min", "hold")):
+        worst = timing.worst(analysis)
+        if worst is not None and worst.slack < 0:
+            found.append(f"{timing.corner}: worst {name} slack {worst.slack:.6f} ns at "
+                         f"{worst.endpoint} ({worst.edge}) from {worst.startpoint}")
+    for limit in timing.limits:
+        if limit.slack < 0 or not limit.met:
+            found.append(f"{timing.corner}: {limit.check} at {limit.pin} is {limit.value:g} "
+                         f"against a limit of {limit.limit:g}")
+    return found
+
+
+# ------------------------------------------------------------------ stages
+
+def levels(timing):
+    """Domino level of each instance with a checked data pin, ports being level 0."""
+    sources = {}
+    for path in timing.paths:
+        if path.check == "cell":
+            sources.setdefault(instance_of(path.endpoint), set()).add(path.start_instance())
+    found = {}
+
+    def level(instance, trail):
+        if instance is None:
+            return 0
+        if instance in found:
+            return found[instance]
+        if instance in trail:
+            raise BlockTimingError(f"{timing.corner}: domino levels loop through {instance}")
+        feeding = sources.get(instance, set())
+        found[instance] = 1 + max((level(source, trail | {instance}) for source in feeding),
+                                  default=0)
+        return found[instance]
+
+    for instance in sources:
+        level(instance, frozenset())
+    return found
+
+
+@dataclass
+class Stage:
+    name: str
+    edge: str
+    paths: list
+
+
+def stages(timing):
+    """Rows of the stage table: each level's data pins by input edge, then the outputs."""
+    depth = levels(timing)
+    rows = []
+    for level in sorted(set(depth.values())):
+        members = [name for name in sorted(timing.endpoint_names())
+                   if depth.get(instance_of(name)) == level]
+        source = "data ports" if level == 1 else f"level {level - 1}"
+        for edge in ("fall", "rise"):
+            chosen = [path for path in timing.paths if path.analysis == "max" and path.check == "cell"
+                      and path.endpoint in members and path.edge == edge]
+            rows.append(Stage(f"{source} to level {level}", edge, chosen))
+
+    outputs = sorted({path.endpoint for path in timing.paths if path.check == "port"})
+    named = " and ".join(outputs)
+    for name, analysis, from_cells, launch in (
+            (f"evaluate chain to {named}", "max", True, "rise"),
+            (f"data ports through to {named}", "max", False, None),
+            (f"precharge at {named}", "min", True, "fall")):
+        chosen = [path for path in timing.paths
+                  if path.check == "port" and path.analysis == analysis
+                  and (path.start_instance() is not None) == from_cells
+                  and launch in (None, path.launch)]
+        rows.append(Stage(name, "", chosen))
+    return rows
+
+
+# ------------------------------------------------------------------ report
+
+def ps(value_ns):
+    return f"{value_ns * 1000:.1f}"
+
+
+def git_revision(root=ROOT):
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "-C", str(root), "status", "--porcelain"],
+                                capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BlockTimingError(f"the git commit cannot be read ({error})") from None
+    return head + ("-dirty" if status.strip() else "")
+
+
+def shown(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+def late_rise_in(liberty):
+    """Whether any data pin of the library has a late-rise (setup_falling) constraint."""
+    library = libparse.read(liberty)
+    for cell in library.subgroups("cell"):
+        for _, pin in libparse.pins(cell):
+            if libparse.timings(pin, kind="setup_falling"):
+                return True
+    return False
+
+
+def edge_at(clock, edge, time):
+    return f"{clock.name} {edge}, {time:.3f} ns"
+
+
+def check_name(path):
+    if path.check == "cell":
+        form = "setup_rising" if path.capture == "rise" else "setup_falling"
+        kind = "setup" if path.analysis == "max" else "hold"
+        return f"{kind} ({form})"
+    return f"output delay {ps(abs(path.margin))} ps" + (", min" if path.analysis == "min" else "")
+
+
+def worst_path_rows(path, clock):
+    start = path.launch_time()
+    rows = [(f"{clock.name} (clock)", path.launch, "", ps(start))]
+    previous = start
+    stops = ([path.launch_pin] if path.launch_pin else []) + path.points
+    for point in stops:
+        time = point.arrival + path.offset
+        rows.append((point.pin, point.edge, ps(time - previous), ps(time)))
+        previous = time
+    return rows
+
+
+def report(timings, run):
+    """The Markdown page of both corners."""
+    first = timings[CORNERS[0]]
+    clock = first.clock
+    lines = ["<!-- Generated by python3 -m cladomo.blocktiming from OpenSTA runs; do not edit. -->",
+             f"# {first.design} block timing", ""]
+    lines += [f"The {first.design} block is the release 1 domino AND tree: seven clDAND2 in three "
+              "levels under one CK, with clINV_2 making YN from Y and clTIE holding the eighth "
+              "input at 1. Its routed netlist is timed here by OpenSTA at both corners of the "
+              "library. OpenSTA takes each clDAND2 as "
+              "a register on the CK rise, with CK to Y as its clock-to-output arc (rising_edge "
+              "for evaluate and falling_edge for precharge), so a new path starts at every "
+              "level.", ""]
+
+    lines += ["## 1. Run", "", "The run is identified below.", ""]
+    rows = [("commit", run["commit"]), ("date", run["date"]),
+            ("OpenSTA", first.version),
+            ("netlist", run["netlist"]), ("SDC", run["sdc"]),
+            ("SPEF", run["spef"] or "none (net loads from the SDC)")]
+    rows += [(f"Liberty, {corner}", run["liberty"][corner]) for corner in CORNERS]
+    lines += table(("item", "value"), rows) + [""]
+    if run["spef"]:
+        lines += ["Both corners read the same SPEF, so the slow corner is timed with the wiring "
+                  "of a single extraction.", ""]
+    else:
+        lines += ["No SPEF was read. Each net carries the wire load set in the SDC.", ""]
+
+    latency = max((path.launch_pin.arrival - path.launch_edge for timing in timings.values()
+                   for path in timing.paths if path.launch_pin), default=0.0)
+    lines += ["## 2. Clock", "",
+              f"The SDC gives {clock.name} a period of {clock.period:.3f} ns, rising at "
+              f"{clock.rise:.3f} ns and falling at {clock.fall:.3f} ns, as a "
+              f"{'propagated' if clock.propagated else 'ideal'} clock. "
+              f"{clock.name} is driven from its port with no clock tree, because the library "
+              "has no buffer cell until clBUF_4 and the platform replaces the flow's clock tree "
+              f"synthesis with a message. The largest {clock.name} pin latency of any path is "
+              f"{ps(latency)} ps.", ""]
+
+    lines += ["## 3. Worst slack", "",
+              "The worst slack of each corner is given below. A negative slack fails the run, "
+              "and a slack of exactly 0 passes. The result also fails on a slew or capacitance "
+              "limit of section 7.", ""]
+    rows = []
+    for corner in CORNERS:
+        timing = timings[corner]
+        setup, hold = timing.worst("max"), timing.worst("min")
+        rows.append((corner, ps(setup.slack), f"{setup.endpoint} {setup.edge}", ps(hold.slack),
+                     f"{hold.endpoint} {hold.edge}", "fail" if problems(timing) else "pass"))
+    lines += table(("corner", "setup slack (ps)", "setup endpoint", "hold slack (ps)",
+                    "hold endpoint", "result"), rows) + [""]
+
+    lines += _stage_section(timings) + _path_section(timings) + _endpoint_section(timings)
+    lines += _limit_section(timings)
+    return "\n".join(lines) + "\n"
+
+
+def _stage_section(timings):
+    clock = timings[CORNERS[0]].clock
+    per_corner = {corner: stages(timings[corner]) for corner in CORNERS}
+    shapes = {corner: [(stage.name, stage.edge) for stage in rows]
+              for corner, rows in per_corner.items()}
+    if len({tuple(shape) for shape in shapes.values()}) != 1:
+        raise BlockTimingError(f"the corners give different stages: {shapes}")
+
+    rows = []
+    chosen = {}
+    for index, stage in enumerate(per_corner[CORNERS[0]]):
+        worst = worst_of(stage.paths)
+        chosen[(stage.name, stage.edge)] = worst
+        slacks = []
+        for corner in CORNERS:
+            other = worst_of(per_corner[corner][index].paths)
+            slacks.append(ps(other.slack) if other else "-")
+        if worst is None:
+            rows.append((stage.name, stage.edge, "-", "none", "no check", *slacks))
+            continue
+        rows.append((stage.name, stage.edge or worst.edge,
+                     edge_at(clock, worst.launch, worst.launch_time()),
+                     edge_at(clock, worst.capture, worst.capture_time(clock.period)),
+                     check_name(worst), *slacks))
+
+    lines = ["## 4. Checks by stage", "",
+             "Each stage of the tree is bounded by the check given below, with the worst slack "
+             "over its endpoints. The edge is that of the data pin, or of the output for the "
+             "last three rows."]
+    lines += [""] + table(("stage", "edge", "launched at", "checked at", "check",
+                           f"slack {CORNERS[0]} (ps)", f"slack {CORNERS[1]} (ps)"), rows) + [""]
+
+    open_rise = all(not stage.paths for rows_of in per_corner.values() for stage in rows_of
+                    if stage.edge == "rise")
+    text = ("OpenSTA checks the fall of a domino data pin against the next CK rise "
+            "(setup_rising). That check keeps a precharging input from falling into the next "
+            "evaluate phase, and it does not bound evaluation inside the phase. ")
+    if open_rise and not any(timings[corner].late_rise for corner in CORNERS):
+        text += ("The rise of a level's input during evaluate has no check at its pin, because "
+                 "the late-rise constraint (setup_falling) is not in the Liberty yet, so nothing "
+                 "bounds a level's evaluate arc inside the phase except the chain's path to the "
+                 "outputs.")
+    else:
+        text += ("The rise of a level's input during evaluate is checked at its pin in the rows "
+                 "above.")
+    lines += [text, ""]
+    if any(name.startswith("data ports through") and path for (name, edge), path in chosen.items()):
+        lines += ["OpenSTA also times a data port straight through the input-to-Y arcs to the "
+                  "outputs, from its launch in precharge to the CK fall given in its row. That "
+                  "path ignores the CK rise that releases the evaluation, so it bounds nothing "
+                  "and is listed for completeness.", ""]
+    return lines
+
+
+def _path_section(timings):
+    lines = ["## 5. Worst setup path", ""]
+    for corner in CORNERS:
+        timing = timings[corner]
+        path = timing.worst("max")
+        lines += [f"The worst setup path at {corner} runs from {path.startpoint} to "
+                  f"{path.endpoint}, arriving at {ps(path.arrival)} ps against a required time "
+                  f"of {ps(path.required)} ps, a slack of {ps(path.slack)} ps. Its stages are "
+                  "listed below.", ""]
+        lines += table(("pin", "edge", "delay (ps)", "time (ps)"),
+                       worst_path_rows(path, timing.clock)) + [""]
+    return lines
+
+
+def _endpoint_section(timings):
+    lines = ["## 6. Endpoints", "",
+             "Every timing endpoint is listed below with its worst setup and hold slack and the "
+             "transitions that are checked. An endpoint with no checked transition is "
+             "unconstrained.", ""]
+    rows = []
+    names = sorted(set().union(*(timing.endpoint_names() for timing in timings.values())),
+                   key=_natural)
+    for name in names:
+        row = [name]
+        for analysis in ANALYSES:
+            edges = sorted({path.edge for timing in timings.values() for path in timing.paths
+                            if path.endpoint == name and path.analysis == analysis},
+                           key=EDGES.index)
+            row.append(", ".join(edges) or "none")
+            for corner in CORNERS:
+                worst = worst_of([path for path in timings[corner].paths
+                                  if path.endpoint == name and path.analysis == analysis])
+                row.append(ps(worst.slack) if worst else "-")
+        rows.append(row)
+    lines += table(("endpoint", "setup edges", f"setup {CORNERS[0]} (ps)",
+                    f"setup {CORNERS[1]} (ps)", "hold edges", f"hold {CORNERS[0]} (ps)",
+                    f"hold {CORNERS[1]} (ps)"), rows) + [""]
+    return lines
+
+
+def _limit_section(timings):
+    lines = ["## 7. Slew and capacitance limits", "",
+             "The max slew and max capacitance limits of the Liberty are checked at every pin, "
+             "and the worst pin of each is given below.", ""]
+    rows = []
+    for corner in CORNERS:
+        for limit in timings[corner].limits:
+            scale, unit = (1000, "ps") if limit.check == "max slew" else (1000, "fF")
+            rows.append((corner, limit.check, f"{limit.pin} {limit.edge}".strip(),
+                         f"{limit.limit * scale:.1f} {unit}", f"{limit.value * scale:.1f} {unit}",
+                         f"{limit.slack * scale:.1f} {unit}"))
+    lines += table(("corner", "check", "pin", "limit", "value", "slack"), rows)
+    return lines
+
+
+def _natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+# ------------------------------------------------------------------ command
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m cladomo.blocktiming",
+        description="OpenSTA timing of the routed block at both corners, written as Markdown.")
+    parser.add_argument("--lib-dir", default="build/lib", help="folder of cladomo_CORNER.lib")
+    parser.add_argument("--netlist", default=NETLIST)
+    parser.add_argument("--sdc", default=SDC)
+    parser.add_argument("--spef", default=SPEF)
+    parser.add_argument("--no-spef", action="store_true",
+                        help="time with the SDC's net loads alone, without a SPEF")
+    parser.add_argument("--design", default=DESIGN)
+    parser.add_argument("--script", default=SCRIPT)
+    parser.add_argument("--output", default=OUTPUT)
+    parser.add_argument("--work", default=WORK, help="folder for the OpenSTA logs")
+    parser.add_argument("--sta", default="sta", help="OpenSTA program")
+    args = parser.parse_args(argv)
+
+    output = Path(args.output)
+    output.unlink(missing_ok=True)
+    spef = None if args.no_spef else Path(args.spef)
+    liberty = {corner: Path(args.lib_dir) / LIBERTY.format(corner=corner) for corner in CORNERS}
+    try:
+        timings = {}
+        for corner in CORNERS:
+            inputs = Inputs(liberty[corner], Path(args.netlist), Path(args.sdc), spef,
+                            args.design, Path(args.script))
+            timing = run_corner(corner, inputs, args.work, args.sta)
+            timing.late_rise = late_rise_in(liberty[corner])
+            trouble = input_problems(timing)
+            if trouble:
+                raise BlockTimingError(f"{corner}: " + "; ".join(trouble))
+            timings[corner] = timing
+        clocks = {(timing.clock.name, timing.clock.period) for timing in timings.values()}
+        if len(clocks) != 1:
+            raise BlockTimingError(f"the corners disagree on the clock: {sorted(clocks)}")
+        run = {"commit": git_revision(),
+               "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+               "netlist": shown(args.netlist), "sdc": shown(args.sdc),
+               "spef": shown(spef) if spef else None,
+               "liberty": {corner: shown(path) for corner, path in liberty.items()}}
+        text = report(timings, run)
+    except (BlockTimingError, LibertyError) as error:
+        print(f"blocktiming: {error}", file=sys.stderr)
+        return 1
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    failed = [item for corner in CORNERS for item in problems(timings[corner])]
+    for corner in CORNERS:
+        setup, hold = timings[corner].worst("max"), timings[corner].worst("min")
+        print(f"{corner}: worst setup {ps(setup.slack)} ps at {setup.endpoint}, "
+              f"worst hold {ps(hold.slack)} ps at {hold.endpoint}")
+    for item in failed:
+        print(f"blocktiming: {item}", file=sys.stderr)
+    print(output)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,15 +4,15 @@ Cladomo is a KLayout PCell library of footed domino cells and the static and phy
 
 ## 1. Quick start
 
-A fresh machine needs one install command and two make targets. The first target builds every view, and the second runs the tests and the sign-off.
+A fresh machine needs one install command and two make targets. The first target builds every view and the routed block, and the second runs the tests and the sign-off.
 
 | purpose | command |
 |---|---|
 | install the Python package and pytest | `python3 -m pip install -e ".[test]"` |
-| build every view (GDS, LEF, extracted netlists, Liberty and Verilog under `build/`) | `make all` |
-| run the tests and `signoff run signoff/cladomo.toml` | `make check` |
+| build every view (GDS, LEF, extracted netlists, Liberty and Verilog under `build/`) and route the and8 block | `make all` |
+| run the tests, the block timing report and `signoff run signoff/cladomo.toml` | `make check` |
 
-CI runs `.ci/run`, which installs the Debian packages (`make`, `patch`, `git`) and the Python package, checks that the tools of section 2 are on the machine, and then calls `make check`. `PDK_ROOT` must name the folder that holds `ihp-sg13g2` (the default is `/opt/pdk`), and it must be set before KLayout or ngspice starts, because the kit paths are read once at start-up.
+CI runs `.ci/run`, which installs the Debian packages (`make`, `patch`, `git`, `time`) and the Python package, checks that the tools of section 2 are on the machine, and then calls `make check`. `PDK_ROOT` must name the folder that holds `ihp-sg13g2` (the default is `/opt/pdk`), and it must be set before KLayout or ngspice starts, because the kit paths are read once at start-up. `FLOW_HOME` must name the `flow` folder of the OpenROAD flow scripts.
 
 ## 2. Tools
 
@@ -24,6 +24,7 @@ The tools below must be on the machine. They are used where they lie, and none o
 | KLayout 0.30 and its Python module `klayout` | layout generation and the GUI library |
 | Magic, Netgen, ngspice 45 | called by `signoff` for extraction, LVS and simulation, and ngspice by the project's benches |
 | Icarus Verilog and Yosys | read by the tests of the Verilog models, and by `signoff` |
+| OpenROAD, OpenSTA and the OpenROAD flow scripts (`$FLOW_HOME`) | the routed block and its timing report (section 7) |
 | IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | rules, layers, device models, the DRC deck and the kit's Liberty for the comparison |
 | Python 3.11 with pytest | the generators and the tests |
 
@@ -92,6 +93,8 @@ The registry `cladomo/cells/registry.py` holds every cell with its generator (in
 | `lef/CELL.lef`, `lib/*.lib`, `verilog/CELL.v` | the committed views, written by `make update-lef`, `make update-lib` and `make update-verilog` | tests/test_registry.py for `lef/`, and signoff's rebuilt check |
 | tests/test_pins.py | `OWN_COLUMNS`, for a cell with signal pins | the test, in which a registered cell that is not listed must have no signal pin |
 | `signoff/pending` | the rows that hold the cell as not built (`brief:cell:CELL`), which are removed once it is built | nothing |
+| `platform/cladomo/config.mk` | `FILL_CELLS` for a filler, the tie settings for a tie cell | signoff's routed check, which requires every row cell in the block |
+| `blocks/and8/and8.v` | an instance of a new logic cell, or a later block that places it | signoff's routed check |
 | `README.md` | the cell table of this section | nothing |
 
 ## 5. Library in KLayout
@@ -171,6 +174,54 @@ The rows of Cladomo are 3.36 um high, against the 3.78 um of the kit's sg13g2_st
 
 Every cell is extracted with capacitance only (`parasitics = "c"` in signoff). Resistance extraction fails on every tapless cell with transistors, because Magic keeps the NWell and the substrate as nets of their own that no tie joins to VDD and VSS (clINV_2: "port VDD lacks 1 sg13_lv_pmos body"). The figures of the library therefore come from C-only extraction, which signoff's notes give as 9% to 14% fast on a comparable gate.
 
+A block is placed and routed by the OpenROAD flow scripts with the platform `platform/cladomo`. Yosys cannot map logic onto domino cells, so a block is written as a structural netlist of Cladomo cells and given to the flow through `SYNTH_NETLIST_FILES`. The flow is started from the project's root, because every path of the platform is relative to it, after `make views lib platform` has built the cells' views and the platform's template settings:
+
+```
+make -f $FLOW_HOME/Makefile DESIGN_CONFIG=blocks/and8/config.mk WORK_HOME=build/block/flow finish
+```
+
+A block's `config.mk` sets `PLATFORM = cladomo` and `PLATFORM_DIR = platform/cladomo`, its netlist, its SDC and its floorplan. The platform reads the files listed below where they lie, and copies none of them.
+
+| input | file |
+|---|---|
+| site, tracks, rail width and tap reach | `build/platform/template.tcl` and `template.mk`, written by `python3 -m cladomo.platform` (`make platform`) from the row template |
+| cell LEF, Liberty and GDS | `build/lef/` (`clCoreSite.lef` as `SC_LEF`, the cells as `ADDITIONAL_LEFS`), `build/lib/cladomo_typ_1p20V_25C.lib`, `build/gds/` |
+| technology LEF | the kit's `libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef` under `$PDK_ROOT/ihp-sg13g2` |
+| layer resistance and capacitance, OpenRCX rules, KLayout technology and layer map | the installed ihp-sg13g2 platform under `$FLOW_HOME/platforms` (`setRC.tcl`, `rcx_patterns.rules`, `sg13g2.lyt`, `sg13g2.map`) |
+
+The platform's settings are listed below.
+
+| stage | setting |
+|---|---|
+| tracks | Metal1 at a y pitch of 0.42 um from 0 and Metal2 at an x pitch of 0.48 um from 0.24 um, from the template (`make_tracks.tcl`); Metal3 to TopMetal2 as the technology LEF gives them |
+| power grid | Metal1 followpins of the template's rail width (0.26 um) on every rail, and TopMetal1 straps 1.8 um wide at a pitch of 10.08 um that join the rails of all rows and carry the VDD and VSS pins (`pdn.tcl`). The kit platform's TopMetal ring needs a core of about 100 um and is not used |
+| taps | clTAP is the tap and the endcap (`tapcell.tcl`), at a tapcell distance of 16 sites (7.68 um). The step then stops the flow if a row does not start and end with a tap or two neighbouring taps of a row lie more than 40 sites apart (`tapcheck.tcl`) |
+| ties | `clTIE HI` and `clTIE LO`, with `SKIP_REPAIR_TIE_FANOUT = 1` so that one clTIE may drive several pins |
+| fill | `clFILL_8 clFILL_4 clFILL_2 clFILL_1` |
+| steps that insert a buffer | off until clBUF_4 exists: `REMOVE_ABC_BUFFERS`, `DONT_BUFFER_PORTS`, `GPL_TIMING_DRIVEN = 0`, `SKIP_CTS_REPAIR_TIMING` and `SKIP_INCREMENTAL_REPAIR`, and `platform.tcl` replaces the repair helpers and `clock_tree_synthesis` with a message in the log. CK is therefore driven from its port with no clock tree |
+| pin swap | `SKIP_PIN_SWAP = 1`, because a domino cell's Liberty function is symmetric in CK and its data pins |
+
+A block's SDC launches data inputs at the CK fall and takes outputs at the next CK fall, because inputs must settle during precharge and the outputs are valid from the end of evaluation until precharge starts again. It sets a propagated clock with a stated slew on the CK port, so that every CK pin sees the slew of its own wire. OpenSTA takes a domino cell as a register on the CK rise, so the setup of a data input is checked against the CK rise and the evaluate chain is timed from each CK pin through the late-input arcs to the outputs.
+
+The release 1 block `and8` (blocks/and8/) is an eight-input AND tree of seven clDAND2 in three levels under one CK. The eighth input of the tree is held at 1 by clTIE, so the block computes the AND of its seven data ports, and clINV_2 gives the complement. Its ports are listed below.
+
+| port | direction | function |
+|---|---|---|
+| CK | input | clock; precharge while low, evaluate while high |
+| A[6:0] | input | data, stable before the CK rise |
+| Y | output | A[0] & A[1] & ... & A[6] during evaluate, 0 during precharge |
+| YN | output | the complement of Y |
+
+`make block` runs the flow in `build/block/flow` afresh each time and copies `6_final.odb`, `.gds`, `.def`, `.v`, `.sdc` and `.spef` to `build/block/`. `make signoff` builds it first, and signoff's routed check (the `[routed]` table of `signoff/cladomo.toml`) requires that the block places every row cell as now drawn and that its GDS passes the kit's DRC and LVS. The fault tap_no_ptap rebuilds the views and the block, and the routed LVS must then find the nMOS bodies of the block cut off from VSS. The block's figures from a run of `make block` on this checkout on 8 cores are listed below.
+
+| figure | value |
+|---|---|
+| instances | 45: 9 logic cells (7 clDAND2, clINV_2, clTIE), 14 clTAP, 22 fill cells of all four widths |
+| core | 19.2 um by 13.44 um (40 sites by 4 rows), 258.05 um2, in a die of 24 um by 20.16 um |
+| utilisation | 27% by the logic cells, 44% with the taps |
+| routing | 111 um of wire and 49 vias on Metal2 and Metal3, 0 violations after the last detailed-route iteration |
+| signoff routed | 10 of 10 items pass: every row cell as now drawn, LVS (50 devices), KLayout DRC with no marker |
+
 ## 8. Repository
 
 The folders are listed below.
@@ -178,17 +229,19 @@ The folders are listed below.
 | folder | holds |
 |---|---|
 | `template/` | the row template |
-| `cladomo/` | the Python package: `tech.py`, `template.py`, `library.py`, `primitives/`, `cells/` (generators and registry), `gds.py`, `lef.py`, `pins.py`, `ngspice.py`, `tapcheck.py`, `characterise/`, `libparse.py`, `verilog.py`, `compare.py` |
+| `cladomo/` | the Python package: `tech.py`, `template.py`, `library.py`, `primitives/`, `cells/` (generators and registry), `gds.py`, `lef.py`, `pins.py`, `ngspice.py`, `tapcheck.py`, `characterise/`, `libparse.py`, `verilog.py`, `compare.py`, `platform.py` (the platform's template settings), `blocktiming.py` (the block timing report) |
 | `klayout/` | the macro that registers the library in the GUI |
 | `rules/` | `cladomo_template.lydrc`, the template rule deck |
 | `cells/` | the CDL schematic of each cell |
 | `char/` | the characterisation settings |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, held equal to the built ones by signoff's rebuilt check (`make update-lef`, `make update-lib` and `make update-verilog` refresh them) |
 | `benches/` | the stated benches (`tie`, `tap`, `fill`, `kit`; the bench `template` runs the rule deck), the setup bench, the clDAND2 delay deck and the second review's decks. `make tie-bench CORNER=ss` runs the tie deck by hand at one corner through `benches/tie/tie_bench.py` |
+| `platform/cladomo/` | the OpenROAD flow scripts platform (section 7) |
+| `blocks/` | each routed block: structural Verilog, SDC and `config.mk` |
 | `signoff/` | `cladomo.toml`, the locked limits files and `pending` |
 | `doc/` | the project's design review and the results of a named sign-off run (`doc/results.md`) |
 | `tests/` | pytest tests, `tests/cases/` and `tests/faults/`. A test case that fails is kept as a strict expected failure whose reason reads `listed miss (test:KEY): why`, and tests/test_listed_misses.py holds each such case and its `test:KEY` row in `signoff/pending` together |
 
 ## 9. Status
 
-`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original, rebuilt, liberty, logic and arcs pass for every release 1 cell, and the spec rows tie_powerup, tap_leakage, fill_leakage and template_rules pass (the first three at both corners). The stretch row kit_inv2_delay is met and kit_dand2_delay is not (section 6 and `doc/results.md`). The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. The faults check catches every planted fault except tap_no_ptap, whose row in `signoff/pending` names the own tie check that stands in, and the own tie check also catches tap_one_ptap_contact, a ptap that holds one contact where two fit. The routed block comes with later work, and every such item stands in `signoff/pending`, as do the cells, spec rows and faults of the specification that are not built yet, the listed misses of the project's tests and the quiet energies of clDAND2 (section 6).
+`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original, rebuilt, liberty, logic, arcs and routed pass for every release 1 cell and the and8 block, and the spec rows tie_powerup, tap_leakage, fill_leakage and template_rules pass (the first three at both corners). The stretch row kit_inv2_delay is met and kit_dand2_delay is not (section 6 and `doc/results.md`). The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. The faults check catches every planted fault. tap_no_ptap is caught by the routed LVS of the and8 block, and the own tie check also catches it and tap_one_ptap_contact, a ptap that holds one contact where two fit. The cells, spec rows and faults of the specification that are not built yet stand in `signoff/pending`, as do the listed misses of the project's tests and the quiet energies of clDAND2 (section 6).
