@@ -933,8 +933,8 @@ on the checkout of this change, and the timing report is committed as
      - signoff's faults check, as for L2.
 
 The and8 block at the period of 1.5 ns is listed below at both corners. At
-1.25 ns the evaluate chain to YN missed by 3.0 ps at slow_1p08V_125C in a
-hand run of OpenSTA on the same routed block, so the SDC states 1.5 ns.
+1.25 ns the evaluate chain to YN missed by 3.0 ps at slow_1p08V_125C in an
+OpenSTA run on the same routed block, so the SDC states 1.5 ns.
 
 .. list-table::
    :header-rows: 1

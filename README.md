@@ -221,6 +221,9 @@ The release 1 block `and8` (blocks/and8/) is an eight-input AND tree of seven cl
 | utilisation | 27% by the logic cells, 44% with the taps |
 | routing | 111 um of wire and 49 vias on Metal2 and Metal3, 0 violations after the last detailed-route iteration |
 | signoff routed | 10 of 10 items pass: every row cell as now drawn, LVS (50 devices), KLayout DRC with no marker |
+| flow wall time | 2.0 min on 2 cores (`taskset -c 0,1`), of which 12 s in the flow's own steps |
+
+`make block-timing` (run by `make check`) times the routed block with OpenSTA at both corners, with the project's Liberty and the SPEF of the flow's OpenRCX extraction, through `blocks/and8/timing.tcl` and `python3 -m cladomo.blocktiming`. It writes `build/doc/and8_timing.md`, which says which check bounds each stage of the tree, and it fails on a negative setup or hold slack or a broken slew or capacitance limit. The committed copy `doc/and8_timing.md` names the commit and date of its run. At the SDC's period of 1.5 ns the worst setup slack is 326.2 ps at typ_1p20V_25C and 122.1 ps at slow_1p08V_125C, both on the evaluate chain from u_l1_3 to YN.
 
 ## 8. Repository
 
@@ -239,7 +242,7 @@ The folders are listed below.
 | `platform/cladomo/` | the OpenROAD flow scripts platform (section 7) |
 | `blocks/` | each routed block: structural Verilog, SDC and `config.mk` |
 | `signoff/` | `cladomo.toml`, the locked limits files and `pending` |
-| `doc/` | the project's design review and the results of a named sign-off run (`doc/results.md`) |
+| `doc/` | the project's design review, the results of a named sign-off run (`doc/results.md`) and the and8 timing report of a named run (`doc/and8_timing.md`) |
 | `tests/` | pytest tests, `tests/cases/` and `tests/faults/`. A test case that fails is kept as a strict expected failure whose reason reads `listed miss (test:KEY): why`, and tests/test_listed_misses.py holds each such case and its `test:KEY` row in `signoff/pending` together |
 
 ## 9. Status
