@@ -680,9 +680,8 @@ def edge_at(clock, edge, time):
 
 def check_name(path):
     if path.check == "cell":
-        form = "setup_rising" if path.capture == "rise" else "setup_falling"
         kind = "setup" if path.analysis == "max" else "hold"
-        return f"{kind} ({form})"
+        return f"{kind} ({kind}_{'rising' if path.capture == 'rise' else 'falling'})"
     return f"output delay {ps(abs(path.margin))} ps" + (", min" if path.analysis == "min" else "")
 
 
@@ -855,10 +854,11 @@ def _limit_section(timings):
     rows = []
     for corner in CORNERS:
         for limit in timings[corner].limits:
-            scale, unit = (1000, "ps") if limit.check == "max slew" else (1000, "fF")
+            # ns to ps and pF to fF
+            unit = "ps" if limit.check == "max slew" else "fF"
             rows.append((corner, limit.check, f"{limit.pin} {limit.edge}".strip(),
-                         f"{limit.limit * scale:.1f} {unit}", f"{limit.value * scale:.1f} {unit}",
-                         f"{limit.slack * scale:.1f} {unit}"))
+                         f"{limit.limit * 1000:.1f} {unit}", f"{limit.value * 1000:.1f} {unit}",
+                         f"{limit.slack * 1000:.1f} {unit}"))
     lines += table(("corner", "check", "pin", "limit", "value", "slack"), rows)
     return lines
 

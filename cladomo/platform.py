@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from cladomo import tech as techfile
 from cladomo import template as templatefile
 
 # tapcell puts the taps of one row two distances apart and offsets the next
@@ -78,7 +79,7 @@ def main(argv=None):
     try:
         template = templatefile.load(args.template)
         write(template, args.out)
-    except templatefile.TemplateError as error:
+    except (templatefile.TemplateError, techfile.TechError) as error:
         print(f"platform: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,6 +2,7 @@
 # test_blocktiming.py    block timing report: parser, OpenSTA runs, hand check
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import os
 import re
 import stat
@@ -328,6 +329,17 @@ def test_second_clock_fails():
                                                  "fall=0.500000 propagated=1\nsection paths")
     with pytest.raises(BlockTimingError, match="exactly one"):
         blocktiming.parse(text)
+
+
+@pytest.mark.parametrize("analysis, capture, name", [
+    ("max", "rise", "setup (setup_rising)"),
+    ("max", "fall", "setup (setup_falling)"),
+    ("min", "rise", "hold (hold_rising)"),
+    ("min", "fall", "hold (hold_falling)"),
+])
+def test_cell_check_is_named_by_analysis_and_edge(analysis, capture, name):
+    path = next(path for path in blocktiming.parse(small_text()).paths if path.check == "cell")
+    assert blocktiming.check_name(dataclasses.replace(path, analysis=analysis, capture=capture)) == name
 
 
 # ------------------------------------------------------------------ annotation

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -16,8 +15,6 @@ ROOT     = Path(__file__).resolve().parent.parent
 PLATFORM = ROOT / "platform" / "cladomo"
 CASES    = ROOT / "tests" / "cases" / "platform"
 TECH_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-
-needs_openroad = pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad is not on PATH")
 
 
 def template_copy(tmp_path, old, new):
@@ -128,14 +125,12 @@ def problems(output):
     return int(counts[0].split()[1]), [line[8:] for line in output.splitlines() if line.startswith("PROBLEM ")]
 
 
-@needs_openroad
 def test_platform_tapcell_passes_on_template_rows(row, tmp_path):
     code, output = run_openroad(tmp_path, f"source {PLATFORM / 'tapcell.tcl'}", row)
     assert code == 0, output
     assert "4 rows, each starts and ends with a tap" in output
 
 
-@needs_openroad
 def test_platform_tracks_follow_the_template(row, tmp_path):
     body = f"""source {PLATFORM / 'make_tracks.tcl'}
 foreach name {{Metal1 Metal2}} {{
@@ -156,7 +151,6 @@ foreach name {{Metal1 Metal2}} {{
 
 # One row of 82 or 83 sites: taps 40 sites apart reach the far endcap exactly
 # in the first, and 41 apart in the second.
-@needs_openroad
 @pytest.mark.parametrize("sites, taps, count", [
     (82, "0 40 80", 0),
     (83, "0 40 81", 1),
@@ -171,7 +165,6 @@ def test_tap_reach_at_its_limit(row, tmp_path, sites, taps, count):
         assert "41.00 sites apart" in lines[0]
 
 
-@needs_openroad
 @pytest.mark.parametrize("taps, expected", [
     ("", "holds no clTAP"),
     ("1 30", "does not start with a tap"),
@@ -185,7 +178,6 @@ def test_row_without_its_taps_fails(row, tmp_path, taps, expected):
 
 
 # Planted case: a tapcell distance past the reach must stop the flow's step.
-@needs_openroad
 def test_platform_tapcell_stops_on_a_long_distance(row, tmp_path):
     body = f"""set env(CLADOMO_TEMPLATE_TCL) {tmp_path / 'long.tcl'}
 source {PLATFORM / 'tapcell.tcl'}
@@ -201,7 +193,6 @@ puts "NOT STOPPED"
     assert "tap problems against a reach of 40 sites" in output
 
 
-@needs_openroad
 def test_platform_tapcell_without_template_fails(row, tmp_path):
     body = f"""set env(CLADOMO_TEMPLATE_TCL) {tmp_path / 'absent.tcl'}
 source {PLATFORM / 'tapcell.tcl'}
