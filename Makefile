@@ -24,13 +24,16 @@ LIB       := $(CORNERS:%=$(BUILD)/lib/cladomo_%.lib)
 CHARACTERISER := $(wildcard cladomo/characterise/*.py) cladomo/ngspice.py char/cladomo.toml signoff/cladomo.limits.toml
 TYPICAL   := $(BUILD)/lib/cladomo_typ_1p20V_25C.lib
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
+LIMITS    := signoff/cladomo.limits.toml
+DATASHEET := $(CELLS:%=$(BUILD)/doc/%.md)
+PICTURE   := $(CELLS:%=$(BUILD)/doc/%.png)
 
-.PHONY: all views gds lef extract lib verilog models compare template setup-bench tie-bench test signoff check \
-        update-lef update-lib update-verilog platform block block-timing clean
+.PHONY: all views gds lef extract lib verilog models datasheets compare template setup-bench tie-bench test signoff \
+        results check update-lef update-lib update-verilog update-datasheets platform block block-timing clean
 
 # ------------------------------------------------------------------ views
 
-all: views extract models block
+all: views extract models datasheets block
 
 views: gds lef
 
@@ -63,6 +66,25 @@ $(VERILOG) &: $(TYPICAL) cladomo/verilog.py cladomo/libparse.py
 
 models: lib verilog
 
+# ------------------------------------------------------------------ datasheets
+
+# The datasheets read only the Liberty, the LEF and the locked limits, so they
+# exist before sign-off. The pictures are drawn from the GDS and not committed.
+datasheets: $(DATASHEET) $(PICTURE)
+
+$(DATASHEET) &: $(LIB) $(LEF) $(LIMITS) cladomo/datasheet.py
+	$(PYTHON) -m cladomo.datasheet --lib $(LIB) --lef-dir $(BUILD)/lef --site-lef $(BUILD)/lef/clCoreSite.lef \
+		--limits $(LIMITS) --out $(BUILD)/doc $(CELLS)
+
+$(PICTURE) &: $(GDS) cladomo/picture.py
+	$(PYTHON) -m cladomo.picture --gds $(BUILD)/gds --out $(BUILD)/doc $(CELLS)
+
+# The page of the last sign-off run, named by the commit checked out when it is written.
+results:
+	@commit=$$(git describe --always --dirty) || { echo "make: results needs the git checkout of the run" >&2; exit 1; }; \
+	$(PYTHON) -m cladomo.results --signoff $(BUILD)/signoff --configs signoff --commit "$$commit" \
+		--out $(BUILD)/doc/results.md
+
 compare: $(LIB)
 	for corner in $(CORNERS); do $(PYTHON) -m cladomo.compare --corner $$corner || exit 1; done
 
@@ -77,6 +99,10 @@ update-lib: lib
 update-verilog: verilog
 	mkdir -p verilog
 	cp $(VERILOG) verilog/
+
+update-datasheets: $(DATASHEET)
+	mkdir -p doc/cells
+	cp $(DATASHEET) doc/cells/
 
 # ------------------------------------------------------------------ routed block
 
@@ -130,7 +156,7 @@ template: $(TEMPLATE_GDS) $(TEMPLATE_DECK)
 test: views extract models
 	$(PYTHON) -m pytest -q tests
 
-signoff: views extract models block
+signoff: views extract models datasheets block
 	$(SIGNOFF) run signoff/cladomo.toml
 
 # The setup bench stands in for signoff, which finds no input falling near the CK rise.
@@ -142,7 +168,7 @@ tie-bench: extract
 	$(PYTHON) benches/tie/tie_bench.py --corner $(or $(CORNER),typ_1p20V_25C) \
 		--netlist $(BUILD)/extracted/clTIE.spice --work $(BUILD)/tie
 
-check: test signoff setup-bench block-timing
+check: test signoff results setup-bench block-timing
 
 clean:
 	rm -rf $(BUILD)

@@ -957,3 +957,34 @@ level-to-level evaluate paths as unconstrained. That was measured with a
 negative setup in the Liberty. With the setup raised to 0, only the rise of
 a data pin is unchecked, and the one unconstrained endpoint of and8 is
 u_l1_3/B, which clTIE holds at 1.
+
+7. Changes with the datasheets
+------------------------------
+
+Each release 1 cell has a datasheet, ``doc/cells/CELL.md``, written by
+``cladomo.datasheet`` from the Liberty, the LEF and the locked limits. The
+measured figures of sign-off are written after the run by ``cladomo.results``
+into the results page. The finding that this change covers is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - id
+     - fix as built
+     - covered by
+   * - R6
+     - The datasheets hold only Liberty, LEF and limit figures, so they are
+       the same before and after sign-off. ``doc/results.md`` names the
+       commit, the date and the corners of its run and is not under
+       ``[[rebuilt]]``.
+     - signoff's rebuilt check on ``doc/cells`` in CI on a fresh clone, and
+       the fault datasheet_swapped_columns, which swaps the delay and slew
+       of every arc and must be caught by that check.
+
+The delays and slews of the datasheets are interpolated in the Liberty
+tables at 20 ps and 10 fF. tests/test_datasheet.py compares them, for the
+four arcs of clDAND2 and the two of clINV_2 at typ_1p20V_25C, with
+OpenSTA's own delay calculation (``report_dcalc``) at the same point, and
+each kind of figure of a small Liberty case (tests/cases/datasheet) with
+the mean of the four table entries around the stated point.

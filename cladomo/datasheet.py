@@ -1,0 +1,888 @@
+# ----------------------------------------------------------------------------
+# datasheet.py    cell datasheets from Liberty, LEF and limits
+# ----------------------------------------------------------------------------
+
+import argparse
+import itertools
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import lark
+import sympy
+from liberty.boolean_functions import parse_boolean_function
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
+# The stated point of every timing and energy figure: the input slew and
+# output load of the kit comparison in the plan's timing budget.
+STATED_SLEW_PS = 20.0
+STATED_LOAD_FF = 10.0
+
+# A full truth table up to this many inputs, a cover of the true rows above it.
+FULL_TABLE_INPUTS = 4
+
+PICTURE_DIR = "../../build/doc"
+
+# LEF statements that end at the line's end, not at a semicolon
+UNTERMINATED = ("MACRO", "PIN", "END", "PORT", "OBS", "SITE")
+
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time", "constrained_pin_transition")
+LOAD_VARIABLES = ("total_output_net_capacitance",)
+RELATED_VARIABLES = ("related_pin_transition",)
+
+TIME_UNITS = {"ns": 1e3, "ps": 1.0}
+CAP_UNITS = {"pf": 1e3, "ff": 1.0}
+POWER_UNITS = {"nw": 1e3, "pw": 1.0}
+
+
+class DatasheetError(Exception):
+    """An input that a datasheet cannot be written from."""
+
+
+# ------------------------------------------------------------------ LEF
+
+@dataclass
+class LefPin:
+    name: str
+    direction: str = ""
+    use: str = ""
+    layers: list = field(default_factory=list)
+
+
+@dataclass
+class LefMacro:
+    name: str
+    path: str
+    cell_class: str = ""
+    width: float = None
+    height: float = None
+    site: str = ""
+    symmetry: str = ""
+    pins: dict = field(default_factory=dict)
+
+
+def _statements(path):
+    """LEF statements as lists of words, each with its line number."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read LEF {path}: {error.strerror}") from error
+    words, start = [], None
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].replace(";", " ; ")
+        tokens = line.split()
+        if not words and tokens and tokens[0] in UNTERMINATED and ";" not in tokens:
+            yield number, tokens
+            continue
+        for word in tokens:
+            if start is None:
+                start = number
+            if word == ";":
+                if not words:
+                    raise DatasheetError(f"{path}:{number}: an empty statement")
+                yield start, words
+                words, start = [], None
+            else:
+                words.append(word)
+    if words:
+        raise DatasheetError(f"{path}:{start}: statement '{' '.join(words)}' has no ';'")
+
+
+def _size(path, number, words):
+    if len(words) != 4 or words[2] != "BY":
+        raise DatasheetError(f"{path}:{number}: SIZE must read 'SIZE W BY H'")
+    try:
+        return float(words[1]), float(words[3])
+    except ValueError:
+        raise DatasheetError(f"{path}:{number}: SIZE '{' '.join(words[1:])}' is not two numbers") from None
+
+
+def read_lef(path, name):
+    """The macro `name` of a LEF file: class, size, site, symmetry and pins."""
+    macro, pin, in_obs, done = None, None, False, False
+    for number, words in _statements(path):
+        keyword = words[0]
+        if keyword == "MACRO":
+            if macro is not None:
+                raise DatasheetError(f"{path}:{number}: a second MACRO, where one a file is written")
+            macro = LefMacro(words[1], str(path)) if len(words) == 2 else None
+            if macro is None:
+                raise DatasheetError(f"{path}:{number}: MACRO without one name")
+        elif macro is None or done:
+            continue
+        elif keyword == "PIN":
+            pin = macro.pins.setdefault(words[1], LefPin(words[1]))
+        elif keyword == "OBS":
+            in_obs = True
+        elif keyword == "END" and len(words) == 2 and pin is not None and words[1] == pin.name:
+            pin = None
+        elif keyword == "END" and len(words) == 2 and words[1] == macro.name:
+            done = True
+        elif keyword == "END" and len(words) == 1:
+            in_obs = False
+        elif keyword == "CLASS" and pin is None:
+            macro.cell_class = " ".join(words[1:])
+        elif keyword == "SIZE":
+            macro.width, macro.height = _size(path, number, words)
+        elif keyword == "SITE" and len(words) == 2:
+            macro.site = words[1]
+        elif keyword == "SYMMETRY":
+            macro.symmetry = " ".join(words[1:])
+        elif keyword == "DIRECTION" and pin is not None:
+            pin.direction = words[1]
+        elif keyword == "USE" and pin is not None:
+            pin.use = words[1]
+        elif keyword == "LAYER" and pin is not None and not in_obs:
+            if words[1] not in pin.layers:
+                pin.layers.append(words[1])
+    if macro is None:
+        raise DatasheetError(f"{path}: no MACRO")
+    if macro.name != name:
+        raise DatasheetError(f"{path}: the macro is {macro.name}, not {name}")
+    if macro.width is None or not macro.site or not macro.cell_class:
+        raise DatasheetError(f"{path}: MACRO {name} lacks SIZE, SITE or CLASS")
+    return macro
+
+
+def read_site(path, name):
+    """The width and height of a SITE of a LEF file."""
+    inside = False
+    for number, words in _statements(path):
+        if words[0] == "SITE" and len(words) == 2:
+            inside = words[1] == name
+        elif inside and words[0] == "SIZE":
+            return _size(path, number, words)
+    raise DatasheetError(f"{path}: no SITE {name} with a SIZE")
+
+
+# ------------------------------------------------------------------ Liberty
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    library: object
+    path: str
+    time_ps: float = 1.0
+    cap_ff: float = 1.0
+    power_pw: float = 1.0
+
+
+def _text(value):
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def _unit(value, units, what, path):
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([a-zA-Z]+)\s*", _text(value))
+    if not match or match.group(2).lower() not in units:
+        raise DatasheetError(f"{path}: {what} '{_text(value)}' is not one of {', '.join(units)}")
+    return float(match.group(1)) * units[match.group(2).lower()]
+
+
+def read_liberty(path, corners):
+    """The Liberty file at `path`, matched to its corner of the limits by its operating conditions."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read Liberty {path}: {error.strerror}") from error
+    try:
+        library = parse_liberty(text)
+    except Exception as error:  # the parser raises its own and lark's exceptions
+        raise DatasheetError(f"{path}: not a readable Liberty file: {error}") from error
+    name = library.get("default_operating_conditions")
+    if name is None:
+        raise DatasheetError(f"{path}: no default_operating_conditions")
+    name = _text(name)
+    if name not in corners:
+        raise DatasheetError(f"{path}: corner {name} is not a corner of the limits ({', '.join(corners)})")
+    limits = corners[name]
+    capacitance = library.get("capacitive_load_unit")
+    if not isinstance(capacitance, list) or len(capacitance) != 2:
+        raise DatasheetError(f"{path}: capacitive_load_unit must be (N, unit)")
+    corner = Corner(name, limits["process"], float(limits["vdd"]), float(limits["temp"]), library, str(path))
+    corner.time_ps = _unit(library.get("time_unit", ""), TIME_UNITS, "time_unit", path)
+    corner.cap_ff = _unit(f"{capacitance[0]}{_text(capacitance[1])}", CAP_UNITS, "capacitive_load_unit", path)
+    corner.power_pw = _unit(library.get("leakage_power_unit", ""), POWER_UNITS, "leakage_power_unit", path)
+    if _text(library.get("voltage_unit", "")).strip() != "1V":
+        raise DatasheetError(f"{path}: voltage_unit must be 1V, because energy is read in load unit times volts squared")
+    return corner
+
+
+def _one(group, kind, argument, where):
+    found = group.get_groups(kind, argument)
+    if len(found) != 1:
+        raise DatasheetError(f"{where}: {len(found)} {kind} groups named {argument}, not one")
+    return found[0]
+
+
+def _numbers(value, what):
+    out = []
+    for word in _text(value).replace("\\", " ").split(","):
+        try:
+            out.append(float(word))
+        except ValueError:
+            raise DatasheetError(f"{what}: '{word.strip()}' is not a number") from None
+    return out
+
+
+def _attribute_numbers(group, key, what):
+    value = group.get(key)
+    if value is None:
+        return None
+    rows = value if isinstance(value, list) else [value]
+    return [_numbers(row, what) for row in rows]
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: list
+    variables: tuple = ()
+
+    def at(self, first, second=None):
+        """Bilinear interpolation inside the table, as OpenSTA does; a one-point axis is taken as it is."""
+        def bracket(axis, x, what):
+            if len(axis) == 1:
+                return 0, 0, 0.0
+            if not axis[0] <= x <= axis[-1]:
+                raise DatasheetError(f"the stated {what} lies outside the table index {axis[0]} to {axis[-1]}")
+            i = max(k for k in range(len(axis) - 1) if axis[k] <= x)
+            return i, i + 1, (x - axis[i]) / (axis[i + 1] - axis[i])
+        i0, i1, u = bracket(self.index_1, first, "first variable")
+        if not self.index_2:
+            return self.values[0][i0] * (1 - u) + self.values[0][i1] * u
+        j0, j1, v = bracket(self.index_2, second, "second variable")
+        low = self.values[i0][j0] * (1 - v) + self.values[i0][j1] * v
+        high = self.values[i1][j0] * (1 - v) + self.values[i1][j1] * v
+        return low * (1 - u) + high * u
+
+
+def read_table(group, where):
+    """A lookup table with its own or its template's indices, shape-checked."""
+    library = group
+    while library.group_name != "library":
+        library = library.parent
+    template = None
+    if group.args and _text(group.args[0]) != "scalar":
+        templates = [g for g in library.groups if g.group_name.endswith("template")
+                     and g.args and _text(g.args[0]) == _text(group.args[0])]
+        if len(templates) != 1:
+            raise DatasheetError(f"{where}: template {_text(group.args[0])} is not defined once")
+        template = templates[0]
+    indices = []
+    for key in ("index_1", "index_2"):
+        rows = _attribute_numbers(group, key, f"{where} {key}")
+        if rows is None and template is not None:
+            rows = _attribute_numbers(template, key, f"{where} template {key}")
+        indices.append(rows[0] if rows else [])
+    values = _attribute_numbers(group, "values", f"{where} values")
+    if values is None:
+        raise DatasheetError(f"{where}: no values")
+    index_1, index_2 = indices
+    variables = tuple(_text(template.get(f"variable_{n}")) for n in (1, 2)
+                      if template.get(f"variable_{n}") is not None) if template is not None else ()
+    unknown = [v for v in variables if v not in SLEW_VARIABLES + LOAD_VARIABLES + RELATED_VARIABLES]
+    if unknown:
+        raise DatasheetError(f"{where}: table variable {unknown[0]} is not one that a datasheet states")
+    if template is not None and len(variables) < 2:
+        values = [[x for row in values for x in row]] if len(values) > 1 else values
+        if len(values[0]) != len(index_1):
+            raise DatasheetError(f"{where}: {len(values[0])} values for an index of {len(index_1)}")
+        return Table(index_1, [], values, variables)
+    if len(values) != max(1, len(index_1)) or any(len(row) != max(1, len(index_2)) for row in values):
+        raise DatasheetError(f"{where}: values are not {len(index_1)} rows of {len(index_2)}")
+    return Table(index_1, index_2, values, variables)
+
+
+def _set_parents(group, parent=None):
+    group.parent = parent
+    for child in group.groups:
+        _set_parents(child, group)
+
+
+# ------------------------------------------------------------------ cell facts
+
+def truth_rows(function_text, inputs, where):
+    """The rows of a truth table as (input values, output) for a Liberty function."""
+    try:
+        function = parse_boolean_function(function_text)
+    except (lark.exceptions.LarkError, ValueError) as error:
+        raise DatasheetError(f"{where}: function '{function_text}' does not parse: {error}") from error
+    symbols = {symbol.name for symbol in function.free_symbols}
+    unknown = sorted(symbols - set(inputs))
+    if unknown:
+        raise DatasheetError(f"{where}: function '{function_text}' names {', '.join(unknown)}, not an input")
+    rows = []
+    for values in itertools.product((0, 1), repeat=len(inputs)):
+        binding = {sympy.Symbol(name): bool(value) for name, value in zip(inputs, values)}
+        result = function.subs(binding)
+        rows.append((values, int(bool(result))))
+    return rows
+
+
+def cover(function_text, inputs):
+    """The true rows of a function as a minimal sum of products, one row each with '-' for either."""
+    function = parse_boolean_function(function_text)
+    terms = sympy.to_dnf(function, simplify=True, force=True)
+    terms = terms.args if isinstance(terms, sympy.Or) else (terms,)
+    rows = []
+    for term in terms:
+        literals = term.args if isinstance(term, sympy.And) else (term,)
+        row = {name: "-" for name in inputs}
+        for literal in literals:
+            if isinstance(literal, sympy.Not):
+                row[literal.args[0].name] = "0"
+            else:
+                row[literal.name] = "1"
+        rows.append([row[name] for name in inputs])
+    return sorted(rows)
+
+
+def is_domino(cell):
+    """A cell whose output function holds its clock pin."""
+    clocks = {_text(p.args[0]) for p in cell.get_groups("pin") if _text(p.get("clock", "false")) == "true"}
+    for pin in cell.get_groups("pin"):
+        if _text(pin.get("direction", "")) == "output" and pin.get("function") is not None:
+            symbols = {s.name for s in parse_boolean_function(_text(pin["function"])).free_symbols}
+            if symbols & clocks:
+                return True
+    return False
+
+
+def arc_name(timing, output, edge, inputs_clocked):
+    related = _text(timing.get("related_pin", ""))
+    kind = _text(timing.get("timing_type", "combinational"))
+    sense = _text(timing.get("timing_sense", ""))
+    if kind == "rising_edge":
+        source = f"{related} rise"
+    elif kind == "falling_edge":
+        source = f"{related} fall"
+    elif sense == "positive_unate":
+        source = f"{related} {edge}"
+    elif sense == "negative_unate":
+        source = f"{related} {'fall' if edge == 'rise' else 'rise'}"
+    else:
+        source = f"{related} change"
+    name = f"{source} to {output} {edge}"
+    if inputs_clocked:
+        role = {"rising_edge": "evaluate", "falling_edge": "precharge"}.get(kind, "late input")
+        name += f" ({role})"
+    return name
+
+
+# ------------------------------------------------------------------ limits
+
+def read_limits(path):
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise DatasheetError(f"cannot read limits {path}: {error.strerror}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    corners = {}
+    for corner in limits.get("corner", []):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in corner]
+        if missing:
+            raise DatasheetError(f"{path}: a [[corner]] lacks {', '.join(missing)}")
+        corners[corner["name"]] = corner
+    if not corners:
+        raise DatasheetError(f"{path}: no [[corner]]")
+    return limits, corners
+
+
+def evaluate_phase_ns(limits, path):
+    """The longest evaluate phase that the dynamic-node hold rows state."""
+    found = set()
+    for row in limits.get("spec", []):
+        if row.get("name", "").startswith("hold_"):
+            match = re.search(r"(\d+(?:\.\d+)?) ns evaluate phase", row.get("about", ""))
+            if not match:
+                raise DatasheetError(f"{path}: hold row {row.get('name')} states no evaluate phase in ns")
+            found.add(float(match.group(1)))
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: the hold rows state {len(found) or 'no'} evaluate phases, not one")
+    return found.pop()
+
+
+def _family(name):
+    return re.sub(r"_\d+$", "", name)
+
+
+def cell_rows(limits, name):
+    """The spec rows and goals of the limits that bear on one cell."""
+    key = name[2:].lower().replace("_", "") if name.startswith("cl") else name.lower()
+    family = _family(name)
+    rows = []
+    for row in limits.get("spec", []):
+        about = row.get("about", "")
+        words = re.findall(r"\w+", about)
+        if name in words or family in words or key in row.get("name", "").split("_"):
+            rows.append(row)
+    goals = [goal for goal in limits.get("goal", []) if goal.get("figure", "").split(".")[0] == name]
+    return rows, goals
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{_number(row['min'], 6)} to {_number(row['max'], 6)}{unit}"
+    if "min" in row:
+        return f"at least {_number(row['min'], 6)}{unit}"
+    if "max" in row:
+        return f"at most {_number(row['max'], 6)}{unit}"
+    return "no limit"
+
+
+# ------------------------------------------------------------------ writing
+
+def _number(value, digits=4):
+    if value == 0:
+        return "0"
+    text = f"{value:.{digits}g}"
+    return text if "e" not in text else f"{value:.{digits}f}".rstrip("0").rstrip(".")
+
+
+def _fixed(value, places=1):
+    text = f"{value:.{places}f}"
+    return "0" if float(text) == 0 else text
+
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+class Sheet:
+    def __init__(self, name, corners, macro, site, limits, limits_path):
+        self.name = name
+        self.corners = corners
+        self.macro = macro
+        self.site = site
+        self.limits = limits
+        self.limits_path = limits_path
+        self.cells = []
+        for corner in corners:
+            found = corner.library.get_groups("cell", name)
+            if len(found) != 1:
+                raise DatasheetError(f"{corner.path}: {len(found)} cell groups named {name}, not one")
+            self.cells.append(found[0])
+        self.cell = self.cells[0]
+        self.where = f"{corners[0].path} cell {name}"
+        self.signal = [p for p in self.cell.get_groups("pin")]
+        self.inputs = [_text(p.args[0]) for p in self.signal if _text(p.get("direction", "")) == "input"]
+        self.inputs.sort(key=lambda n: _text(self.pin(n).get("clock", "false")) != "true")
+        self.outputs = [_text(p.args[0]) for p in self.signal if _text(p.get("direction", "")) == "output"]
+        self.domino = is_domino(self.cell)
+        self.lines = []
+        self.section = 0
+        self._check_pins()
+
+    def _check_pins(self):
+        liberty = set(self.inputs + self.outputs)
+        lef = {n for n, p in self.macro.pins.items() if p.use not in ("POWER", "GROUND")}
+        if liberty != lef:
+            raise DatasheetError(f"{self.name}: the Liberty pins {sorted(liberty)} differ from the LEF's {sorted(lef)}")
+        for cell, corner in zip(self.cells[1:], self.corners[1:]):
+            other = {_text(p.args[0]) for p in cell.get_groups("pin")}
+            if other != liberty:
+                raise DatasheetError(f"{corner.path}: the pins of {self.name} differ from {self.corners[0].path}")
+
+    def heading(self, title):
+        self.section += 1
+        if self.lines and self.lines[-1]:
+            self.lines.append("")
+        self.lines += [f"## {self.section}. {title}", ""]
+
+    def say(self, *sentences):
+        self.lines.append(" ".join(sentences))
+        self.lines.append("")
+
+    def table(self, header, rows):
+        self.lines += _table(header, rows)
+
+    # -------------------------------------------------------------- sections
+
+    def intro(self):
+        sites = self.macro.width / self.site[0]
+        kind = self.kind()
+        functions = [f"{pin} = {_text(self.pin(pin)['function'])}" for pin in self.outputs
+                     if self.pin(pin).get("function") is not None]
+        self.lines += [f"# {self.name}", ""]
+        sentence = f"{self.name} is {kind} of {_number(sites)} sites on the {self.macro.site} row"
+        self.say(sentence + (f", with {' and '.join(f'`{f}`' for f in functions)}." if functions else "."),
+                 "Its figures are read from the Liberty files of the corners",
+                 " and ".join(f"{c.name} ({c.process}, {_number(c.vdd)} V, {_number(c.temp)} C)"
+                              for c in self.corners) + ",",
+                 "which were characterised in ngspice on the netlist extracted from the layout with capacitance only",
+                 "(no wire resistance), and from the LEF. The measured sign-off figures are in the results page",
+                 "(doc/results.md).")
+
+    def kind(self):
+        cell_class = self.macro.cell_class
+        if "WELLTAP" in cell_class:
+            return "a well tap"
+        if "SPACER" in cell_class:
+            return "a fill cell"
+        if self.domino:
+            return "a footed domino cell"
+        if self.inputs:
+            return "a static cell"
+        return "a tie cell"
+
+    def pin(self, name, index=0):
+        return _one(self.cells[index], "pin", name, f"{self.corners[index].path} cell {self.name}")
+
+    def function(self):
+        self.heading("Function")
+        if not self.outputs:
+            self.say(f"{self.name} has no signal pins and no logic function.")
+            return
+        if not self.inputs:
+            self.say("The outputs are constant, as the table below gives.")
+            rows = [[_text(self.pin(name).get("function", "")) for name in self.outputs]]
+            self.table(self.outputs, rows)
+            return
+        if len(self.inputs) <= FULL_TABLE_INPUTS:
+            self.say("The truth table below is worked out from the Liberty function of each output.")
+            tables = {name: truth_rows(_text(self.pin(name)["function"]), self.inputs, self.where)
+                      for name in self.outputs}
+            rows = []
+            for i, (values, _) in enumerate(tables[self.outputs[0]]):
+                rows.append([*values, *(tables[name][i][1] for name in self.outputs)])
+            self.table(self.inputs + self.outputs, rows)
+        else:
+            for name in self.outputs:
+                self.say(f"The rows below are the input patterns for which {name} is 1,",
+                         "worked out from its Liberty function (a dash is either value).",
+                         f"{name} is 0 for every other pattern.")
+                self.table(self.inputs, cover(_text(self.pin(name)["function"]), self.inputs))
+                self.lines.append("")
+        if self.domino:
+            self.lines.append("")
+            self.say("While CK is 0 the cell precharges and every output is 0.",
+                     "While CK is 1 an output rises once when its function becomes true.")
+
+    def pins(self):
+        self.heading("Pins")
+        self.say("The pins below are those of the LEF, with the layers of their ports.")
+        rows = []
+        for pin in self.macro.pins.values():
+            role = ""
+            if pin.name in self.inputs and _text(self.pin(pin.name).get("clock", "false")) == "true":
+                role = "clock"
+            rows.append([pin.name, pin.direction.lower(), pin.use.lower(), ", ".join(pin.layers), role])
+        self.table(["pin", "direction", "use", "layer", "note"], rows)
+        if not self.inputs and not self.outputs:
+            return
+        self.lines.append("")
+        if not self.inputs:
+            self.say(f"{self.name} has no inputs.")
+        else:
+            self.input_capacitance()
+        self.lines.append("")
+        self.say("Each output may drive the load below.")
+        rows = []
+        for name in self.outputs:
+            for index, corner in enumerate(self.corners):
+                limit = self.pin(name, index).get("max_capacitance")
+                rows.append([name, corner.name, _fixed(float(limit) * corner.cap_ff) if limit is not None else "none"])
+        self.table(["pin", "corner", "max load (fF)"], rows)
+
+    def input_capacitance(self):
+        self.say("The input capacitance is given as the range over the states of the other inputs,",
+                 "for a rising and a falling input. OpenSTA's max analysis takes the upper end.")
+        rows = []
+        for name in self.inputs:
+            for index, corner in enumerate(self.corners):
+                pin = self.pin(name, index)
+                ranges = []
+                for edge in ("rise", "fall"):
+                    span = pin.get(f"{edge}_capacitance_range")
+                    single = pin.get(f"{edge}_capacitance", pin.get("capacitance"))
+                    if span is None and single is None:
+                        raise DatasheetError(f"{corner.path} cell {self.name} pin {name}: no capacitance")
+                    values = [float(x) for x in span] if span is not None else [float(single)] * 2
+                    ranges.append(" to ".join(dict.fromkeys(_fixed(v * corner.cap_ff, 2) for v in values)))
+                slew = pin.get("max_transition")
+                rows.append([name, corner.name, *ranges,
+                             _fixed(float(slew) * corner.time_ps) if slew is not None else "none"])
+        self.table(["pin", "corner", "rise (fF)", "fall (fF)", "max slew (ps)"], rows)
+
+    def size(self):
+        self.heading("Size")
+        sites = self.macro.width / self.site[0]
+        self.say(f"The cell takes whole sites of {_number(self.site[0])} um by {_number(self.site[1])} um,",
+                 "as the LEF gives.")
+        self.table(["sites", "width (um)", "height (um)", "area (um2)", "class", "symmetry"],
+                   [[_number(sites), _number(self.macro.width, 6), _number(self.macro.height, 6),
+                     _number(self.macro.width * self.macro.height, 6), self.macro.cell_class, self.macro.symmetry]])
+
+    def timing(self):
+        self.heading("Timing")
+        arcs = self.arcs()
+        if not arcs:
+            self.say(f"{self.name} has no timing arcs.")
+            return
+        self.say(f"Delays and output slews below are read from the Liberty tables at an input slew of",
+                 f"{_number(STATED_SLEW_PS)} ps and a load of {_number(STATED_LOAD_FF)} fF,",
+                 "interpolated between table points as OpenSTA does. Delays are taken at 50% of VDD and slews",
+                 "from 20% to 80%, in ps.")
+        header = ["arc"] + [f"{what}, {c.name}" for c in self.corners for what in ("delay", "slew")]
+        rows = []
+        for title, tables in arcs:
+            row = [title]
+            for (delay, slew), corner in zip(tables, self.corners):
+                row += [_fixed(self.lookup(delay, corner) * corner.time_ps),
+                        _fixed(self.lookup(slew, corner) * corner.time_ps)]
+            rows.append(row)
+        self.table(header, rows)
+
+    def lookup(self, table, corner):
+        """A table at the stated slew and load; a related pin's slew is the table's sharpest."""
+        if not table.variables:
+            raise DatasheetError(f"{self.name}: a table without a template names no variables")
+        point = []
+        for variable, axis in zip(table.variables, (table.index_1, table.index_2)):
+            if variable in SLEW_VARIABLES:
+                point.append(STATED_SLEW_PS / corner.time_ps)
+            elif variable in LOAD_VARIABLES:
+                point.append(STATED_LOAD_FF / corner.cap_ff)
+            else:
+                point.append(min(axis))
+        return table.at(*point)
+
+    def arcs(self):
+        """Each delay arc as (title, [(delay table, slew table) for each corner])."""
+        arcs = {}
+        for name in self.outputs:
+            for index, corner in enumerate(self.corners):
+                pin = self.pin(name, index)
+                for timing in pin.get_groups("timing"):
+                    for edge in ("rise", "fall"):
+                        delay = timing.get_groups(f"cell_{edge}")
+                        slew = timing.get_groups(f"{edge}_transition")
+                        if not delay:
+                            continue
+                        where = f"{corner.path} cell {self.name} pin {name} arc from {_text(timing.get('related_pin', ''))}"
+                        if len(delay) != 1 or len(slew) != 1:
+                            raise DatasheetError(f"{where}: cell_{edge} without one {edge}_transition")
+                        title = arc_name(timing, name, edge, self.domino)
+                        arcs.setdefault(title, [None] * len(self.corners))
+                        arcs[title][index] = (read_table(delay[0], f"{where} cell_{edge}"),
+                                              read_table(slew[0], f"{where} {edge}_transition"))
+        for title, tables in arcs.items():
+            if any(t is None for t in tables):
+                missing = [c.name for c, t in zip(self.corners, tables) if t is None]
+                raise DatasheetError(f"{self.name}: arc {title} is missing at {', '.join(missing)}")
+        return list(arcs.items())
+
+    def energy(self):
+        self.heading("Switching energy")
+        entries = self.energies()
+        if not entries:
+            self.say(f"{self.name} has no switching energy tables.")
+            return
+        self.say("The internal energy of each transition is read from the Liberty at the same slew and load, in fJ.",
+                 "It is the energy drawn from the supplies less leakage and less the energy that charges the load",
+                 "(C times VDD squared), so a figure can be negative.")
+        header = ["pin", "related", "state", "edge"] + [c.name for c in self.corners]
+        self.table(header, [[*key, *(_fixed(v, 3) for v in values)] for key, values in entries])
+
+    def energies(self):
+        entries = {}
+        for pin_name in self.inputs + self.outputs:
+            for index, corner in enumerate(self.corners):
+                for power in self.pin(pin_name, index).get_groups("internal_power"):
+                    related = _text(power.get("related_pin", "")) or "none"
+                    when = _text(power.get("when", "")) or "any"
+                    for edge in ("rise", "fall"):
+                        groups = power.get_groups(f"{edge}_power")
+                        if not groups:
+                            continue
+                        where = f"{corner.path} cell {self.name} pin {pin_name} {edge}_power"
+                        table = read_table(groups[0], where)
+                        key = (pin_name, related, when, edge)
+                        entries.setdefault(key, [None] * len(self.corners))
+                        entries[key][index] = self.lookup(table, corner) * corner.cap_ff
+        for key, values in entries.items():
+            if any(v is None for v in values):
+                raise DatasheetError(f"{self.name}: energy {' '.join(key)} is missing at a corner")
+        return list(entries.items())
+
+    def leakage(self):
+        self.heading("Leakage")
+        self.say("The leakage of each input state is the power drawn from every source, the inputs' gate leakage",
+                 "included, in pW. The Liberty's cell leakage is the mean of the states.")
+        states = {}
+        for index, corner in enumerate(self.corners):
+            cell = self.cells[index]
+            for group in cell.get_groups("leakage_power"):
+                when = _text(group.get("when", "")) or "any"
+                states.setdefault(when, [None] * len(self.corners))[index] = float(group["value"]) * corner.power_pw
+            total = cell.get("cell_leakage_power")
+            if total is None:
+                raise DatasheetError(f"{corner.path} cell {self.name}: no cell_leakage_power")
+            states.setdefault("cell leakage", [None] * len(self.corners))[index] = float(total) * corner.power_pw
+        for when, values in states.items():
+            if any(v is None for v in values):
+                raise DatasheetError(f"{self.name}: leakage state {when} is missing at a corner")
+        self.table(["state"] + [c.name for c in self.corners],
+                   [[when, *(_number(v) for v in values)] for when, values in states.items()])
+
+    def constraints(self):
+        entries = {}
+        for pin_name in self.inputs:
+            for index, corner in enumerate(self.corners):
+                for timing in self.pin(pin_name, index).get_groups("timing"):
+                    kind = _text(timing.get("timing_type", ""))
+                    for edge in ("rise", "fall"):
+                        groups = timing.get_groups(f"{edge}_constraint")
+                        if not groups:
+                            continue
+                        where = f"{corner.path} cell {self.name} pin {pin_name} {kind} {edge}_constraint"
+                        table = read_table(groups[0], where)
+                        value = self.lookup(table, corner) * corner.time_ps
+                        measured = timing.get(f"measured_{edge}_constraint")
+                        if measured is not None:
+                            points = _numbers(measured, f"{where} measured")
+                            if len(points) != len(table.index_1):
+                                raise DatasheetError(f"{where}: {len(points)} measured points do not fit the table")
+                            measured = self.lookup(Table(table.index_1, [], [points], table.variables[:1]), corner)
+                            measured *= corner.time_ps
+                        key = (pin_name, f"{edge} ({kind})", _text(timing.get("related_pin", "")))
+                        entries.setdefault(key, [None] * len(self.corners))[index] = (value, measured)
+        return entries
+
+    def rules(self):
+        self.heading("Rules of use")
+        phase = evaluate_phase_ns(self.limits, self.limits_path)
+        self.say("The cell has no keeper, so the rules below must be kept by every block that uses it.")
+        self.table(["phase", "CK", "inputs", "outputs"], [
+            ["precharge", "0", "any value, any change", "fall to 0"],
+            ["evaluate", "1", "stable or rising only, never falling", "rise once if the function is true"],
+            ["standby", "1", "all held at 1", "1, every dynamic node discharged"],
+        ])
+        self.lines.append("")
+        self.say(f"The longest evaluate phase is {_number(phase)} ns, because a dynamic node that stays high is held",
+                 "only by its capacitance. The clock may stop low, or high only in standby with every input at 1.",
+                 "A node left charged while CK stays high leaks towards the output threshold and the output stage",
+                 "then draws current. Outputs are valid from the first evaluate phase after a full precharge phase.")
+        self.say("An input must not fall while CK is high. No Liberty form makes OpenSTA check this, so the",
+                 "block designer must hold it.")
+        entries = self.constraints()
+        if not entries:
+            self.say("The Liberty gives no constraint for this cell.")
+            return
+        self.say(f"The constraints below are read from the Liberty at a data slew of {_number(STATED_SLEW_PS)} ps",
+                 "and the sharpest CK slew of the tables, in ps. A setup time found negative by simulation is",
+                 "given as 0 in the Liberty, so that OpenSTA holds every falling input to the CK rise. A negative",
+                 "measured figure is the time by which an input could in fact fall after the CK rise, a margin that",
+                 "STA does not use.")
+        header = ["pin", "edge (check)", "related"]
+        for corner in self.corners:
+            header += [f"Liberty, {corner.name}", f"measured, {corner.name}"]
+        rows = []
+        for key, values in entries.items():
+            if any(v is None for v in values):
+                raise DatasheetError(f"{self.name}: constraint {' '.join(key)} is missing at a corner")
+            row = list(key)
+            for value, measured in values:
+                row += [_fixed(value), _fixed(measured) if measured is not None else "as Liberty"]
+            rows.append(row)
+        self.table(header, rows)
+
+    def specification(self):
+        self.heading("Specification")
+        rows, goals = cell_rows(self.limits, self.name)
+        if not rows and not goals:
+            self.say(f"No row or goal of the specification names {self.name}.")
+            return
+        self.say(f"The rows and goals of the specification below bear on {self.name}.",
+                 "Each must hold at every corner on the extracted netlist, and a stretch row gates nothing.")
+        table = [[row["name"] + (" (stretch)" if row.get("stretch") else ""), row.get("about", ""), limit_text(row)]
+                 for row in rows]
+        table += [[goal["figure"], "goal", limit_text(goal)] for goal in goals]
+        self.table(["row", "what", "limit"], table)
+
+    def views(self):
+        self.heading("Views")
+        self.say("The views of the cell are the files below. The layout picture is drawn by KLayout from the GDS",
+                 "by `make datasheets` and is not committed.")
+        self.table(["view", "file"], [
+            ["abstract", f"lef/{self.name}.lef"],
+            ["timing", ", ".join(f"lib/{Path(c.path).name}" for c in self.corners)],
+            ["model", f"verilog/{self.name}.v"],
+            ["schematic", f"cells/{self.name}.cdl"],
+            ["layout", f"build/gds/{self.name}.gds (built, not committed)"],
+        ])
+        self.lines += ["", f"![{self.name} layout]({PICTURE_DIR}/{self.name}.png)"]
+
+    def text(self):
+        self.intro()
+        self.function()
+        self.pins()
+        self.size()
+        self.timing()
+        self.energy()
+        self.leakage()
+        if self.domino:
+            self.rules()
+        self.specification()
+        self.views()
+        banner = [f"<!-- Generated by cladomo.datasheet from {', '.join(Path(c.path).name for c in self.corners)},",
+                  f"     {Path(self.macro.path).name} and {Path(self.limits_path).name}; do not edit. -->", ""]
+        text = "\n".join(banner + self.lines).rstrip() + "\n"
+        return re.sub(r"\n{3,}", "\n\n", text)
+
+
+# ------------------------------------------------------------------ command line
+
+def write(cells, libs, lef_dir, site_lef, limits_path, out):
+    limits, corner_limits = read_limits(limits_path)
+    corners = [read_liberty(path, corner_limits) for path in libs]
+    names = [c.name for c in corners]
+    if len(set(names)) != len(names):
+        raise DatasheetError(f"two Liberty files are of one corner ({', '.join(names)})")
+    order = list(corner_limits)
+    corners.sort(key=lambda c: order.index(c.name))
+    for corner in corners:
+        _set_parents(corner.library)
+    texts = {}
+    for name in cells:
+        macro = read_lef(Path(lef_dir) / f"{name}.lef", name)
+        site = read_site(site_lef, macro.site)
+        texts[name] = Sheet(name, corners, macro, site, limits, limits_path).text()
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        (out / f"{name}.md").write_text(text)
+    return texts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cladomo.datasheet",
+                                     description="Write a Markdown datasheet for each cell.")
+    parser.add_argument("--lib", nargs="+", required=True, help="Liberty files, one a corner")
+    parser.add_argument("--lef-dir", required=True, help="folder of CELL.lef")
+    parser.add_argument("--site-lef", required=True, help="LEF of the row site")
+    parser.add_argument("--limits", required=True, help="the locked limits file")
+    parser.add_argument("--out", required=True, help="folder for CELL.md")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        write(args.cells, args.lib, args.lef_dir, args.site_lef, args.limits, args.out)
+    except DatasheetError as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

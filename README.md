@@ -9,12 +9,43 @@ A fresh machine needs one install command and two make targets. The first target
 | purpose | command |
 |---|---|
 | install the Python package and pytest | `python3 -m pip install -e ".[test]"` |
-| build every view (GDS, LEF, extracted netlists, Liberty and Verilog under `build/`) and route the and8 block | `make all` |
-| run the tests, the block timing report and `signoff run signoff/cladomo.toml` | `make check` |
+| build every view (GDS, LEF, extracted netlists, Liberty, Verilog and datasheets under `build/`) and route the and8 block | `make all` |
+| run the tests, `signoff run signoff/cladomo.toml`, the results page and the block timing report | `make check` |
 
-CI runs `.ci/run`, which installs the Debian packages (`make`, `patch`, `git`, `time`) and the Python package, checks that the tools of section 2 are on the machine, and then calls `make check`. `PDK_ROOT` must name the folder that holds `ihp-sg13g2` (the default is `/opt/pdk`), and it must be set before KLayout or ngspice starts, because the kit paths are read once at start-up. `FLOW_HOME` must name the `flow` folder of the OpenROAD flow scripts.
+CI runs `.ci/run`, which installs the Debian packages (`make`, `patch`, `git`, `time`) and the Python package, checks that the tools of section 3 are on the machine, and then calls `make check`. `PDK_ROOT` must name the folder that holds `ihp-sg13g2` (the default is `/opt/pdk`), and it must be set before KLayout or ngspice starts, because the kit paths are read once at start-up. `FLOW_HOME` must name the `flow` folder of the OpenROAD flow scripts.
 
-## 2. Tools
+## 2. Using the library
+
+A block designer needs the views below. The committed copies are those of the last landing, held equal to the built ones by signoff's rebuilt check, and `make all` writes the built ones under `build/`.
+
+| view | committed | built |
+|---|---|---|
+| LEF abstracts and the row site `clCoreSite` | `lef/CELL.lef`, `lef/clCoreSite.lef` | `build/lef/` |
+| Liberty, typ_1p20V_25C and slow_1p08V_125C | `lib/cladomo_typ_1p20V_25C.lib`, `lib/cladomo_slow_1p08V_125C.lib` | `build/lib/` |
+| Verilog models with specify blocks | `verilog/CELL.v` | `build/verilog/` |
+| datasheets | `doc/cells/CELL.md` | `build/doc/CELL.md`, with a layout picture `build/doc/CELL.png` |
+| GDS | none | `build/gds/CELL.gds` |
+| results of the last sign-off run | `doc/results.md` | `build/doc/results.md` (`make results`) |
+
+Each datasheet gives the cell's function, pins and input capacitance, size, delay, slew and switching energy at an input slew of 20 ps and a load of 10 fF at both corners, its leakage states, and for a domino cell the rules of use, the setup times and the longest evaluate phase. It is written by `python3 -m cladomo.datasheet` (`make datasheets`) from the Liberty, the LEF and the locked limits only, so it exists before sign-off. The measured figures of sign-off go to the results page, which `python3 -m cladomo.results` (`make results`) writes after `make signoff` from signoff's report and spec tables, naming the commit checked out when it runs and the date of the report. The layout pictures are drawn by KLayout from the GDS (`python3 -m cladomo.picture`) and are not committed, so a datasheet's picture shows once `make datasheets` has run.
+
+To draw with the PCells in the KLayout GUI, start KLayout with the macro that registers the library `Cladomo` (section 6):
+
+```
+PDK_ROOT=/opt/pdk klayout -e -rm klayout/cladomo.lym
+```
+
+The library then appears in the library browser, where each cell and clFILL with its width can be placed. Install the macro as an autorun macro and set `CLADOMO_ROOT` to the checkout to load it at every start.
+
+To route a block, point the OpenROAD flow scripts at the platform from the project's root after `make views lib platform` (section 8). A block's `config.mk` sets the lines below, and the block is given as a structural netlist of Cladomo cells, because Yosys cannot map logic onto domino cells.
+
+```
+export PLATFORM            = cladomo
+export PLATFORM_DIR        = platform/cladomo
+export SYNTH_NETLIST_FILES = blocks/NAME/NAME.v
+```
+
+## 3. Tools
 
 The tools below must be on the machine. They are used where they lie, and none of their files is copied into the repository.
 
@@ -24,13 +55,13 @@ The tools below must be on the machine. They are used where they lie, and none o
 | KLayout 0.30 and its Python module `klayout` | layout generation and the GUI library |
 | Magic, Netgen, ngspice 45 | called by `signoff` for extraction, LVS and simulation, and ngspice by the project's benches |
 | Icarus Verilog and Yosys | read by the tests of the Verilog models, and by `signoff` |
-| OpenROAD, OpenSTA and the OpenROAD flow scripts (`$FLOW_HOME`) | the routed block and its timing report (section 7) |
+| OpenROAD, OpenSTA and the OpenROAD flow scripts (`$FLOW_HOME`) | the routed block and its timing report (section 8) |
 | IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | rules, layers, device models, the DRC deck and the kit's Liberty for the comparison |
-| Python 3.11 with pytest | the generators and the tests |
+| Python 3.11 with pytest, and liberty-parser from PyPI | the generators and the tests; the datasheets read the Liberty with liberty-parser |
 
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and it is not a sign-off.
 
-## 3. Row template
+## 4. Row template
 
 The row template is held in `template/cladomo_row.toml`, and every generator and the LEF writer read it through `cladomo.template`. Every value drives the views that it names (tests/test_template_drive.py changes each by one grid step), and the loader stops the build when a value is missing or garbled, or when it breaks a kit rule that it depends on (M1.a and M1.e for the rails, NW.c, NW.d, pSD.i and pSD.j for the bands, Cnt.e, Gat.d and Gat.b for the gate contacts, LU.a and LU.b for the tap spacing). Its values are listed below.
 
@@ -65,7 +96,7 @@ A pin shape is a merged shape of the Metal1 pin layer. A pin shape that holds tw
 
 Metal1 within half a Metal1 pitch of a row edge counts as rail where it runs longer than the cell width less two grid steps. A widened rail is therefore flagged when the widening runs at least the cell width less one grid step on the 0.005 um grid (1.435 um in a three-site cell), and a shorter widening is not flagged, because it cannot be told from a strap to a device. A rail narrowed or broken anywhere is flagged. Each rule has planted cases just past its limit and a clean case at the limit, listed in tests/cases/template/cases.toml and drawn by `python3 tests/cases/template/template_cases.py [FOLDER]`. tests/test_template_deck.py runs the deck on each, and also on a missing file, a garbled file, an empty file, a file with two top cells and missing or garbled values, all of which must stop the run. The spec row template_rules takes its figure from the bench `template`, which runs `make template` on the cells of the netlist that signoff gives it, and the fault rail_narrow, a VSS rail one grid step narrow in every cell, must make that row fail.
 
-## 4. Cells
+## 5. Cells
 
 The release 1 cells are listed below with their widths against the width goal of the architecture. The area is the `CELL.area_um2` figure of `signoff run signoff/cladomo.toml`, and the own Metal2 columns are counted from the cell's left edge (column k at x = 0.24 + 0.48 k).
 
@@ -97,7 +128,7 @@ The registry `cladomo/cells/registry.py` holds every cell with its generator (in
 | `blocks/and8/and8.v` | an instance of a new logic cell, or a later block that places it | signoff's routed check |
 | `README.md` | the cell table of this section | nothing |
 
-## 5. Library in KLayout
+## 6. Library in KLayout
 
 The PCells are registered as the library `Cladomo` by `cladomo.library`. The library holds the four primitives (`mos_stack`, `contact_row`, `rail_segment`, `tap_strip`), clFILL with its width in sites as a parameter, and the fixed release 1 cells. Every parameter is checked before anything is drawn: widths in sites from 1 up to the tap spacing, lengths on the kit's 0.005 um grid, finite numbers and net lists without blanks. A string value is converted where it is a plain number and refused otherwise, with a message that names the cell, the parameter and the limit.
 
@@ -111,7 +142,7 @@ PDK_ROOT=/opt/pdk klayout -b -rm klayout/cladomo.lym -r place.py
 
 A script places a variant with `cladomo.library.create(layout, "clFILL", {"sites": 3})`, which returns the cell or raises `PrimitiveError` and leaves the layout as it was. KLayout's own `layout.create_cell(name, "Cladomo", values)` catches an error of a PCell, prints it and leaves an empty variant behind, so scripts should not use it for Cladomo cells.
 
-## 6. Characterisation and models
+## 7. Characterisation and models
 
 The characteriser `python3 -m cladomo.characterise` (`make lib`) writes `build/lib/cladomo_typ_1p20V_25C.lib` and `build/lib/cladomo_slow_1p08V_125C.lib` from ngspice runs on `build/extracted/CELL.spice`, the netlist that `signoff extract` writes and that signoff simulates. The corners are read from the locked limits file, and the kit's corner models are used. The settings (index grids, thresholds, transient settings and the setup search) are held in `char/cladomo.toml`.
 
@@ -168,7 +199,7 @@ The committed copies in `lib/` and `verilog/` are refreshed by `make update-lib`
 
 `python3 -m cladomo.compare --corner CORNER` (`make compare`) prints the delay, leakage and area ratios of clINV_2 against sg13g2_inv_2 and of the clDAND2 evaluate arc against sg13g2_and2_1 (A to X) at their shared table points, from the project's and the kit's Liberty of one corner. The stated bench `kit` computes the same delay ratios from fresh simulations of the netlist that signoff gives it, because signoff takes a bench's figures only from the circuit it simulates.
 
-## 7. Using the library in a block
+## 8. Routed blocks
 
 The rows of Cladomo are 3.36 um high, against the 3.78 um of the kit's sg13g2_stdcell rows, so Cladomo cells and kit cells cannot share a row. A block that needs both must place them in separate row regions with their own sites.
 
@@ -225,26 +256,26 @@ The release 1 block `and8` (blocks/and8/) is an eight-input AND tree of seven cl
 
 `make block-timing` (run by `make check`) times the routed block with OpenSTA at both corners, with the project's Liberty and the SPEF of the flow's OpenRCX extraction, through `blocks/and8/timing.tcl` and `python3 -m cladomo.blocktiming`. It writes `build/doc/and8_timing.md`, which says which check bounds each stage of the tree, and it fails on a negative setup or hold slack or a broken slew or capacitance limit. The committed copy `doc/and8_timing.md` names the commit and date of its run. At the SDC's period of 1.5 ns the worst setup slack is 326.2 ps at typ_1p20V_25C and 122.1 ps at slow_1p08V_125C, both on the evaluate chain from u_l1_3 to YN.
 
-## 8. Repository
+## 9. Repository
 
 The folders are listed below.
 
 | folder | holds |
 |---|---|
 | `template/` | the row template |
-| `cladomo/` | the Python package: `tech.py`, `template.py`, `library.py`, `primitives/`, `cells/` (generators and registry), `gds.py`, `lef.py`, `pins.py`, `ngspice.py`, `tapcheck.py`, `characterise/`, `libparse.py`, `verilog.py`, `compare.py`, `platform.py` (the platform's template settings), `blocktiming.py` (the block timing report) |
+| `cladomo/` | the Python package: `tech.py`, `template.py`, `library.py`, `primitives/`, `cells/` (generators and registry), `gds.py`, `lef.py`, `pins.py`, `ngspice.py`, `tapcheck.py`, `characterise/`, `libparse.py`, `verilog.py`, `compare.py`, `platform.py` (the platform's template settings), `blocktiming.py` (the block timing report), `datasheet.py`, `picture.py` (the datasheets' layout pictures), `results.py` (the results page) |
 | `klayout/` | the macro that registers the library in the GUI |
 | `rules/` | `cladomo_template.lydrc`, the template rule deck |
 | `cells/` | the CDL schematic of each cell |
 | `char/` | the characterisation settings |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, held equal to the built ones by signoff's rebuilt check (`make update-lef`, `make update-lib` and `make update-verilog` refresh them) |
 | `benches/` | the stated benches (`tie`, `tap`, `fill`, `kit`; the bench `template` runs the rule deck), the setup bench, the clDAND2 delay deck and the second review's decks. `make tie-bench CORNER=ss` runs the tie deck by hand at one corner through `benches/tie/tie_bench.py` |
-| `platform/cladomo/` | the OpenROAD flow scripts platform (section 7) |
+| `platform/cladomo/` | the OpenROAD flow scripts platform (section 8) |
 | `blocks/` | each routed block: structural Verilog, SDC and `config.mk` |
 | `signoff/` | `cladomo.toml`, the locked limits files and `pending` |
-| `doc/` | the project's design review, the results of a named sign-off run (`doc/results.md`) and the and8 timing report of a named run (`doc/and8_timing.md`) |
+| `doc/` | the datasheets (`doc/cells/`, held equal to the built ones by signoff's rebuilt check, `make update-datasheets` refreshes them), the project's design review, the results page of a named sign-off run (`doc/results.md`) and the and8 timing report of a named run (`doc/and8_timing.md`) |
 | `tests/` | pytest tests, `tests/cases/` and `tests/faults/`. A test case that fails is kept as a strict expected failure whose reason reads `listed miss (test:KEY): why`, and tests/test_listed_misses.py holds each such case and its `test:KEY` row in `signoff/pending` together |
 
-## 9. Status
+## 10. Status
 
-`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original, rebuilt, liberty, logic, arcs and routed pass for every release 1 cell and the and8 block, and the spec rows tie_powerup, tap_leakage, fill_leakage and template_rules pass (the first three at both corners). The stretch row kit_inv2_delay is met and kit_dand2_delay is not (section 6 and `doc/results.md`). The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. The faults check catches every planted fault. tap_no_ptap is caught by the routed LVS of the and8 block, and the own tie check also catches it and tap_one_ptap_contact, a ptap that holds one contact where two fit. The cells, spec rows and faults of the specification that are not built yet stand in `signoff/pending`, as do the listed misses of the project's tests and the quiet energies of clDAND2 (section 6).
+`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original, rebuilt, liberty, logic, arcs and routed pass for every release 1 cell and the and8 block, and the spec rows tie_powerup, tap_leakage, fill_leakage and template_rules pass (the first three at both corners). The stretch row kit_inv2_delay is met and kit_dand2_delay is not (section 7 and `doc/results.md`). The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. The faults check catches every planted fault. datasheet_swapped_columns, a datasheet writer that swaps the delay and slew of every arc, is caught by the rebuilt check on `doc/cells`, and tap_no_ptap is caught by the routed LVS of the and8 block, and the own tie check also catches it and tap_one_ptap_contact, a ptap that holds one contact where two fit. The cells, spec rows and faults of the specification that are not built yet stand in `signoff/pending`, as do the listed misses of the project's tests and the quiet energies of clDAND2 (section 7).
