@@ -72,11 +72,11 @@ models: lib verilog
 # exist before sign-off. The pictures are drawn from the GDS and not committed.
 datasheets: $(DATASHEET) $(PICTURE)
 
-$(DATASHEET) &: $(LIB) $(LEF) $(LIMITS) cladomo/datasheet.py
+$(DATASHEET) &: $(LIB) $(LEF) $(LIMITS) cladomo/datasheet.py cladomo/libparse.py cladomo/verilog.py
 	$(PYTHON) -m cladomo.datasheet --lib $(LIB) --lef-dir $(BUILD)/lef --site-lef $(BUILD)/lef/clCoreSite.lef \
 		--limits $(LIMITS) --out $(BUILD)/doc $(CELLS)
 
-$(PICTURE) &: $(GDS) cladomo/picture.py
+$(PICTURE) &: $(GDS) cladomo/picture.py cladomo/gds.py
 	$(PYTHON) -m cladomo.picture --gds $(BUILD)/gds --out $(BUILD)/doc $(CELLS)
 
 # The page of the last sign-off run, named by the commit checked out when it is written.

@@ -10,18 +10,14 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import lark
-import sympy
-from liberty.boolean_functions import parse_boolean_function
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString
+from cladomo import libparse, verilog
 
 # The stated point of every timing and energy figure: the input slew and
 # output load of the kit comparison in the plan's timing budget.
 STATED_SLEW_PS = 20.0
 STATED_LOAD_FF = 10.0
 
-# A full truth table up to this many inputs, a cover of the true rows above it.
+# A full truth table up to this many inputs, only the true rows above it.
 FULL_TABLE_INPUTS = 4
 
 PICTURE_DIR = "../../build/doc"
@@ -33,9 +29,6 @@ SLEW_VARIABLES = ("input_net_transition", "input_transition_time", "constrained_
 LOAD_VARIABLES = ("total_output_net_capacitance",)
 RELATED_VARIABLES = ("related_pin_transition",)
 
-TIME_UNITS = {"ns": 1e3, "ps": 1.0}
-CAP_UNITS = {"pf": 1e3, "ff": 1.0}
-POWER_UNITS = {"nw": 1e3, "pw": 1.0}
 
 
 class DatasheetError(Exception):
@@ -173,192 +166,66 @@ class Corner:
     power_pw: float = 1.0
 
 
-def _text(value):
-    return value.value if isinstance(value, EscapedString) else str(value)
-
-
-def _unit(value, units, what, path):
-    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([a-zA-Z]+)\s*", _text(value))
-    if not match or match.group(2).lower() not in units:
-        raise DatasheetError(f"{path}: {what} '{_text(value)}' is not one of {', '.join(units)}")
-    return float(match.group(1)) * units[match.group(2).lower()]
-
-
 def read_liberty(path, corners):
     """The Liberty file at `path`, matched to its corner of the limits by its operating conditions."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DatasheetError(f"cannot read Liberty {path}: {error.strerror}") from error
-    try:
-        library = parse_liberty(text)
-    except Exception as error:  # the parser raises its own and lark's exceptions
-        raise DatasheetError(f"{path}: not a readable Liberty file: {error}") from error
-    name = library.get("default_operating_conditions")
+    library = libparse.read(path)
+    name = library.attr("default_operating_conditions")
     if name is None:
-        raise DatasheetError(f"{path}: no default_operating_conditions")
-    name = _text(name)
+        raise library.error("no default_operating_conditions")
     if name not in corners:
-        raise DatasheetError(f"{path}: corner {name} is not a corner of the limits ({', '.join(corners)})")
+        raise library.error(f"corner {name} is not a corner of the limits ({', '.join(corners)})")
+    if library.attr("voltage_unit") != "1V":
+        raise library.error("voltage_unit must be 1V, because energy is read in load unit times volts squared")
     limits = corners[name]
-    capacitance = library.get("capacitive_load_unit")
-    if not isinstance(capacitance, list) or len(capacitance) != 2:
-        raise DatasheetError(f"{path}: capacitive_load_unit must be (N, unit)")
     corner = Corner(name, limits["process"], float(limits["vdd"]), float(limits["temp"]), library, str(path))
-    corner.time_ps = _unit(library.get("time_unit", ""), TIME_UNITS, "time_unit", path)
-    corner.cap_ff = _unit(f"{capacitance[0]}{_text(capacitance[1])}", CAP_UNITS, "capacitive_load_unit", path)
-    corner.power_pw = _unit(library.get("leakage_power_unit", ""), POWER_UNITS, "leakage_power_unit", path)
-    if _text(library.get("voltage_unit", "")).strip() != "1V":
-        raise DatasheetError(f"{path}: voltage_unit must be 1V, because energy is read in load unit times volts squared")
+    # Rounded, so that 1 ns is exactly 1000 ps and a table edge at the stated point is inside it
+    corner.time_ps = float(f"{libparse.unit(library, 'time_unit', 's') / 1e-12:.9g}")
+    corner.cap_ff = float(f"{libparse.unit(library, 'capacitive_load_unit', 'f') / 1e-15:.9g}")
+    corner.power_pw = float(f"{libparse.unit(library, 'leakage_power_unit', 'w') / 1e-12:.9g}")
     return corner
 
 
-def _one(group, kind, argument, where):
-    found = group.get_groups(kind, argument)
-    if len(found) != 1:
-        raise DatasheetError(f"{where}: {len(found)} {kind} groups named {argument}, not one")
-    return found[0]
-
-
-def _numbers(value, what):
-    out = []
-    for word in _text(value).replace("\\", " ").split(","):
-        try:
-            out.append(float(word))
-        except ValueError:
-            raise DatasheetError(f"{what}: '{word.strip()}' is not a number") from None
-    return out
-
-
-def _attribute_numbers(group, key, what):
-    value = group.get(key)
-    if value is None:
+def numbers(group, name):
+    """The numbers of a complex attribute such as rise_capacitance_range, or None."""
+    item = group.complex(name)
+    if item is None:
         return None
-    rows = value if isinstance(value, list) else [value]
-    return [_numbers(row, what) for row in rows]
+    try:
+        return [float(arg) for arg in item.args]
+    except ValueError:
+        raise group.error(f"{name} holds {', '.join(item.args)}, not numbers", item.line) from None
 
 
-@dataclass
-class Table:
-    index_1: list
-    index_2: list
-    values: list
-    variables: tuple = ()
-
-    def at(self, first, second=None):
-        """Bilinear interpolation inside the table, as OpenSTA does; a one-point axis is taken as it is."""
-        def bracket(axis, x, what):
-            if len(axis) == 1:
-                return 0, 0, 0.0
-            if not axis[0] <= x <= axis[-1]:
-                raise DatasheetError(f"the stated {what} lies outside the table index {axis[0]} to {axis[-1]}")
-            i = max(k for k in range(len(axis) - 1) if axis[k] <= x)
-            return i, i + 1, (x - axis[i]) / (axis[i + 1] - axis[i])
-        i0, i1, u = bracket(self.index_1, first, "first variable")
-        if not self.index_2:
-            return self.values[0][i0] * (1 - u) + self.values[0][i1] * u
-        j0, j1, v = bracket(self.index_2, second, "second variable")
-        low = self.values[i0][j0] * (1 - v) + self.values[i0][j1] * v
-        high = self.values[i1][j0] * (1 - v) + self.values[i1][j1] * v
-        return low * (1 - u) + high * u
-
-
-def read_table(group, where):
-    """A lookup table with its own or its template's indices, shape-checked."""
-    library = group
-    while library.group_name != "library":
-        library = library.parent
-    template = None
-    if group.args and _text(group.args[0]) != "scalar":
-        templates = [g for g in library.groups if g.group_name.endswith("template")
-                     and g.args and _text(g.args[0]) == _text(group.args[0])]
-        if len(templates) != 1:
-            raise DatasheetError(f"{where}: template {_text(group.args[0])} is not defined once")
-        template = templates[0]
-    indices = []
-    for key in ("index_1", "index_2"):
-        rows = _attribute_numbers(group, key, f"{where} {key}")
-        if rows is None and template is not None:
-            rows = _attribute_numbers(template, key, f"{where} template {key}")
-        indices.append(rows[0] if rows else [])
-    values = _attribute_numbers(group, "values", f"{where} values")
-    if values is None:
-        raise DatasheetError(f"{where}: no values")
-    index_1, index_2 = indices
-    variables = tuple(_text(template.get(f"variable_{n}")) for n in (1, 2)
-                      if template.get(f"variable_{n}") is not None) if template is not None else ()
-    unknown = [v for v in variables if v not in SLEW_VARIABLES + LOAD_VARIABLES + RELATED_VARIABLES]
-    if unknown:
-        raise DatasheetError(f"{where}: table variable {unknown[0]} is not one that a datasheet states")
-    if template is not None and len(variables) < 2:
-        values = [[x for row in values for x in row]] if len(values) > 1 else values
-        if len(values[0]) != len(index_1):
-            raise DatasheetError(f"{where}: {len(values[0])} values for an index of {len(index_1)}")
-        return Table(index_1, [], values, variables)
-    if len(values) != max(1, len(index_1)) or any(len(row) != max(1, len(index_2)) for row in values):
-        raise DatasheetError(f"{where}: values are not {len(index_1)} rows of {len(index_2)}")
-    return Table(index_1, index_2, values, variables)
-
-
-def _set_parents(group, parent=None):
-    group.parent = parent
-    for child in group.groups:
-        _set_parents(child, group)
+def is_clock(pin):
+    return pin.attr("clock") == "true"
 
 
 # ------------------------------------------------------------------ cell facts
 
 def truth_rows(function_text, inputs, where):
     """The rows of a truth table as (input values, output) for a Liberty function."""
-    try:
-        function = parse_boolean_function(function_text)
-    except (lark.exceptions.LarkError, ValueError) as error:
-        raise DatasheetError(f"{where}: function '{function_text}' does not parse: {error}") from error
-    symbols = {symbol.name for symbol in function.free_symbols}
-    unknown = sorted(symbols - set(inputs))
-    if unknown:
-        raise DatasheetError(f"{where}: function '{function_text}' names {', '.join(unknown)}, not an input")
-    rows = []
-    for values in itertools.product((0, 1), repeat=len(inputs)):
-        binding = {sympy.Symbol(name): bool(value) for name, value in zip(inputs, values)}
-        result = function.subs(binding)
-        rows.append((values, int(bool(result))))
-    return rows
+    function = verilog.Function(function_text, inputs, where)
+    return [(values, function.value(dict(zip(inputs, values))))
+            for values in itertools.product((0, 1), repeat=len(inputs))]
 
 
-def cover(function_text, inputs):
-    """The true rows of a function as a minimal sum of products, one row each with '-' for either."""
-    function = parse_boolean_function(function_text)
-    terms = sympy.to_dnf(function, simplify=True, force=True)
-    terms = terms.args if isinstance(terms, sympy.Or) else (terms,)
-    rows = []
-    for term in terms:
-        literals = term.args if isinstance(term, sympy.And) else (term,)
-        row = {name: "-" for name in inputs}
-        for literal in literals:
-            if isinstance(literal, sympy.Not):
-                row[literal.args[0].name] = "0"
-            else:
-                row[literal.name] = "1"
-        rows.append([row[name] for name in inputs])
-    return sorted(rows)
-
-
-def is_domino(cell):
-    """A cell whose output function holds its clock pin."""
-    clocks = {_text(p.args[0]) for p in cell.get_groups("pin") if _text(p.get("clock", "false")) == "true"}
-    for pin in cell.get_groups("pin"):
-        if _text(pin.get("direction", "")) == "output" and pin.get("function") is not None:
-            symbols = {s.name for s in parse_boolean_function(_text(pin["function"])).free_symbols}
-            if symbols & clocks:
+def is_domino(cell, where):
+    """A cell whose output function names its clock pin."""
+    pins = libparse.pins(cell)
+    inputs = [name for name, pin in pins if pin.attr("direction") == "input"]
+    clocks = {name for name, pin in pins if is_clock(pin)}
+    for name, pin in pins:
+        if pin.attr("direction") == "output" and pin.attr("function") is not None:
+            function = verilog.Function(pin.attr("function"), inputs, f"{where} pin {name}")
+            if clocks & {value for kind, value in function.tokens if kind == "name"}:
                 return True
     return False
 
 
 def arc_name(timing, output, edge, inputs_clocked):
-    related = _text(timing.get("related_pin", ""))
-    kind = _text(timing.get("timing_type", "combinational"))
-    sense = _text(timing.get("timing_sense", ""))
+    related = " ".join(libparse.related(timing))
+    kind = libparse.timing_type(timing)
+    sense = timing.attr("timing_sense", "")
     if kind == "rising_edge":
         source = f"{related} rise"
     elif kind == "falling_edge":
@@ -459,6 +326,26 @@ def _table(header, rows):
     return lines
 
 
+class ByCorner(dict):
+    """Figures keyed by what they are, with one slot for each corner."""
+
+    def __init__(self, corners, what):
+        super().__init__()
+        self.corners = corners
+        self.what = what
+
+    def put(self, key, index, value):
+        self.setdefault(key, [None] * len(self.corners))[index] = value
+
+    def complete(self):
+        for key, values in self.items():
+            missing = [corner.name for corner, value in zip(self.corners, values) if value is None]
+            if missing:
+                name = key if isinstance(key, str) else " ".join(key)
+                raise DatasheetError(f"{self.what} {name} is missing at {', '.join(missing)}")
+        return list(self.items())
+
+
 class Sheet:
     def __init__(self, name, corners, macro, site, limits, limits_path):
         self.name = name
@@ -467,19 +354,14 @@ class Sheet:
         self.site = site
         self.limits = limits
         self.limits_path = limits_path
-        self.cells = []
-        for corner in corners:
-            found = corner.library.get_groups("cell", name)
-            if len(found) != 1:
-                raise DatasheetError(f"{corner.path}: {len(found)} cell groups named {name}, not one")
-            self.cells.append(found[0])
+        self.cells = [libparse.cell(corner.library, name) for corner in corners]
         self.cell = self.cells[0]
         self.where = f"{corners[0].path} cell {name}"
-        self.signal = [p for p in self.cell.get_groups("pin")]
-        self.inputs = [_text(p.args[0]) for p in self.signal if _text(p.get("direction", "")) == "input"]
-        self.inputs.sort(key=lambda n: _text(self.pin(n).get("clock", "false")) != "true")
-        self.outputs = [_text(p.args[0]) for p in self.signal if _text(p.get("direction", "")) == "output"]
-        self.domino = is_domino(self.cell)
+        pins = libparse.pins(self.cell)
+        self.inputs = [n for n, pin in pins if pin.attr("direction") == "input"]
+        self.inputs.sort(key=lambda n: not is_clock(self.pin(n)))
+        self.outputs = [n for n, pin in pins if pin.attr("direction") == "output"]
+        self.domino = is_domino(self.cell, self.where)
         self.lines = []
         self.section = 0
         self._check_pins()
@@ -490,7 +372,7 @@ class Sheet:
         if liberty != lef:
             raise DatasheetError(f"{self.name}: the Liberty pins {sorted(liberty)} differ from the LEF's {sorted(lef)}")
         for cell, corner in zip(self.cells[1:], self.corners[1:]):
-            other = {_text(p.args[0]) for p in cell.get_groups("pin")}
+            other = {n for n, _ in libparse.pins(cell)}
             if other != liberty:
                 raise DatasheetError(f"{corner.path}: the pins of {self.name} differ from {self.corners[0].path}")
 
@@ -512,8 +394,8 @@ class Sheet:
     def intro(self):
         sites = self.macro.width / self.site[0]
         kind = self.kind()
-        functions = [f"{pin} = {_text(self.pin(pin)['function'])}" for pin in self.outputs
-                     if self.pin(pin).get("function") is not None]
+        functions = [f"{pin} = {self.pin(pin).attr('function')}" for pin in self.outputs
+                     if self.pin(pin).attr("function") is not None]
         self.lines += [f"# {self.name}", ""]
         sentence = f"{self.name} is {kind} of {_number(sites)} sites on the {self.macro.site} row"
         self.say(sentence + (f", with {' and '.join(f'`{f}`' for f in functions)}." if functions else "."),
@@ -537,7 +419,7 @@ class Sheet:
         return "a tie cell"
 
     def pin(self, name, index=0):
-        return _one(self.cells[index], "pin", name, f"{self.corners[index].path} cell {self.name}")
+        return libparse.pin(self.cells[index], name)
 
     def function(self):
         self.heading("Function")
@@ -546,12 +428,12 @@ class Sheet:
             return
         if not self.inputs:
             self.say("The outputs are constant, as the table below gives.")
-            rows = [[_text(self.pin(name).get("function", "")) for name in self.outputs]]
+            rows = [[self.pin(name).attr("function", "") for name in self.outputs]]
             self.table(self.outputs, rows)
             return
         if len(self.inputs) <= FULL_TABLE_INPUTS:
             self.say("The truth table below is worked out from the Liberty function of each output.")
-            tables = {name: truth_rows(_text(self.pin(name)["function"]), self.inputs, self.where)
+            tables = {name: truth_rows(self.function_of(name), self.inputs, f"{self.where} pin {name}")
                       for name in self.outputs}
             rows = []
             for i, (values, _) in enumerate(tables[self.outputs[0]]):
@@ -560,14 +442,20 @@ class Sheet:
         else:
             for name in self.outputs:
                 self.say(f"The rows below are the input patterns for which {name} is 1,",
-                         "worked out from its Liberty function (a dash is either value).",
-                         f"{name} is 0 for every other pattern.")
-                self.table(self.inputs, cover(_text(self.pin(name)["function"]), self.inputs))
+                         f"worked out from its Liberty function. {name} is 0 for every other pattern.")
+                rows = truth_rows(self.function_of(name), self.inputs, f"{self.where} pin {name}")
+                self.table(self.inputs, [values for values, out in rows if out])
                 self.lines.append("")
         if self.domino:
             self.lines.append("")
             self.say("While CK is 0 the cell precharges and every output is 0.",
                      "While CK is 1 an output rises once when its function becomes true.")
+
+    def function_of(self, name):
+        text = self.pin(name).attr("function")
+        if text is None:
+            raise self.pin(name).error(f"output {name} of {self.name} has no function")
+        return text
 
     def pins(self):
         self.heading("Pins")
@@ -575,7 +463,7 @@ class Sheet:
         rows = []
         for pin in self.macro.pins.values():
             role = ""
-            if pin.name in self.inputs and _text(self.pin(pin.name).get("clock", "false")) == "true":
+            if pin.name in self.inputs and is_clock(self.pin(pin.name)):
                 role = "clock"
             rows.append([pin.name, pin.direction.lower(), pin.use.lower(), ", ".join(pin.layers), role])
         self.table(["pin", "direction", "use", "layer", "note"], rows)
@@ -591,8 +479,9 @@ class Sheet:
         rows = []
         for name in self.outputs:
             for index, corner in enumerate(self.corners):
-                limit = self.pin(name, index).get("max_capacitance")
-                rows.append([name, corner.name, _fixed(float(limit) * corner.cap_ff) if limit is not None else "none"])
+                pin = self.pin(name, index)
+                limit = pin.number("max_capacitance") if pin.attr("max_capacitance") is not None else None
+                rows.append([name, corner.name, _fixed(limit * corner.cap_ff) if limit is not None else "none"])
         self.table(["pin", "corner", "max load (fF)"], rows)
 
     def input_capacitance(self):
@@ -604,15 +493,15 @@ class Sheet:
                 pin = self.pin(name, index)
                 ranges = []
                 for edge in ("rise", "fall"):
-                    span = pin.get(f"{edge}_capacitance_range")
-                    single = pin.get(f"{edge}_capacitance", pin.get("capacitance"))
-                    if span is None and single is None:
-                        raise DatasheetError(f"{corner.path} cell {self.name} pin {name}: no capacitance")
-                    values = [float(x) for x in span] if span is not None else [float(single)] * 2
+                    values = numbers(pin, f"{edge}_capacitance_range")
+                    if values is None:
+                        single = f"{edge}_capacitance" if pin.attr(f"{edge}_capacitance") is not None else "capacitance"
+                        values = [pin.number(single)] * 2
+                    elif len(values) != 2:
+                        raise pin.error(f"{edge}_capacitance_range of {name} holds {len(values)} numbers, not 2")
                     ranges.append(" to ".join(dict.fromkeys(_fixed(v * corner.cap_ff, 2) for v in values)))
-                slew = pin.get("max_transition")
-                rows.append([name, corner.name, *ranges,
-                             _fixed(float(slew) * corner.time_ps) if slew is not None else "none"])
+                slew = pin.number("max_transition") if pin.attr("max_transition") is not None else None
+                rows.append([name, corner.name, *ranges, _fixed(slew * corner.time_ps) if slew is not None else "none"])
         self.table(["pin", "corner", "rise (fF)", "fall (fF)", "max slew (ps)"], rows)
 
     def size(self):
@@ -647,41 +536,32 @@ class Sheet:
     def lookup(self, table, corner):
         """A table at the stated slew and load; a related pin's slew is the table's sharpest."""
         if not table.variables:
-            raise DatasheetError(f"{self.name}: a table without a template names no variables")
+            raise DatasheetError(f"{table.where()}: {table.kind} has no template that names its variables")
         point = []
         for variable, axis in zip(table.variables, (table.index_1, table.index_2)):
             if variable in SLEW_VARIABLES:
                 point.append(STATED_SLEW_PS / corner.time_ps)
             elif variable in LOAD_VARIABLES:
                 point.append(STATED_LOAD_FF / corner.cap_ff)
+            elif variable in RELATED_VARIABLES:
+                point.append(axis[0])
             else:
-                point.append(min(axis))
-        return table.at(*point)
+                raise DatasheetError(f"{table.where()}: {table.kind} variable {variable} is not one a datasheet states")
+        return table.interpolated(*point)
 
     def arcs(self):
         """Each delay arc as (title, [(delay table, slew table) for each corner])."""
-        arcs = {}
+        arcs = ByCorner(self.corners, f"{self.name}: arc")
         for name in self.outputs:
             for index, corner in enumerate(self.corners):
                 pin = self.pin(name, index)
-                for timing in pin.get_groups("timing"):
+                for timing in pin.subgroups("timing"):
                     for edge in ("rise", "fall"):
-                        delay = timing.get_groups(f"cell_{edge}")
-                        slew = timing.get_groups(f"{edge}_transition")
-                        if not delay:
+                        if not timing.subgroups(f"cell_{edge}"):
                             continue
-                        where = f"{corner.path} cell {self.name} pin {name} arc from {_text(timing.get('related_pin', ''))}"
-                        if len(delay) != 1 or len(slew) != 1:
-                            raise DatasheetError(f"{where}: cell_{edge} without one {edge}_transition")
-                        title = arc_name(timing, name, edge, self.domino)
-                        arcs.setdefault(title, [None] * len(self.corners))
-                        arcs[title][index] = (read_table(delay[0], f"{where} cell_{edge}"),
-                                              read_table(slew[0], f"{where} {edge}_transition"))
-        for title, tables in arcs.items():
-            if any(t is None for t in tables):
-                missing = [c.name for c, t in zip(self.corners, tables) if t is None]
-                raise DatasheetError(f"{self.name}: arc {title} is missing at {', '.join(missing)}")
-        return list(arcs.items())
+                        arcs.put(arc_name(timing, name, edge, self.domino), index,
+                                 (libparse.table(timing, f"cell_{edge}"), libparse.table(timing, f"{edge}_transition")))
+        return arcs.complete()
 
     def energy(self):
         self.heading("Switching energy")
@@ -696,69 +576,48 @@ class Sheet:
         self.table(header, [[*key, *(_fixed(v, 3) for v in values)] for key, values in entries])
 
     def energies(self):
-        entries = {}
+        entries = ByCorner(self.corners, f"{self.name}: energy")
         for pin_name in self.inputs + self.outputs:
             for index, corner in enumerate(self.corners):
-                for power in self.pin(pin_name, index).get_groups("internal_power"):
-                    related = _text(power.get("related_pin", "")) or "none"
-                    when = _text(power.get("when", "")) or "any"
+                for power in self.pin(pin_name, index).subgroups("internal_power"):
+                    related = power.attr("related_pin") or "none"
+                    when = power.attr("when") or "any"
                     for edge in ("rise", "fall"):
-                        groups = power.get_groups(f"{edge}_power")
-                        if not groups:
+                        if not power.subgroups(f"{edge}_power"):
                             continue
-                        where = f"{corner.path} cell {self.name} pin {pin_name} {edge}_power"
-                        table = read_table(groups[0], where)
-                        key = (pin_name, related, when, edge)
-                        entries.setdefault(key, [None] * len(self.corners))
-                        entries[key][index] = self.lookup(table, corner) * corner.cap_ff
-        for key, values in entries.items():
-            if any(v is None for v in values):
-                raise DatasheetError(f"{self.name}: energy {' '.join(key)} is missing at a corner")
-        return list(entries.items())
+                        table = libparse.table(power, f"{edge}_power")
+                        entries.put((pin_name, related, when, edge), index, self.lookup(table, corner) * corner.cap_ff)
+        return entries.complete()
 
     def leakage(self):
         self.heading("Leakage")
         self.say("The leakage of each input state is the power drawn from every source, the inputs' gate leakage",
                  "included, in pW. The Liberty's cell leakage is the mean of the states.")
-        states = {}
+        states = ByCorner(self.corners, f"{self.name}: leakage state")
         for index, corner in enumerate(self.corners):
             cell = self.cells[index]
-            for group in cell.get_groups("leakage_power"):
-                when = _text(group.get("when", "")) or "any"
-                states.setdefault(when, [None] * len(self.corners))[index] = float(group["value"]) * corner.power_pw
-            total = cell.get("cell_leakage_power")
-            if total is None:
-                raise DatasheetError(f"{corner.path} cell {self.name}: no cell_leakage_power")
-            states.setdefault("cell leakage", [None] * len(self.corners))[index] = float(total) * corner.power_pw
-        for when, values in states.items():
-            if any(v is None for v in values):
-                raise DatasheetError(f"{self.name}: leakage state {when} is missing at a corner")
+            for group in cell.subgroups("leakage_power"):
+                states.put(group.attr("when") or "any", index, group.number("value") * corner.power_pw)
+            states.put("cell leakage", index, cell.number("cell_leakage_power") * corner.power_pw)
         self.table(["state"] + [c.name for c in self.corners],
-                   [[when, *(_number(v) for v in values)] for when, values in states.items()])
+                   [[when, *(_number(v) for v in values)] for when, values in states.complete()])
 
     def constraints(self):
-        entries = {}
+        entries = ByCorner(self.corners, f"{self.name}: constraint")
         for pin_name in self.inputs:
             for index, corner in enumerate(self.corners):
-                for timing in self.pin(pin_name, index).get_groups("timing"):
-                    kind = _text(timing.get("timing_type", ""))
+                for timing in self.pin(pin_name, index).subgroups("timing"):
                     for edge in ("rise", "fall"):
-                        groups = timing.get_groups(f"{edge}_constraint")
-                        if not groups:
+                        kind = f"{edge}_constraint"
+                        if not timing.subgroups(kind):
                             continue
-                        where = f"{corner.path} cell {self.name} pin {pin_name} {kind} {edge}_constraint"
-                        table = read_table(groups[0], where)
-                        value = self.lookup(table, corner) * corner.time_ps
-                        measured = timing.get(f"measured_{edge}_constraint")
-                        if measured is not None:
-                            points = _numbers(measured, f"{where} measured")
-                            if len(points) != len(table.index_1):
-                                raise DatasheetError(f"{where}: {len(points)} measured points do not fit the table")
-                            measured = self.lookup(Table(table.index_1, [], [points], table.variables[:1]), corner)
-                            measured *= corner.time_ps
-                        key = (pin_name, f"{edge} ({kind})", _text(timing.get("related_pin", "")))
-                        entries.setdefault(key, [None] * len(self.corners))[index] = (value, measured)
-        return entries
+                        value = self.lookup(libparse.table(timing, kind), corner) * corner.time_ps
+                        measured = None
+                        if timing.attr(f"measured_{kind}") is not None:
+                            measured = self.lookup(libparse.measured(timing, kind), corner) * corner.time_ps
+                        key = (pin_name, f"{edge} ({libparse.timing_type(timing)})", " ".join(libparse.related(timing)))
+                        entries.put(key, index, (value, measured))
+        return entries.complete()
 
     def rules(self):
         self.heading("Rules of use")
@@ -789,9 +648,7 @@ class Sheet:
         for corner in self.corners:
             header += [f"Liberty, {corner.name}", f"measured, {corner.name}"]
         rows = []
-        for key, values in entries.items():
-            if any(v is None for v in values):
-                raise DatasheetError(f"{self.name}: constraint {' '.join(key)} is missing at a corner")
+        for key, values in entries:
             row = list(key)
             for value, measured in values:
                 row += [_fixed(value), _fixed(measured) if measured is not None else "as Liberty"]
@@ -844,7 +701,7 @@ class Sheet:
 
 # ------------------------------------------------------------------ command line
 
-def write(cells, libs, lef_dir, site_lef, limits_path, out):
+def texts(cells, libs, lef_dir, site_lef, limits_path):
     limits, corner_limits = read_limits(limits_path)
     corners = [read_liberty(path, corner_limits) for path in libs]
     names = [c.name for c in corners]
@@ -852,18 +709,25 @@ def write(cells, libs, lef_dir, site_lef, limits_path, out):
         raise DatasheetError(f"two Liberty files are of one corner ({', '.join(names)})")
     order = list(corner_limits)
     corners.sort(key=lambda c: order.index(c.name))
-    for corner in corners:
-        _set_parents(corner.library)
-    texts = {}
+    pages = {}
     for name in cells:
         macro = read_lef(Path(lef_dir) / f"{name}.lef", name)
         site = read_site(site_lef, macro.site)
-        texts[name] = Sheet(name, corners, macro, site, limits, limits_path).text()
+        pages[name] = Sheet(name, corners, macro, site, limits, limits_path).text()
+    return pages
+
+
+def write(cells, libs, lef_dir, site_lef, limits_path, out):
+    """Every datasheet is worked out before the first is written."""
+    try:
+        texts_by_cell = texts(cells, libs, lef_dir, site_lef, limits_path)
+    except (libparse.LibertyError, verilog.VerilogError) as error:
+        raise DatasheetError(str(error)) from error
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, text in texts.items():
+    for name, text in texts_by_cell.items():
         (out / f"{name}.md").write_text(text)
-    return texts
+    return texts_by_cell
 
 
 def main(argv=None):

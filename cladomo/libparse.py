@@ -348,6 +348,23 @@ class Table:
     def where(self):
         return f"{self.path}:{self.line}"
 
+    def interpolated(self, first, second=None):
+        """Bilinear value inside the indices, as OpenSTA reads a table; a one-point axis is taken as it is."""
+        def bracket(points, value, name):
+            if len(points) < 2:
+                return 0, 0, 0.0
+            if not points[0] <= value <= points[-1]:
+                raise LibertyError(self.path, self.line, f"{self.kind}: {name} {value:g} lies outside "
+                                                         f"the table ({points[0]:g} to {points[-1]:g})")
+            low = min(bisect.bisect_right(points, value), len(points) - 1) - 1
+            return low, low + 1, (value - points[low]) / (points[low + 1] - points[low])
+
+        row, next_row, across = bracket(self.index_1, first, "index_1")
+        column, next_column, down = bracket(self.index_2, second, "index_2") if self.index_2 else (0, 0, 0.0)
+        near = self.at(row, column) + (self.at(row, next_column) - self.at(row, column)) * down
+        far = self.at(next_row, column) + (self.at(next_row, next_column) - self.at(next_row, column)) * down
+        return near + (far - near) * across
+
 
 def _numbers(text, what, path, line):
     items = [item.strip() for item in text.split(",")]

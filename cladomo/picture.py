@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
+from cladomo import gds
 from cladomo import tech as techfile
 from cladomo.cells import registry
 
@@ -57,24 +58,17 @@ def layer_properties(pdk_root=None):
     return path
 
 
-def drawn_box(gds, name):
+def drawn_box(path, name):
     """Extent of the top cell NAME in the GDS file, in um."""
-    gds = Path(gds)
     if not CELL_NAME.fullmatch(name):
         raise PictureError(f"{name!r} is not a cell name")
-    if not gds.is_file():
-        raise PictureError(f"{name}: layout {gds} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PictureError(f"{name}: layout {gds} is unreadable: {error}") from error
-    tops = [cell.name for cell in layout.top_cells()]
-    if name not in tops:
-        raise PictureError(f"{name}: layout {gds} has no top cell {name} (top cells: {' '.join(tops) or 'none'})")
-    box = layout.cell(name).dbbox()
+    layout, cell = gds.read_cell(path, name, PictureError)
+    if not cell.is_top():
+        tops = " ".join(top.name for top in layout.top_cells())
+        raise PictureError(f"{name}: layout {path} has no top cell {name} (top cells: {tops})")
+    box = cell.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
-        raise PictureError(f"{name}: top cell in {gds} has no drawn area")
+        raise PictureError(f"{name}: top cell in {path} has no drawn area")
     return box
 
 
@@ -87,13 +81,13 @@ def size(box):
 
 # ------------------------------------------------------------------ drawing
 
-def render(gds, name, properties, png):
-    framed, width, height = size(drawn_box(gds, name))
+def render(path, name, box, properties, png):
+    framed, width, height = size(box)
 
     view = lay.LayoutView()
     for key, value in VIEW_SETTINGS.items():
         view.set_config(key, value)
-    index = view.load_layout(str(gds), False)
+    index = view.load_layout(str(path), False)
     view.cellview(index).cell_name = name
     view.load_layer_props(str(properties), index, True)
     view.max_hier()
@@ -132,10 +126,10 @@ def main(argv=None):
     # an earlier run is dropped for a failing cell, so a datasheet never links
     # a stale layout.
     cells = list(dict.fromkeys(args.cells or registry.names()))
-    problems = []
+    boxes, problems = {}, []
     for cell in cells:
         try:
-            drawn_box(Path(args.gds) / f"{cell}.gds", cell)
+            boxes[cell] = drawn_box(Path(args.gds) / f"{cell}.gds", cell)
         except PictureError as error:
             problems.append(str(error))
             drop(cell)
@@ -144,8 +138,8 @@ def main(argv=None):
 
     for cell in cells:
         try:
-            print(render(Path(args.gds) / f"{cell}.gds", cell, properties, Path(args.out) / f"{cell}.png"))
-        except (PictureError, RuntimeError) as error:
+            print(render(Path(args.gds) / f"{cell}.gds", cell, boxes[cell], properties, Path(args.out) / f"{cell}.png"))
+        except RuntimeError as error:
             drop(cell)
             return refuse([f"{cell}: {error}"])
     return 0

@@ -66,7 +66,7 @@ def _lex(text, where):
     return tokens
 
 
-class _Function:
+class Function:
     """Liberty Boolean function as a Verilog expression."""
 
     def __init__(self, text, inputs, where):
@@ -134,6 +134,21 @@ class _Function:
             self.index += 1
             node = ("~", node)
         return node
+
+    def value(self, inputs, node=None):
+        """The function's 0 or 1 for a mapping of every input to 0 or 1."""
+        node = self.tree if node is None else node
+        if isinstance(node, str):
+            return int(node[-1]) if node.startswith("1'b") else inputs[node]
+        if node[0] == "~":
+            return 1 - self.value(inputs, node[1])
+        operator, terms = node
+        values = [self.value(inputs, term) for term in terms]
+        if operator == "&":
+            return int(all(values))
+        if operator == "|":
+            return int(any(values))
+        return sum(values) % 2
 
     def verilog(self, node=None):
         node = self.tree if node is None else node
@@ -251,7 +266,7 @@ def paths(cell, name, inputs, scale, labels):
             if len(found) == 1:
                 data = "1'b1" if found[0] == "cell_rise" else "1'b0"
             else:
-                data = _Function(output.attr("function") or "", inputs,
+                data = Function(output.attr("function") or "", inputs,
                                  f"{output.path}:{output.line}").verilog()
             for source in sources:
                 lines.append((f"({EDGES[kind]} {source} => ({name} : {data})) = "
@@ -320,7 +335,7 @@ def model(library, name, source):
             function = pin_group.attr("function")
             if function is None:
                 raise pin_group.error(f"output {pin_name} has no function")
-            expression = _Function(function, inputs, f"{pin_group.path}:{pin_group.line}")
+            expression = Function(function, inputs, f"{pin_group.path}:{pin_group.line}")
             assigns.append(f"  assign {pin_name} = {expression.verilog()};")
             delays.extend(paths(cell, pin_name, inputs, scale, labels))
         else:

@@ -131,7 +131,7 @@ def test_page_names_its_generator(small):
 def test_table_starting_just_past_the_stated_slew_is_refused(tmp_path):
     lib = garbled(tmp_path, TYP, 'index_1 ("0.01, 0.03");\n    index_2 ("0.0, 0.02");',
                   'index_1 ("0.0201, 0.03");\n    index_2 ("0.0, 0.02");')
-    with pytest.raises(datasheet.DatasheetError, match="outside the table index"):
+    with pytest.raises(datasheet.DatasheetError, match="lies outside the table"):
         write(tmp_path, libs=(lib, SLOW))
 
 
@@ -145,44 +145,38 @@ def test_table_starting_at_the_stated_slew_is_read(tmp_path):
 def test_table_ending_just_short_of_the_stated_load_is_refused(tmp_path):
     lib = garbled(tmp_path, TYP, 'index_1 ("0.01, 0.03");\n    index_2 ("0.0, 0.02");',
                   'index_1 ("0.01, 0.03");\n    index_2 ("0.0, 0.0099");')
-    with pytest.raises(datasheet.DatasheetError, match="outside the table index"):
+    with pytest.raises(datasheet.DatasheetError, match="lies outside the table"):
         write(tmp_path, libs=(lib, SLOW))
-
-
-def test_interpolation_matches_a_hand_value_off_centre():
-    table = datasheet.Table([0.01, 0.03], [0.0, 0.02], [[0.1, 0.3], [0.2, 0.4]],
-                            ("input_net_transition", "total_output_net_capacitance"))
-    assert table.at(0.015, 0.005) == pytest.approx(0.1 + 0.25 * 0.1 + 0.25 * 0.2)
 
 
 # ------------------------------------------------------------------ missing and garbled inputs
 
 def test_missing_liberty_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="cannot read Liberty"):
+    with pytest.raises(datasheet.DatasheetError, match="none_typ.lib: no such file"):
         write(tmp_path, libs=(tmp_path / "none_typ.lib", SLOW))
 
 
 def test_garbled_table_value_fails(tmp_path):
     lib = garbled(tmp_path, TYP, '"0.1, 0.3", "0.2, 0.4"', '"0.1, 0.3", "0.2, O.4"')
-    with pytest.raises(datasheet.DatasheetError, match="'O.4' is not a number"):
+    with pytest.raises(datasheet.DatasheetError, match="holds 'O.4', not a number"):
         write(tmp_path, libs=(lib, SLOW))
 
 
 def test_table_with_a_missing_entry_fails(tmp_path):
     lib = garbled(tmp_path, TYP, '"0.1, 0.3", "0.2, 0.4"', '"0.1, 0.3", "0.2"')
-    with pytest.raises(datasheet.DatasheetError, match="values are not 2 rows of 2"):
+    with pytest.raises(datasheet.DatasheetError, match="do not fit index_1 by index_2 \\(2 by 2\\)"):
         write(tmp_path, libs=(lib, SLOW))
 
 
 def test_unreadable_liberty_fails(tmp_path):
     lib = garbled(tmp_path, TYP, "cell (clSMALL) {", "cell (clSMALL) {{")
-    with pytest.raises(datasheet.DatasheetError, match="not a readable Liberty file"):
+    with pytest.raises(datasheet.DatasheetError, match="small_typ.lib:44: expected an attribute or group name"):
         write(tmp_path, libs=(lib, SLOW))
 
 
 def test_cell_missing_from_a_corner_fails(tmp_path):
     lib = garbled(tmp_path, SLOW, "cell (clSMALL)", "cell (clOTHER)")
-    with pytest.raises(datasheet.DatasheetError, match="0 cell groups named clSMALL"):
+    with pytest.raises(datasheet.DatasheetError, match="no cell clSMALL in library small_slow"):
         write(tmp_path, libs=(TYP, lib))
 
 
@@ -191,6 +185,24 @@ def test_arc_missing_at_one_corner_fails(tmp_path):
     lib.write_text(lib.read_text().replace("fall_transition (delay_2x2)", "rise_transition (delay_2x2)"))
     with pytest.raises(datasheet.DatasheetError, match="CK fall to Y fall .precharge. is missing at slow"):
         write(tmp_path, libs=(TYP, lib))
+
+
+def test_leakage_state_missing_at_one_corner_fails(tmp_path):
+    lib = garbled(tmp_path, TYP, 'when : "CK&A";', 'when : "CK&!A";')
+    with pytest.raises(datasheet.DatasheetError, match="leakage state CK&!A is missing at slow"):
+        write(tmp_path, libs=(lib, SLOW))
+
+
+def test_setup_missing_at_one_corner_fails(tmp_path):
+    lib = garbled(tmp_path, TYP, "timing_type : setup_rising;", "timing_type : setup_falling;")
+    with pytest.raises(datasheet.DatasheetError, match=r"constraint A fall \(setup_falling\) CK is missing at slow"):
+        write(tmp_path, libs=(lib, SLOW))
+
+
+def test_measured_setup_of_the_wrong_shape_fails(tmp_path):
+    lib = garbled(tmp_path, TYP, '"-0.04, 0.5, -0.06, 0.5"', '"-0.04, -0.06"')
+    with pytest.raises(datasheet.DatasheetError, match="holds 2 values for a 2 by 2 table"):
+        write(tmp_path, libs=(lib, SLOW))
 
 
 def test_corner_not_in_the_limits_fails(tmp_path):
@@ -212,7 +224,7 @@ def test_unknown_time_unit_fails(tmp_path):
 
 def test_function_naming_no_input_fails(tmp_path):
     lib = garbled(tmp_path, TYP, 'function : "(CK & A)";', 'function : "(CK & B)";')
-    with pytest.raises(datasheet.DatasheetError, match="names B, not an input"):
+    with pytest.raises(datasheet.DatasheetError, match="names B, which is not an input of the cell"):
         write(tmp_path, libs=(lib, SLOW))
 
 

@@ -231,3 +231,33 @@ def test_whole_kit_library_reads():
     assert rise.index_2 == [0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6]
     assert rise.at(0, 0) == 0.0178818
     assert rise.at(6, 6) == 2.05379
+
+
+# ------------------------------------------------------------------ interpolation
+
+def square_table(index_2=(0.0, 0.02)):
+    values = [[0.1, 0.3], [0.2, 0.4]] if len(index_2) == 2 else [[0.1], [0.2]]
+    return libparse.Table("cell_rise", "delay", ("input_net_transition", "total_output_net_capacitance"),
+                          [0.01, 0.03], list(index_2), values, 7, "case.lib")
+
+
+def test_interpolation_off_centre():
+    assert square_table().interpolated(0.015, 0.005) == pytest.approx(0.1 + 0.25 * 0.1 + 0.25 * 0.2)
+
+
+def test_interpolation_at_each_corner_of_the_table():
+    table = square_table()
+    assert table.interpolated(0.01, 0.0) == pytest.approx(0.1)
+    assert table.interpolated(0.03, 0.02) == pytest.approx(0.4)
+    assert table.interpolated(0.01, 0.02) == pytest.approx(0.3)
+    assert table.interpolated(0.03, 0.0) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.0099, 0.01), (0.0301, 0.01), (0.02, -0.0001), (0.02, 0.0201)])
+def test_interpolation_just_outside_fails(first, second):
+    with pytest.raises(LibertyError, match="case.lib:7: .* lies outside the table"):
+        square_table().interpolated(first, second)
+
+
+def test_one_point_axis_is_taken_as_it_is():
+    assert square_table(index_2=(0.0186,)).interpolated(0.02, 0.5) == pytest.approx(0.15)

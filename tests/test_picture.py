@@ -159,13 +159,23 @@ def test_missing_gds_is_refused(tmp_path, capsys):
 
 def test_gds_without_named_top_cell_is_refused(tmp_path, capsys):
     write_cell(tmp_path / "gds", top="clWRONG")
-    refused(tmp_path, capsys, message=f"has no top cell {NAME} (top cells: clWRONG)")
+    refused(tmp_path, capsys, message=f"has no cell named {NAME}")
+
+
+def test_named_cell_below_another_top_is_refused(tmp_path, capsys):
+    path = write_cell(tmp_path / "gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    parent = layout.create_cell("clWRAPPER")
+    parent.insert(db.CellInstArray(layout.cell(NAME).cell_index(), db.Trans()))
+    layout.write(str(path))
+    refused(tmp_path, capsys, message=f"has no top cell {NAME} (top cells: clWRAPPER)")
 
 
 def test_garbled_gds_is_refused(tmp_path, capsys):
     (tmp_path / "gds").mkdir()
     (tmp_path / "gds" / f"{NAME}.gds").write_bytes(b"not a stream file")
-    refused(tmp_path, capsys, message="is unreadable")
+    refused(tmp_path, capsys, message="is not a GDS stream")
 
 
 def test_empty_cell_is_refused(tmp_path, capsys):

@@ -63,7 +63,7 @@ library (small_slow) {
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
-        measured_fall_constraint : "-0.08, -0.12";
+        measured_fall_constraint : "-0.08, 1.0, -0.12, 1.0";
         fall_constraint (setup_2x2) {
           values ("0.02, 1.8", "0.06, 1.8");
         }

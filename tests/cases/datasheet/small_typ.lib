@@ -63,7 +63,7 @@ library (small_typ) {
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
-        measured_fall_constraint : "-0.04, -0.06";
+        measured_fall_constraint : "-0.04, 0.5, -0.06, 0.5";
         fall_constraint (setup_2x2) {
           values ("0.010, 0.900", "0.030, 0.900");
         }

@@ -57,7 +57,9 @@ The tools below must be on the machine. They are used where they lie, and none o
 | Icarus Verilog and Yosys | read by the tests of the Verilog models, and by `signoff` |
 | OpenROAD, OpenSTA and the OpenROAD flow scripts (`$FLOW_HOME`) | the routed block and its timing report (section 8) |
 | IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | rules, layers, device models, the DRC deck and the kit's Liberty for the comparison |
-| Python 3.11 with pytest, and liberty-parser from PyPI | the generators and the tests; the datasheets read the Liberty with liberty-parser |
+| Python 3.11 with pytest | the generators and the tests |
+
+Every Liberty file is read by the project's own reader `cladomo.libparse` (in the Verilog writer, the kit comparison, the block timing report, the datasheets and the setup and kit benches), which names the file and line of a garbled table and checks each table's indices and shape against its template. liberty-parser from PyPI reads the same files, but its tables come without those checks, so it is not used.
 
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and it is not a sign-off.
 
