@@ -326,6 +326,123 @@ def setup_trial(settings, cell, ports, inputs, outputs, vdd, clock, pin, output,
     return job, figures_of
 
 
+# ------------------------------------------------------------------ late rise
+
+def late_rise_trial(settings, cell, ports, inputs, outputs, vdd, clock, pin, output, nodes, load, points,
+                    title):
+    """The pin rises while the clock is high, its 50% point lead seconds before
+    the clock's falling 50% point.
+
+    points holds (slew, clock_slew, side, lead). The clock's fall is placed so
+    that the greatest lead of the search still rises after the clock's rise.
+    """
+    highest = settings.late_rise.first_bracket[1]
+    shapes = {name: [] for name in inputs}
+    stops, steps = [], []
+    loads = {name: [] for name in outputs}
+    for slew, clock_slew, side, lead in points:
+        ramp, clock_ramp = settings.ramp(slew), settings.ramp(clock_slew)
+        clock_rise = settings.first_edge
+        clock_fall = clock_rise + clock_ramp + INPUT_SETTLE + max(highest, 0.0) + ramp
+        rise = clock_fall + clock_ramp / 2 - lead - ramp / 2
+        stops.append(max(clock_fall + clock_ramp, rise + ramp) + settings.settle_time(load))
+        steps.append(settings.step(min(ramp, clock_ramp)))
+        for name in outputs:
+            loads[name].append(load)
+        for name in inputs:
+            if name == clock:
+                shapes[name].append(((0.0, vdd, 0.0), (clock_rise, clock_fall), clock_ramp))
+            elif name == pin:
+                shapes[name].append(((0.0, vdd), (rise,), ramp))
+            else:
+                shapes[name].append(((vdd if side[name] else 0.0,) * 2, (rise,), ramp))
+
+    key = pin.lower()
+    measures = [Measure("out", "max", f"v({output.lower()})", f"{key}_e1", "tstop")]
+    measures += [Measure(f"node{index}", "min", f"v(xdut.{node.lower()})", f"{key}_e1", "tstop")
+                 for index, node in enumerate(nodes)]
+    job = Job(title, cell, ports, vdd, _drives(inputs, shapes), loads, stops, steps, {}, measures,
+              settings.method, settings.reltol)
+
+    def figures_of(figures):
+        results = []
+        for point in range(len(points)):
+            names = [f"out_{point}"] + [f"node{index}_{point}" for index in range(len(nodes))]
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise ArcError(f"missing figure {missing[0]}")
+            results.append((figures[names[0]], [figures[name] for name in names[1:]]))
+        return results
+
+    return job, figures_of
+
+
+# ------------------------------------------------------------------ minimum CK low
+
+def min_low_trial(settings, cell, ports, inputs, outputs, vdd, clock, nodes, load, points, title):
+    """One evaluate with every data input high, then a CK low phase of the point's
+    length (50% to 50%), the data inputs moving to the point's state at the CK
+    fall. Each node is read where the next CK rise starts, at the turn of a
+    runt pulse.
+
+    points holds (clock_slew, state, low).
+    """
+    shapes = {name: [] for name in inputs}
+    stops, steps = [], []
+    loads = {name: [] for name in outputs}
+    data_ramp = settings.ramp(settings.grids["setup"].slews[0])
+    for clock_slew, state, low in points:
+        clock_ramp = settings.ramp(clock_slew)
+        clock_rise = settings.first_edge
+        clock_fall = clock_rise + clock_ramp + settings.settle_time(load)
+        middle = clock_fall + clock_ramp / 2
+        shape = low_pulse(vdd, clock_rise, clock_fall, middle + low - clock_ramp / 2, clock_ramp)
+        levels, edges, ramps = shape
+        stops.append(edges[2] + ramps[2] + PRE_EDGE)
+        steps.append(settings.step(clock_ramp))
+        for name in outputs:
+            loads[name].append(load)
+        for name in inputs:
+            if name == clock:
+                shapes[name].append(shape)
+            else:
+                shapes[name].append(((vdd, vdd if state[name] else 0.0), (middle,), data_ramp))
+
+    measures = [Measure(f"node{index}", "at", f"v(xdut.{node.lower()})", f"{clock.lower()}_e3")
+                for index, node in enumerate(nodes)]
+    job = Job(title, cell, ports, vdd, _drives(inputs, shapes), loads, stops, steps, {}, measures,
+              settings.method, settings.reltol)
+
+    def figures_of(figures):
+        results = []
+        for point in range(len(points)):
+            names = [f"node{index}_{point}" for index in range(len(nodes))]
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise ArcError(f"missing figure {missing[0]}")
+            results.append([figures[name] for name in names])
+        return results
+
+    return job, figures_of
+
+
+def low_pulse(vdd, rise, fall, next_rise, ramp):
+    """A clock that rises at rise, falls at fall and rises again at next_rise, each
+    edge a ramp long, as (levels, edges, ramps).
+
+    A low phase shorter than one ramp leaves a runt pulse: the next rise leaves
+    the falling ramp where the two lines cross, with the same slope, so the
+    50% to 50% low time is kept. The next edge starts at that turn.
+    """
+    if not rise + ramp <= fall < next_rise + ramp:
+        raise ArcError(f"clock edges at {rise:g}, {fall:g} and {next_rise:g} s are out of order")
+    if next_rise >= fall + ramp:
+        return (0.0, vdd, 0.0, vdd), (rise, fall, next_rise), (ramp, ramp, ramp)
+    turn = (ramp + fall + next_rise) / 2
+    level = vdd * (turn - next_rise) / ramp
+    return (0.0, vdd, level, vdd), (rise, fall, turn), (ramp, turn - fall, ramp * (1 - level / vdd))
+
+
 def step_grid(window, step):
     """A source with a corner every step over the window, on a node of its own.
 

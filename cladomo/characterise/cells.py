@@ -56,7 +56,7 @@ class Plan:
     def run_threshold(self, task, output, node, clock):
         text = arcs.threshold_text(self.cell, self.ports, self.inputs, self.corner.vdd, clock, output, node)
         result = ngspice.run_text(text, f"{self.cell}.sp", {self.cell: self.netlist}, self.corner,
-                                  self.folder / f"threshold_{output.lower()}", ["threshold"])
+                                  self.folder / f"{task.name}_threshold_{output.lower()}", ["threshold"])
         task.runs += 1
         value = result.figures["threshold"]
         if not 0 < value < self.corner.vdd:
@@ -110,6 +110,7 @@ def plan(settings, name, corner, work, root=None, area=0.0):
                                          _static_arc(result, cell, pin, output, task)))
     if cell.kind == "domino":
         data = [pin for pin in inputs if pin != cell.clock]
+        result.tasks.append(Task("min_low", lambda task: _min_low(result, cell, data, task)))
         for output in outputs:
             result.tasks.append(Task(f"clock_{output}", lambda task, output=output:
                                      _clock_arcs(result, cell, data, output, task)))
@@ -118,6 +119,8 @@ def plan(settings, name, corner, work, root=None, area=0.0):
                                          _late_arc(result, cell, data, pin, output, task)))
                 result.tasks.append(Task(f"setup_{pin}_{output}", lambda task, pin=pin, output=output:
                                          _setup(result, cell, data, pin, output, task)))
+                result.tasks.append(Task(f"late_rise_{pin}_{output}", lambda task, pin=pin, output=output:
+                                         _late_rise(result, cell, data, pin, output, task)))
     for pin in inputs:
         result.tasks.append(Task(f"pin_{pin}", lambda task, pin=pin: _pin(result, cell, pin, task)))
     return result
@@ -310,6 +313,83 @@ def _setup_timing(clock, slews, clock_slew, measured):
                   measured={"fall_constraint": Table(slews, (clock_slew,), measured, variables)})
 
 
+def _late_rise(plan, cell, data, pin, output, task):
+    """Latest rise of the pin before the CK fall at every data slew and every CK
+    slew up to the limit, the greatest over the sensitising side states."""
+    settings, vdd = plan.settings, plan.corner.vdd
+    search_settings = settings.late_rise
+    slews = settings.grids["late_rise"].slews
+    clock_slews = settings.clock_slews(cell.grid)
+    load = settings.grids[cell.grid].loads[0]
+    node = cell.dynamic[output]
+    candidates = logic.sensitising(cell.functions[output], pin, data)
+    if not candidates:
+        return
+    sides = [side for side, _ in candidates]
+    threshold = plan.run_threshold(task, output, node, cell.clock)
+    grid = [(slew, clock_slew, side) for slew in slews for clock_slew in clock_slews for side in sides]
+    counter = iter(range(10_000))
+
+    def trial(leads):
+        number = next(counter)
+        points = [(slew, clock_slew, side, lead) for (slew, clock_slew, side), lead in zip(grid, leads)]
+        job, figures_of = arcs.late_rise_trial(settings, plan.cell, plan.ports, plan.inputs, plan.outputs,
+                                               vdd, cell.clock, pin, output, [node], load, points,
+                                               f"{plan.cell} late rise of {pin}, trial {number}")
+        results = figures_of(plan.run(task, job, f"{task.name}_{number}"))
+        return [out >= search_settings.level * vdd and all(low <= threshold for low in nodes)
+                for out, nodes in results]
+
+    found = search.bisect_points(trial, [search_settings.first_bracket] * len(grid), search_settings.steps,
+                                 f"{plan.cell} late rise of {pin} to {output}")
+    values = {}
+    for (slew, clock_slew, _), item in zip(grid, found):
+        key = (slew, clock_slew)
+        values[key] = max(values.get(key, item.value), item.value)
+    measured = [[values[(slew, clock_slew)] for clock_slew in clock_slews] for slew in slews]
+    plan.choices[f"late rise of {pin}"] = ", ".join(logic.describe(side) for side in sides)
+    plan.keep(("late rise", pin, output), _late_rise_timing(cell.clock, slews, clock_slews, measured))
+
+
+def _late_rise_timing(clock, slews, clock_slews, measured):
+    """The late-rise group: every row written as the greatest over the CK slews,
+    because OpenSTA reads a CK-slew index flat; the measured table is kept."""
+    variables = ("constrained_pin_transition", "related_pin_transition")
+    written = [[max(row)] * len(row) for row in measured]
+    return Timing(clock, "setup_falling",
+                  {"rise_constraint": Table(slews, clock_slews, written, variables)},
+                  measured={"rise_constraint": Table(slews, clock_slews, measured, variables)})
+
+
+def _min_low(plan, cell, data, task):
+    """Shortest CK low, at the CK slew limit, after which every dynamic node lies
+    within the set share of VDD in the data state that charges it slowest."""
+    settings, vdd = plan.settings, plan.corner.vdd
+    search_settings = settings.min_low
+    nodes = sorted(set(cell.dynamic.values()))
+    load = settings.grids[cell.grid].loads[0]
+    states = logic.states(data)
+    slew = settings.clock_slew_limit
+    floor = (1 - search_settings.level) * vdd
+    counter = iter(range(10_000))
+
+    def trial(lows):
+        number = next(counter)
+        points = [(slew, state, low) for state, low in zip(states, lows)]
+        job, figures_of = arcs.min_low_trial(settings, plan.cell, plan.ports, plan.inputs, plan.outputs, vdd,
+                                             cell.clock, nodes, load, points,
+                                             f"{plan.cell} minimum {cell.clock} low, trial {number}")
+        results = figures_of(plan.run(task, job, f"{task.name}_{number}"))
+        return [all(value >= floor for value in values) for values in results]
+
+    found = search.bisect_points(trial, [search_settings.first_bracket] * len(states), search_settings.steps,
+                                 f"{plan.cell} minimum {cell.clock} low")
+    chosen = logic.pick_greatest({index: item.value for index, item in enumerate(found)},
+                                 f"{plan.cell} minimum {cell.clock} low")
+    plan.choices[f"minimum {cell.clock} low"] = logic.describe(states[chosen])
+    plan.keep(("min low",), found[chosen].value)
+
+
 # ------------------------------------------------------------------ pins and leakage
 
 def _legal_states(plan, cell, pin):
@@ -439,6 +519,17 @@ def _latest_setup(plan, pin, results):
     return _setup_timing(found[0].related, first.index_1, first.index_2[0], values)
 
 
+def _latest_late_rise(plan, pin, results):
+    """The pin's late-rise table, entry by entry the greatest over the outputs it reaches."""
+    found = [results[key] for key in sorted(key for key in results if key[:2] == ("late rise", pin))]
+    if not found:
+        raise CellError(f"{plan.cell} at {plan.corner.name}: no late rise for {pin}")
+    first = found[0].measured["rise_constraint"]
+    values = [[max(timing.measured["rise_constraint"].values[row][column] for timing in found)
+               for column in range(len(first.index_2))] for row in range(len(first.index_1))]
+    return _late_rise_timing(found[0].related, first.index_1, first.index_2, values)
+
+
 def _capacitance(plan, cell, pin, need):
     """Capacitances of an input by the phase in which it moves.
 
@@ -495,13 +586,17 @@ def model(plan):
     slews = [plan.settings.grids[name].slews[-1] for name in (cell.grid, cell.late) if name]
 
     for pin in plan.inputs:
-        entry = Pin(pin, "input", clock=cell.kind == "domino" and pin == cell.clock,
-                    capacitance=_capacitance(plan, cell, pin, need),
+        clock = cell.kind == "domino" and pin == cell.clock
+        entry = Pin(pin, "input", clock=clock, capacitance=_capacitance(plan, cell, pin, need),
                     max_transition=max(slews) if slews else 0.0)
+        if clock:
+            entry.max_transition = plan.settings.clock_slew_limit
+            entry.min_pulse_width_low = need(("min low",))
         if ("quiet", pin) in results:
             entry.powers.append(results[("quiet", pin)])
         if cell.kind == "domino" and pin != cell.clock:
             entry.timings.append(_latest_setup(plan, pin, results))
+            entry.timings.append(_latest_late_rise(plan, pin, results))
         built.pins.append(entry)
 
     for output in plan.outputs:

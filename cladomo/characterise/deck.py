@@ -23,12 +23,21 @@ class Drive:
     """An input driven by a straight ramp PWL with the same number of edges a point.
 
     levels holds the level before the first edge and after each edge in
-    volts, and edges the start of each ramp in seconds, for every point.
+    volts, and edges the start of each ramp in seconds, for every point. A
+    point's ramp is one time for every edge, or a tuple of one a edge.
     """
     pin: str
     levels: list
     edges: list
     ramps: list
+
+    def ramp(self, point, number):
+        ramp = self.ramps[point]
+        if isinstance(ramp, (tuple, list)):
+            if len(ramp) != len(self.edges[point]):
+                raise DeckError(f"{self.pin}: {len(ramp)} ramps for {len(self.edges[point])} edges")
+            return ramp[number]
+        return ramp
 
     @property
     def count(self):
@@ -45,8 +54,9 @@ class Drive:
 class Measure:
     """One ngspice measure a point, printed as NAME_POINT.
 
-    kind is cross (time of a crossing after a start), integ, avg, min or
-    max (over a window); signal is v(node) or i(source).
+    kind is cross (time of a crossing after a start), at (the value at the
+    start), integ, avg, min or max (over a window); signal is v(node) or
+    i(source).
     """
     name: str
     kind: str
@@ -108,6 +118,8 @@ def _measure_line(measure):
             raise DeckError(f"{measure.name}: direction must be rise or fall")
         return (f"meas tran {measure.name} when {measure.signal}={_number(measure.level)} "
                 f"{measure.direction}=1 td=$&{measure.start}")
+    if measure.kind == "at":
+        return f"meas tran {measure.name} find {measure.signal} at=$&{measure.start}"
     if measure.kind in ("integ", "avg", "min", "max"):
         if not measure.stop:
             raise DeckError(f"{measure.name}: a window needs a stop")
@@ -160,10 +172,13 @@ def text(job):
         for number in range(1, drive.count + 1):
             starts = [edges[number - 1] for edges in drive.edges]
             vectors[f"{key}_e{number}"] = starts
-            vectors[f"{key}_e{number}r"] = [start + ramp for start, ramp in zip(starts, drive.ramps)]
-        for edges, ramp in zip(drive.edges, drive.ramps):
-            ends = [0.0] + [start + ramp for start in edges]
-            if not (ramp > 0 and all(end <= start for end, start in zip(ends, edges)) and edges[0] > 0):
+            vectors[f"{key}_e{number}r"] = [start + drive.ramp(point, number - 1)
+                                            for point, start in enumerate(starts)]
+        for point, edges in enumerate(drive.edges):
+            ramps = [drive.ramp(point, number) for number in range(len(edges))]
+            ends = [0.0] + [start + ramp for start, ramp in zip(edges, ramps)]
+            if not (all(ramp > 0 for ramp in ramps) and all(end <= start for end, start in zip(ends, edges))
+                    and edges[0] > 0):
                 raise DeckError(f"{job.title}: edges of {drive.pin} are out of order")
     for pin, values in job.loads.items():
         vectors[f"{pin.lower()}_load"] = values

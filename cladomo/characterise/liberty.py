@@ -87,6 +87,7 @@ class Pin:
     capacitance: Capacitance = None
     max_capacitance: float = 0.0
     max_transition: float = 0.0
+    min_pulse_width_low: float = 0.0
     timings: list = field(default_factory=list)
     powers: list = field(default_factory=list)
 
@@ -247,6 +248,11 @@ def _pin_lines(cell, pin):
                          f"{_number(greatest, CAPACITANCE)});")
         if pin.max_transition:
             lines.append(f"      max_transition : {_number(pin.max_transition, TIME)};")
+        if pin.min_pulse_width_low:
+            if pin.min_pulse_width_low < 0:
+                raise LibertyError(f"{cell.name}/{pin.name}: min_pulse_width_low {pin.min_pulse_width_low:g} s "
+                                   "is negative")
+            lines.append(f"      min_pulse_width_low : {_number(pin.min_pulse_width_low, TIME)};")
     if pin.max_capacitance:
         lines.append(f"      max_capacitance : {_number(pin.max_capacitance, CAPACITANCE)};")
     for timing in pin.timings:
@@ -311,7 +317,9 @@ def text(library):
         "   Leakage is the power drawn from every source at a DC operating point, the",
         "   supply and each input held high, so the inputs' gate leakage is included.",
         "   A measured_fall_constraint attribute holds the setup found by simulation",
-        "   before it was raised to 0, the margin of an input that falls earlier. */",
+        "   before it was raised to 0, the margin of an input that falls earlier. A",
+        "   measured_rise_constraint attribute holds the late rise found at each CK",
+        "   slew before each row was raised to its greatest. */",
         "",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",

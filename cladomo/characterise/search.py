@@ -44,6 +44,47 @@ def bisect(trial, bracket, steps, what):
     return Found(high, (low, high), steps + 2)
 
 
+def bisect_points(trial, brackets, steps, what):
+    """The smallest passing value at each of several points, searched together.
+
+    trial(values) gives, for one value a point, whether the cell works at each,
+    so every step is one run over all points. Each bracket must work at its
+    upper end and fail at its lower end, as for bisect.
+    """
+    if not brackets:
+        raise SearchError(f"{what}: no point to search")
+    if steps < 1:
+        raise SearchError(f"{what}: at least one bisection step is needed")
+    for point, (low, high) in enumerate(brackets):
+        if not low < high:
+            raise SearchError(f"{what}, point {point}: the bracket {low:g} to {high:g} is empty")
+
+    def checked(values):
+        results = list(trial(values))
+        if len(results) != len(values):
+            raise SearchError(f"{what}: {len(results)} results for {len(values)} points")
+        return results
+
+    lows = [low for low, _ in brackets]
+    highs = [high for _, high in brackets]
+    for point, works in enumerate(checked(highs)):
+        if not works:
+            raise SearchError(f"{what}, point {point}: the cell fails at {highs[point] * 1e12:.1f} ps, the "
+                              f"safe end of the bracket {lows[point] * 1e12:.1f} to {highs[point] * 1e12:.1f} ps")
+    for point, works in enumerate(checked(lows)):
+        if works:
+            raise SearchError(f"{what}, point {point}: the cell works at {lows[point] * 1e12:.1f} ps, the "
+                              f"unsafe end of the bracket {lows[point] * 1e12:.1f} to {highs[point] * 1e12:.1f} ps")
+    for _ in range(steps):
+        middles = [(low + high) / 2 for low, high in zip(lows, highs)]
+        for point, works in enumerate(checked(middles)):
+            if works:
+                highs[point] = middles[point]
+            else:
+                lows[point] = middles[point]
+    return [Found(high, (low, high), steps + 2) for low, high in zip(lows, highs)]
+
+
 def around(value, width):
     """A bracket of the given width centred on a neighbouring point's value."""
     return value - width / 2, value + width / 2

@@ -35,6 +35,15 @@ class Grid:
 
 
 @dataclass(frozen=True)
+class Search:
+    """A constraint search: bisection steps, the first bracket in seconds, and
+    the level that the search judges, as a fraction of VDD."""
+    steps: int
+    first_bracket: tuple
+    level: float
+
+
+@dataclass(frozen=True)
 class CellSettings:
     name: str
     kind: str
@@ -69,6 +78,9 @@ class Settings:
     setup_longest_step: float
     event_step: float
     margin: float
+    clock_slew_limit: float
+    late_rise: Search
+    min_low: Search
     cells: dict
 
     def ramp(self, slew):
@@ -80,6 +92,11 @@ class Settings:
 
     def step(self, ramp):
         return max(1e-13, min(ramp / self.steps_per_ramp, self.longest_step))
+
+    def clock_slews(self, grid):
+        """The CK slews of a grid up to the library's CK slew limit."""
+        return tuple(slew for slew in self.grids[grid].slews
+                     if slew < self.clock_slew_limit or math.isclose(slew, self.clock_slew_limit, rel_tol=1e-9))
 
     def netlist_path(self, cell, root=ROOT):
         return Path(root) / self.netlist.format(cell=cell)
@@ -119,6 +136,24 @@ def _series(table, key, where):
     if numbers != sorted(set(numbers)):
         raise SettingsError(f"{where}: {key} must rise strictly")
     return tuple(numbers)
+
+
+def _search(data, key, path, level_key):
+    table = _table(data, key, path)
+    where = f"{path} [{key}]"
+    bracket = table.get("first_bracket_ps")
+    if not (isinstance(bracket, list) and len(bracket) == 2
+            and all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                    and math.isfinite(value) for value in bracket)
+            and bracket[0] < bracket[1]):
+        raise SettingsError(f"{where}: first_bracket_ps must be two rising numbers")
+    steps = table.get("steps")
+    if not isinstance(steps, int) or isinstance(steps, bool) or steps < 1:
+        raise SettingsError(f"{where}: steps must be a whole number of at least 1")
+    level = _number(table, level_key, where) / 100
+    if level >= 1:
+        raise SettingsError(f"{where}: {level_key} must lie below 100")
+    return Search(steps, (bracket[0] * 1e-12, bracket[1] * 1e-12), level)
 
 
 def _grids(data, path):
@@ -222,6 +257,11 @@ def load(path=DEFAULT):
         raise SettingsError(f"{path}: method must be gear or trap")
     if "setup" not in grids or not grids["setup"].clock_slew:
         raise SettingsError(f"{path}: [grid.setup] needs slews_ns and clock_slew_ns")
+    if "late_rise" not in grids:
+        raise SettingsError(f"{path}: [grid.late_rise] needs slews_ns")
+    clock_limit = _number(_table(data, "clock", path), "slew_limit_ns", f"{path} [clock]") * 1e-9
+    late_rise = _search(data, "late_rise", path, "output_pct")
+    min_low = _search(data, "min_low", path, "within_pct")
 
     entries = data.get("cell")
     if not isinstance(entries, list) or not entries:
@@ -240,6 +280,15 @@ def load(path=DEFAULT):
         if cell.kind == "domino" and not math.isclose(clock_slew, grids[cell.grid].slews[0], rel_tol=1e-9):
             raise SettingsError(f"{path}: [grid.setup] clock_slew_ns must be {grids[cell.grid].slews[0] * 1e9:g}, "
                                 f"the sharpest CK slew of grid {cell.grid} of {cell.name}")
+
+    # The minimum CK low and the late rise are taken at CK slews of the clock
+    # grid, so the limit must be one of its points.
+    for cell in cells.values():
+        if cell.kind == "domino" and not any(math.isclose(clock_limit, slew, rel_tol=1e-9)
+                                             for slew in grids[cell.grid].slews):
+            shown = ", ".join(f"{slew * 1e9:g}" for slew in grids[cell.grid].slews)
+            raise SettingsError(f"{path}: [clock] slew_limit_ns {clock_limit * 1e9:g} is not a CK slew of "
+                                f"grid {cell.grid} of {cell.name} ({shown})")
 
     return Settings(
         path=path,
@@ -264,6 +313,9 @@ def load(path=DEFAULT):
         setup_longest_step=_number(setup, "longest_step_ps", path) * 1e-12,
         event_step=_number(setup, "event_step_ps", path) * 1e-12,
         margin=_number(setup, "margin_pct", path) / 100,
+        clock_slew_limit=clock_limit,
+        late_rise=late_rise,
+        min_low=min_low,
         cells=cells,
     )
 
