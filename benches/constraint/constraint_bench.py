@@ -36,6 +36,7 @@ SETTINGS = ROOT / "char" / "cladomo.toml"
 LIB_DIR = ROOT / "lib"
 CONDITION_TOLERANCE = 1e-6
 
+GROUPS = ("setup", "late", "low", "sharp")
 LATE_FIGURES = ["threshold", "y_max", "node_min"]
 LOW_FIGURES = ["node_at_rise"]
 
@@ -184,6 +185,9 @@ def late_entry(library, pin_name, settings):
         raise BenchError(f"{written.where()}: the late rise of {pin_name} varies along the CK slew index "
                          f"({', '.join(f'{value * 1e12:.2f}' for value in values)} ps)")
     found = [value * second for value in measured.values[row]]
+    if max(found) > values[0] * (1 + 1e-9):
+        raise BenchError(f"{written.where()}: the written late rise of {pin_name} ({values[0] * 1e12:.2f} ps) "
+                         f"is below a measured one ({max(found) * 1e12:.2f} ps)")
     clock_slews = [value * second for value in written.index_2]
     if not any(_near(slew, settings.clock_limit) for slew in clock_slews):
         raise BenchError(f"{written.where()}: the CK slews of {pin_name}'s late rise do not reach the limit "
@@ -370,8 +374,13 @@ def low_cases(report, runner, library, settings):
                 f"lowest node {lowest:.4f} V, fails in {', '.join(failing) or 'no state'}", bool(failing))
     report.figures["min_low_ps"] = value * 1e12
 
-    # The same figure taken at the sharpest CK slew is far shorter, and fails
-    # once the CK edges are as slow as the limit allows.
+
+def sharp_case(report, runner, settings):
+    """The minimum CK low taken at the sharpest CK slew is far shorter, and fails
+    once the CK edges are as slow as the limit allows."""
+    vdd = runner.corner.vdd
+    every = states()
+
     def trial(low):
         found = runner.many([(LOW_DECK, low_values(settings, state, low, settings.sharpest), LOW_FIGURES)
                              for state in every])
@@ -400,6 +409,7 @@ def main(argv=None):
     parser.add_argument("--lib-dir", default=str(LIB_DIR))
     parser.add_argument("--settings", default=str(SETTINGS))
     parser.add_argument("--workers", type=int, default=0, help="default: the usable core count")
+    parser.add_argument("--only", action="append", choices=GROUPS, help="some groups of cases (default: all)")
     arguments = parser.parse_args(argv)
     start = time.monotonic()
 
@@ -412,9 +422,15 @@ def main(argv=None):
         workers = arguments.workers or len(os.sched_getaffinity(0))
         runner = Runner(corner, netlist, folder, workers)
         report = Report()
-        setup_cases(report, runner, path, arguments.settings)
-        late_cases(report, runner, library, settings)
-        low_cases(report, runner, library, settings)
+        groups = arguments.only or GROUPS
+        if "setup" in groups:
+            setup_cases(report, runner, path, arguments.settings)
+        if "late" in groups:
+            late_cases(report, runner, library, settings)
+        if "low" in groups:
+            low_cases(report, runner, library, settings)
+        if "sharp" in groups:
+            sharp_case(report, runner, settings)
     except (BenchError, libparse.LibertyError, ngspice.NgspiceError) as failure:
         print(f"constraint bench: {failure}", file=sys.stderr)
         return 1
@@ -427,7 +443,8 @@ def main(argv=None):
     for name, value in report.figures.items():
         print(f"{name} = {value:.6g}")
     print(f"unexpected = {report.unexpected}")
-    print(f"constraint bench: {runner.count + 2 * len(PINS)} ngspice runs in {time.monotonic() - start:.1f} s on "
+    setup_runs = 2 * len(PINS) if "setup" in groups else 0
+    print(f"constraint bench: {runner.count + setup_runs} ngspice runs in {time.monotonic() - start:.1f} s on "
           f"{workers} workers")
     print(f"constraint bench: {report.expected} of {report.expected + report.unexpected} cases as expected")
     return 0
