@@ -29,7 +29,8 @@ DATASHEET := $(CELLS:%=$(BUILD)/doc/%.md)
 PICTURE   := $(CELLS:%=$(BUILD)/doc/%.png)
 
 .PHONY: all views gds lef extract lib verilog models datasheets compare template setup-bench tie-bench test signoff \
-        results check update-lef update-lib update-verilog update-datasheets platform block block-timing clean
+        results check update-lef update-lib update-verilog update-datasheets platform block block-timing \
+        discipline clean
 
 # ------------------------------------------------------------------ views
 
@@ -136,6 +137,12 @@ $(BLOCK_OUT)/6_final.odb $(BLOCK_OUT)/6_final.gds &: $(GDS) $(LEF) $(PLATFORM_FI
 block-timing: $(BLOCK_OUT)/6_final.odb $(LIB)
 	$(PYTHON) -m cladomo.blocktiming --lib-dir $(BUILD)/lib --output $(BUILD)/doc/$(BLOCK)_timing.md
 
+# No Liberty form makes STA refuse an input that falls while CK is high, so the
+# final netlist's structure is checked against the block's own SDC.
+discipline: $(BLOCK_OUT)/6_final.odb $(TYPICAL)
+	$(PYTHON) -m cladomo.discipline --netlist $(BLOCK_OUT)/6_final.v --sdc blocks/$(BLOCK)/$(BLOCK).sdc \
+		--lib $(TYPICAL)
+
 # ------------------------------------------------------------------ checks
 
 # The deck takes the template's values as -rd arguments and types none of them.
@@ -168,7 +175,7 @@ tie-bench: extract
 	$(PYTHON) benches/tie/tie_bench.py --corner $(or $(CORNER),typ_1p20V_25C) \
 		--netlist $(BUILD)/extracted/clTIE.spice --work $(BUILD)/tie
 
-check: test signoff results setup-bench block-timing
+check: test signoff results setup-bench block-timing discipline
 
 clean:
 	rm -rf $(BUILD)

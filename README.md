@@ -10,7 +10,7 @@ A fresh machine needs one install command and two make targets. The first target
 |---|---|
 | install the Python package and pytest | `python3 -m pip install -e ".[test]"` |
 | build every view (GDS, LEF, extracted netlists, Liberty, Verilog and datasheets under `build/`) and route the and8 block | `make all` |
-| run the tests, `signoff run signoff/cladomo.toml`, the results page and the block timing report | `make check` |
+| run the tests, `signoff run signoff/cladomo.toml`, the results page, the block timing report and the domino discipline check | `make check` |
 
 CI runs `.ci/run`, which installs the Debian packages (`make`, `patch`, `git`, `time`) and the Python package, checks that the tools of section 3 are on the machine, and then calls `make check`. `PDK_ROOT` must name the folder that holds `ihp-sg13g2` (the default is `/opt/pdk`), and it must be set before KLayout or ngspice starts, because the kit paths are read once at start-up. `FLOW_HOME` must name the `flow` folder of the OpenROAD flow scripts.
 
@@ -258,6 +258,26 @@ The release 1 block `and8` (blocks/and8/) is an eight-input AND tree of seven cl
 
 `make block-timing` (run by `make check`) times the routed block with OpenSTA at both corners, with the project's Liberty and the SPEF of the flow's OpenRCX extraction, through `blocks/and8/timing.tcl` and `python3 -m cladomo.blocktiming`. It writes `build/doc/and8_timing.md`, which says which check bounds each stage of the tree, and it fails on a negative setup or hold slack or a broken slew or capacitance limit. The committed copy `doc/and8_timing.md` names the commit and date of its run. At the SDC's period of 1.5 ns the worst setup slack is 326.2 ps at typ_1p20V_25C and 122.1 ps at slow_1p08V_125C, both on the evaluate chain from u_l1_3 to YN.
 
+OpenSTA takes a domino cell as a register on the CK rise, and no Liberty form makes it refuse a data input that falls while CK is high. A register launched on the CK rise into clDAND2 A therefore meets every OpenSTA check, because the fall of A is compared only with the next CK rise. `make discipline` (run by `make check`) checks the structure of the routed block instead, with `python3 -m cladomo.discipline` on the final netlist, the block's SDC and the typical Liberty. A user's block is checked with its own files, and `--lib` may be given more than once (the kit's Liberty is needed when the block holds kit registers):
+
+```
+python3 -m cladomo.discipline --netlist 6_final.v --sdc NAME.sdc --lib build/lib/cladomo_typ_1p20V_25C.lib
+```
+
+The check sorts the cells by their Liberty. A domino cell has a clock pin that its function names and a `rising_edge` arc from that pin, a register has an `ff` group, and a non-inverting buffer has one input and that input as its function. From every pin of a domino cell the check looks back through non-inverting buffers to the source of the net. A CK pin must trace to the port of a `create_clock`. A data input must come from a domino output of the same clock, a tie cell, a port that the SDC launches on the CK fall (`set_input_delay -clock_fall`), or a register launched on the CK fall (clocked on the falling edge, or on CK through inverters) whose clear and preset cannot move while CK is high. The refusals are listed below.
+
+| refused | example |
+|---|---|
+| an inverting cell between two domino stages | clINV_2 from u_l1_0/Y to u_l2_0/A |
+| a register launched on the CK rise or by another clock | sg13g2_dfrbp_1 with CLK on CK |
+| a register whose clear or preset may move while CK is high | RESET_B from a port launched on the CK rise |
+| a port with no `set_input_delay`, or one launched on the CK rise or by another clock | `set_input_delay -clock CK` without `-clock_fall` |
+| a domino output of another clock | a stage on a second clock port |
+| a static cell or latch, an open or undriven input, a net with two drivers, a constant of an assign | sg13g2_and2_1 between two stages |
+| a CK pin that does not trace to the clock root | CK and A of one cell swapped by the resizer's pin swap |
+
+Each refusal takes one line, which names the instance and pin and the source that was found, and the last line gives the count. The check exits 0 only when nothing is refused. A netlist, SDC or Liberty that it cannot read stops it with the file and line, and nothing is judged. So do an SDC command that may set a clock or a launch edge and is not read (`create_generated_clock`, `set_input_delay -reference_pin`), a cell missing from the Liberty, a cell whose clock pin has no `rising_edge` arc, and a netlist without a domino cell. The netlist must be flat structural Verilog with named connections. Non-inverting static logic between domino stages is also refused, because the check judges the source of each input and not the logic on the way. The planted netlists and SDCs are written by `tests/cases/discipline/make_cases.py` from the shape of the routed and8, and tests/test_discipline.py runs the check on each, and OpenSTA on the register launched on the CK rise.
+
 ## 9. Repository
 
 The folders are listed below.
@@ -265,7 +285,7 @@ The folders are listed below.
 | folder | holds |
 |---|---|
 | `template/` | the row template |
-| `cladomo/` | the Python package: `tech.py`, `template.py`, `library.py`, `primitives/`, `cells/` (generators and registry), `gds.py`, `lef.py`, `pins.py`, `ngspice.py`, `tapcheck.py`, `characterise/`, `libparse.py`, `verilog.py`, `compare.py`, `platform.py` (the platform's template settings), `blocktiming.py` (the block timing report), `datasheet.py`, `picture.py` (the datasheets' layout pictures), `results.py` (the results page) |
+| `cladomo/` | the Python package: `tech.py`, `template.py`, `library.py`, `primitives/`, `cells/` (generators and registry), `gds.py`, `lef.py`, `pins.py`, `ngspice.py`, `tapcheck.py`, `characterise/`, `libparse.py`, `verilog.py`, `compare.py`, `platform.py` (the platform's template settings), `blocktiming.py` (the block timing report), `discipline.py` (the domino discipline check), `datasheet.py`, `picture.py` (the datasheets' layout pictures), `results.py` (the results page) |
 | `klayout/` | the macro that registers the library in the GUI |
 | `rules/` | `cladomo_template.lydrc`, the template rule deck |
 | `cells/` | the CDL schematic of each cell |
