@@ -28,7 +28,7 @@ LIMITS    := signoff/cladomo.limits.toml
 DATASHEET := $(CELLS:%=$(BUILD)/doc/%.md)
 PICTURE   := $(CELLS:%=$(BUILD)/doc/%.png)
 
-.PHONY: all views gds lef extract lib verilog models datasheets compare template setup-bench tie-bench test signoff \
+.PHONY: all views gds lef extract lib verilog models datasheets compare template setup-bench constraint-bench tie-bench test signoff \
         results check update-lef update-lib update-verilog update-datasheets platform block block-timing \
         discipline clean
 
@@ -166,16 +166,22 @@ test: views extract models
 signoff: views extract models datasheets block
 	$(SIGNOFF) run signoff/cladomo.toml
 
-# The setup bench stands in for signoff, which finds no input falling near the CK rise.
+# The setup bench alone on the built Liberty. signoff runs it within the bench
+# constraint, because its arcs check finds no input falling near the CK rise.
 setup-bench: extract lib
 	$(PYTHON) benches/setup/setup_bench.py --lib-dir $(BUILD)/lib --netlist $(BUILD)/extracted/clDAND2.spice
+
+# The constraint bench (setup, late rise and minimum CK low) at one corner
+# through signoff, as the sign-off runs it on the committed Liberty.
+constraint-bench: extract
+	$(SIGNOFF) sim signoff/cladomo.toml constraint --corner $(or $(CORNER),typ_1p20V_25C)
 
 # The tie deck at one corner, by hand. CORNER takes a corner name or its process (tt, ss).
 tie-bench: extract
 	$(PYTHON) benches/tie/tie_bench.py --corner $(or $(CORNER),typ_1p20V_25C) \
 		--netlist $(BUILD)/extracted/clTIE.spice --work $(BUILD)/tie
 
-check: test signoff results setup-bench block-timing discipline
+check: test signoff results block-timing discipline
 
 clean:
 	rm -rf $(BUILD)
