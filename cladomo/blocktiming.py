@@ -116,6 +116,22 @@ class Limit:
     met: bool
 
 
+@dataclass(frozen=True)
+class PulseWidth:
+    pin: str
+    sense: str
+    required: float
+    actual: float
+    slack: float
+    met: bool
+
+
+@dataclass(frozen=True)
+class ClockPin:
+    pin: str
+    net: str
+
+
 @dataclass
 class Timing:
     version: str
@@ -126,11 +142,15 @@ class Timing:
     paths: list
     unconstrained: list
     limits: list
+    pulses: list
+    clock_pins: list
+    clock_slews: list
+    caps: dict
     floating: list
     unannotated: list
     partial: list
     endpoints: int
-    late_rise: bool = False
+    ck_slew_limit: float = None
 
     @property
     def clock(self):
@@ -142,11 +162,27 @@ class Timing:
         return names
 
     def worst(self, analysis):
-        return worst_of([path for path in self.paths if path.analysis == analysis])
+        """Worst setup or hold path; the late rise is kept apart."""
+        return worst_of([path for path in self.paths
+                         if path.analysis == analysis and not is_late_rise(path)])
+
+    def worst_late_rise(self):
+        return worst_of([path for path in self.paths if is_late_rise(path)])
+
+    def cap(self, clock):
+        """Tightest clock-path slew cap of a clock over both edges, or None."""
+        edges = self.caps.get(clock, {})
+        return min(edges.values()) if edges else None
 
 
 def instance_of(pin):
     return pin.rsplit("/", 1)[0] if "/" in pin else None
+
+
+def is_late_rise(path):
+    """A data pin's rise checked against the CK fall that ends its evaluate phase."""
+    return (path.check == "cell" and path.analysis == "max" and path.edge == "rise"
+            and path.capture == "fall")
 
 
 def worst_of(paths):
@@ -175,6 +211,7 @@ FIELDS = {
     "launch":        ("pin", "edge", "arrival"),
     "point":         ("pin", "edge", "arrival"),
     "unconstrained": ("analysis", "endpoint", "edge"),
+    "clock_pin":     ("pin", "net"),
     "floating":      ("pin",),
     "finished":      ("endpoints", "paths"),
 }
@@ -185,6 +222,13 @@ LIMIT_PIN = re.compile(r"^Pin (\S+)(?: ([\^v]))?$")
 LIMIT_VALUE = re.compile(rf"^(max slew|max capacitance|slew|capacitance)\s+{NUMBER}$")
 LIMIT_RULE = re.compile(r"^-+$")
 LIMIT_SLACK = re.compile(rf"^Slack\s+{NUMBER} \((MET|VIOLATED)\)$")
+PULSE_HEADER = (re.compile(r"^Required\s+Actual$"),
+                re.compile(r"^Pin\s+Width\s+Width\s+Slack$"),
+                re.compile(r"^-+$"))
+PULSE_ROW = re.compile(rf"^(\S+) \((low|high)\)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} "
+                       r"\((MET|VIOLATED)\)$")
+CAP = re.compile(rf"^set_max_transition -clock_path(?: -(rise|fall))? {NUMBER} "
+                 r"\[get_clocks \{([^{}]+)\}\]$")
 FOUND = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 DRIVER = re.compile(r"^ (\S+)$")
 
@@ -302,6 +346,20 @@ def parse(text, where="<sta output>"):
     reader.section("limits")
     limits = _limits(reader, reader.report_lines())
 
+    reader.section("pulse")
+    pulses = _pulses(reader, reader.report_lines())
+    reader.section("clock_pins")
+    clock_pins = []
+    while reader.is_record("clock_pin"):
+        values = reader.record("clock_pin")
+        clock_pins.append(ClockPin(values["pin"], values["net"]))
+    if len({item.pin for item in clock_pins}) != len(clock_pins):
+        raise reader.fail("a CK pin is listed twice")
+    reader.section("clock_slew")
+    clock_slews = _clock_slews(reader, reader.report_lines())
+    reader.section("clock_caps")
+    caps = _caps(reader, reader.report_lines())
+
     reader.section("annotation")
     floating, unannotated, partial = [], [], []
     if spef:
@@ -316,8 +374,8 @@ def parse(text, where="<sta output>"):
         raise reader.fail(f"text after the finished line: {reader.peek()!r}", reader.index + 1)
 
     timing = Timing(header["version"], header["corner"], header["design"], spef, clocks, paths,
-                    unconstrained, limits, floating, unannotated, partial,
-                    int(reader.number(finished, "endpoints")))
+                    unconstrained, limits, pulses, clock_pins, clock_slews, caps, floating,
+                    unannotated, partial, int(reader.number(finished, "endpoints")))
     _account(reader, timing, int(reader.number(finished, "paths")))
     return timing
 
@@ -372,10 +430,9 @@ def _path(reader, clock):
     return path
 
 
-def _limits(reader, lines):
-    """report_check_types -verbose: the worst pin of each of max slew and max capacitance."""
-    limits = []
-    titles = []
+def _limit_blocks(reader, lines):
+    """Title and pin blocks of report_check_types -verbose, as (title, Limit) in order."""
+    found = []
     rows = [(number, text.strip(), text) for number, text in lines if text.strip()]
     position = 0
     while position < len(rows):
@@ -384,21 +441,91 @@ def _limits(reader, lines):
         if not match:
             raise reader.fail(f"limit report line not understood: {raw!r}", number)
         title = match.group(1)
-        if title in titles:
-            raise reader.fail(f"limit report gives {title} twice", number)
-        titles.append(title)
         position += 1
         count = 0
         while position < len(rows) and LIMIT_PIN.match(rows[position][1]):
-            limits.append(_limit(reader, title, rows[position:position + 5]))
+            found.append((title, number, _limit(reader, title, rows[position:position + 5])))
             position += 5
             count += 1
         if not count:
             raise reader.fail(f"limit report names no pin under {title}", number)
+    return found
+
+
+def _limits(reader, lines):
+    """The worst pin of each of max slew and max capacitance."""
+    limits = []
+    titles = []
+    for title, number, limit in _limit_blocks(reader, lines):
+        if title in titles:
+            raise reader.fail(f"limit report gives {title} twice", number)
+        titles.append(title)
+        limits.append(limit)
     for title in ("max slew", "max capacitance"):
         if title not in titles:
             raise reader.fail(f"limit report has no {title} section (no limit was checked)")
     return limits
+
+
+def _clock_slews(reader, lines):
+    """Max slew at every pin of the CK nets, one report for each net."""
+    found = []
+    for title, number, limit in _limit_blocks(reader, lines):
+        if title != "max slew":
+            raise reader.fail(f"CK slew report gives {title}", number)
+        if any(item.pin == limit.pin for item in found):
+            raise reader.fail(f"CK slew report gives {limit.pin} twice", number)
+        found.append(limit)
+    return found
+
+
+def _pulses(reader, lines):
+    """report_check_types -min_pulse_width: one row for each pin and sense."""
+    rows = [(number, text.strip(), text) for number, text in lines if text.strip()]
+    if not rows:
+        return []
+    for (number, text, raw), pattern in zip(rows, PULSE_HEADER):
+        if not pattern.match(text):
+            raise reader.fail(f"pulse width report header not understood: {raw!r}", number)
+    if len(rows) <= len(PULSE_HEADER):
+        raise reader.fail("pulse width report names no pin", rows[-1][0])
+    found = []
+    for number, text, raw in rows[len(PULSE_HEADER):]:
+        match = PULSE_ROW.match(text)
+        if not match:
+            raise reader.fail(f"pulse width line not understood: {raw!r}", number)
+        pulse = PulseWidth(match.group(1), match.group(2), float(match.group(3)),
+                           float(match.group(4)), float(match.group(5)), match.group(6) == "MET")
+        if abs(pulse.actual - pulse.required - pulse.slack) > MATCH_NS or \
+                pulse.met != (pulse.slack >= 0):
+            raise reader.fail(f"pulse width at {pulse.pin}: slack {pulse.slack} does not follow "
+                              f"from required {pulse.required} and actual {pulse.actual} "
+                              f"({match.group(6)})", number)
+        if any((item.pin, item.sense) == (pulse.pin, pulse.sense) for item in found):
+            raise reader.fail(f"pulse width report gives {pulse.pin} {pulse.sense} twice", number)
+        found.append(pulse)
+    return found
+
+
+def _caps(reader, lines):
+    """Clock-path slew caps as OpenSTA writes them back: {clock: {edge: ns}}."""
+    caps = {}
+    for number, text in lines:
+        if not text.strip():
+            continue
+        match = CAP.match(text.strip())
+        if not match:
+            raise reader.fail(f"clock-path cap line not understood: {text!r}", number)
+        edges = [match.group(1)] if match.group(1) else list(EDGES)
+        value = float(match.group(2))
+        if not math.isfinite(value) or value <= 0:
+            raise reader.fail(f"clock-path cap {match.group(2)} is not a positive slew", number)
+        held = caps.setdefault(match.group(3), {})
+        for edge in edges:
+            if edge in held:
+                raise reader.fail(f"clock {match.group(3)} has two {edge} caps", number)
+            held[edge] = value
+    return caps
 
 
 def _limit(reader, title, rows):
@@ -543,7 +670,8 @@ def run_corner(corner, inputs, work, program="sta"):
 
 
 def input_problems(timing):
-    """Parasitics that leave a connected net without wiring: the run cannot be trusted."""
+    """Parasitics that leave a connected net without wiring, or a check that OpenSTA did
+    not make: the run cannot be trusted."""
     found = []
     for pin in timing.unannotated:
         if pin not in timing.floating:
@@ -554,21 +682,87 @@ def input_problems(timing):
         found.append("no setup check was found, so setup is undecided")
     if timing.worst("min") is None:
         found.append("no hold check was found, so hold is undecided")
+
+    # domino data pins
+    falls = {path.endpoint for path in timing.paths if path.check == "cell"
+             and path.analysis == "max" and path.edge == "fall" and path.capture == "rise"}
+    rises = {path.endpoint for path in timing.paths if is_late_rise(path)}
+    for pin in sorted(falls - rises, key=_natural):
+        found.append(f"data pin {pin} has no late-rise check (setup_falling), so its rise "
+                     "in evaluate is not bounded")
+
+    # CK pins
+    lows = {pulse.pin for pulse in timing.pulses if pulse.sense == "low"}
+    slews = {limit.pin for limit in timing.clock_slews}
+    for item in timing.clock_pins:
+        if item.pin not in lows:
+            found.append(f"CK pin {item.pin} has no minimum CK low check (min_pulse_width_low)")
+        if item.pin not in slews:
+            found.append(f"CK pin {item.pin} has no slew limit check (max_transition)")
+    listed = {item.pin for item in timing.clock_pins}
+    for pin in sorted((lows | slews) - listed, key=_natural):
+        found.append(f"{pin} is checked as a CK pin but is not a register clock pin")
+    if timing.clock_pins:
+        for clock in timing.clocks:
+            missing = [edge for edge in EDGES if edge not in timing.caps.get(clock.name, {})]
+            if missing:
+                found.append(f"clock {clock.name} has no clock-path slew cap on its "
+                             f"{' and '.join(missing)} (set_max_transition -clock_path)")
     return found
+
+
+def worst_pulse(timing):
+    return min(timing.pulses, key=lambda pulse: pulse.slack, default=None)
+
+
+def worst_clock_slew(timing):
+    return min(timing.clock_slews, key=lambda limit: limit.slack, default=None)
+
+
+def cap_check(timing):
+    """The clock-path cap at the CK pin of greatest slew, as a Limit, or None.
+
+    OpenSTA 3.1 accepts set_max_transition -clock_path but looks the clock-path
+    limit up only for an ideal clock's pins, which its slew check skips, so the
+    cap is compared here with the slews that OpenSTA reports at the CK pins."""
+    cap = timing.cap(timing.clock.name)
+    slowest = max(timing.clock_slews, key=lambda limit: limit.value, default=None)
+    if cap is None or slowest is None:
+        return None
+    return Limit("clock-path cap", slowest.pin, slowest.edge, cap, slowest.value,
+                 cap - slowest.value, cap >= slowest.value)
 
 
 def problems(timing):
     """Failed checks of one corner; a slack of exactly 0 passes."""
     found = []
-    for analysis, name in (("max", "setup"), ("min", "hold")):
-        worst = timing.worst(analysis)
+    corner = timing.corner
+    for worst, name in ((timing.worst("max"), "setup"), (timing.worst_late_rise(), "late rise"),
+                        (timing.worst("min"), "hold")):
         if worst is not None and worst.slack < 0:
-            found.append(f"{timing.corner}: worst {name} slack {worst.slack:.6f} ns at "
+            found.append(f"{corner}: worst {name} slack {worst.slack:.6f} ns at "
                          f"{worst.endpoint} ({worst.edge}) from {worst.startpoint}")
     for limit in timing.limits:
         if limit.slack < 0 or not limit.met:
-            found.append(f"{timing.corner}: {limit.check} at {limit.pin} is {limit.value:g} "
+            found.append(f"{corner}: {limit.check} at {limit.pin} is {limit.value:g} "
                          f"against a limit of {limit.limit:g}")
+
+    pulse = worst_pulse(timing)
+    if pulse is not None and (pulse.slack < 0 or not pulse.met):
+        short = sum(1 for item in timing.pulses if item.slack < 0 or not item.met)
+        found.append(f"{corner}: minimum CK {pulse.sense} at {pulse.pin} is {pulse.actual:.6f} ns "
+                     f"against {pulse.required:.6f} ns, {short} CK pin(s) short")
+    slew = worst_clock_slew(timing)
+    if slew is not None and (slew.slack < 0 or not slew.met):
+        found.append(f"{corner}: CK slew at {slew.pin} is {slew.value:.6f} ns against its "
+                     f"limit of {slew.limit:.6f} ns")
+    cap = cap_check(timing)
+    if cap is not None and not cap.met:
+        found.append(f"{corner}: CK slew at {cap.pin} is {cap.value:.6f} ns against the "
+                     f"clock-path cap of {cap.limit:.6f} ns")
+    if cap is not None and timing.ck_slew_limit is not None and cap.limit > timing.ck_slew_limit:
+        found.append(f"{corner}: the clock-path cap of {cap.limit:.6f} ns is looser than the "
+                     f"library's CK slew limit of {timing.ck_slew_limit:.6f} ns")
     return found
 
 
@@ -664,14 +858,16 @@ def table(header, rows):
     return lines
 
 
-def late_rise_in(liberty):
-    """Whether any data pin of the library has a late-rise (setup_falling) constraint."""
+def ck_slew_limit(liberty):
+    """The library's CK slew limit: the least max_transition of any clock pin, or None."""
     library = libparse.read(liberty)
+    found = None
     for cell in library.subgroups("cell"):
         for _, pin in libparse.pins(cell):
-            if libparse.timings(pin, kind="setup_falling"):
-                return True
-    return False
+            if pin.attr("clock") == "true" and "max_transition" in pin.attributes:
+                limit = pin.number("max_transition")
+                found = limit if found is None else min(found, limit)
+    return found
 
 
 def edge_at(clock, edge, time):
@@ -679,6 +875,8 @@ def edge_at(clock, edge, time):
 
 
 def check_name(path):
+    if is_late_rise(path):
+        return "late rise (setup_falling)"
     if path.check == "cell":
         kind = "setup" if path.analysis == "max" else "hold"
         return f"{kind} ({kind}_{'rising' if path.capture == 'rise' else 'falling'})"
@@ -736,9 +934,9 @@ def report(timings, run):
               f"{ps(latency)} ps.", ""]
 
     lines += ["## 3. Worst slack", "",
-              "The worst slack of each corner is given below. A negative slack fails the run, "
-              "and a slack of exactly 0 passes. The result also fails on a slew or capacitance "
-              "limit of section 7.", ""]
+              "The worst setup and hold slack of each corner is given below. A negative slack "
+              "fails the run, and a slack of exactly 0 passes. The result also fails on a CK "
+              "constraint of section 5 or a slew or capacitance limit of section 8.", ""]
     rows = []
     for corner in CORNERS:
         timing = timings[corner]
@@ -748,8 +946,8 @@ def report(timings, run):
     lines += table(("corner", "setup slack (ps)", "setup endpoint", "hold slack (ps)",
                     "hold endpoint", "result"), rows) + [""]
 
-    lines += _stage_section(timings) + _path_section(timings) + _endpoint_section(timings)
-    lines += _limit_section(timings)
+    lines += _stage_section(timings) + _ck_section(timings) + _path_section(timings)
+    lines += _endpoint_section(timings) + _limit_section(timings)
     return "\n".join(lines) + "\n"
 
 
@@ -785,30 +983,74 @@ def _stage_section(timings):
     lines += [""] + table(("stage", "edge", "launched at", "checked at", "check",
                            f"slack {CORNERS[0]} (ps)", f"slack {CORNERS[1]} (ps)"), rows) + [""]
 
-    open_rise = all(not stage.paths for rows_of in per_corner.values() for stage in rows_of
-                    if stage.edge == "rise")
-    text = ("OpenSTA checks the fall of a domino data pin against the next CK rise "
-            "(setup_rising). That check keeps a precharging input from falling into the next "
-            "evaluate phase, and it does not bound evaluation inside the phase. ")
-    if open_rise and not any(timings[corner].late_rise for corner in CORNERS):
-        text += ("The rise of a level's input during evaluate has no check at its pin, because "
-                 "the late-rise constraint (setup_falling) is not in the Liberty yet, so nothing "
-                 "bounds a level's evaluate arc inside the phase except the chain's path to the "
-                 "outputs.")
-    else:
-        text += ("The rise of a level's input during evaluate is checked at its pin in the rows "
-                 "above.")
-    lines += [text, ""]
+    lines += ["OpenSTA checks the fall of a domino data pin against the next CK rise "
+              "(setup_rising), which keeps a precharging input from falling into the next "
+              "evaluate phase. The rise of a data pin is checked against the CK fall that ends "
+              "its evaluate phase (late rise, setup_falling), which bounds each level's "
+              "evaluation inside the phase.", ""]
     if any(name.startswith("data ports through") and path for (name, edge), path in chosen.items()):
         lines += ["OpenSTA also times a data port straight through the input-to-Y arcs to the "
-                  "outputs, from its launch in precharge to the CK fall given in its row. That "
-                  "path ignores the CK rise that releases the evaluation, so it bounds nothing "
-                  "and is listed for completeness.", ""]
+                  "outputs, from its launch in precharge to the CK fall given in its row. For an "
+                  "input that settles in precharge, that path ignores the CK rise that releases "
+                  "the evaluation and bounds nothing. It binds only an input that rises during "
+                  "evaluate.", ""]
     return lines
 
 
+def _ck_section(timings):
+    first = timings[CORNERS[0]]
+    clock = first.clock.name
+    lines = ["## 5. CK constraints", "",
+             "A domino cell carries three constraints on CK besides the setup of a falling "
+             "input, and OpenSTA checks each of them at every pin. The late rise "
+             "(setup_falling) requires a data pin to rise a stated time before the CK fall "
+             "that ends its evaluate phase. The minimum CK low (min_pulse_width_low) requires "
+             f"{clock} to stay low long enough for every dynamic node to precharge. The CK slew "
+             "limit (max_transition of the CK pin) holds the slew at every CK pin."]
+    caps = {ps(timings[corner].cap(clock)) for corner in CORNERS
+            if timings[corner].cap(clock) is not None}
+    library = {ps(timings[corner].ck_slew_limit) for corner in CORNERS
+               if timings[corner].ck_slew_limit is not None}
+    if caps:
+        text = f"The SDC caps the slew of {clock}'s clock path at {' and '.join(sorted(caps))} ps"
+        if library == caps:
+            text = (f"The SDC caps the slew of {clock}'s clock path at the library's CK slew limit "
+                    f"of {' and '.join(sorted(caps))} ps")
+        elif library:
+            text += f", against the library's CK slew limit of {' and '.join(sorted(library))} ps"
+        lines += ["", text + ". OpenSTA 3.1 accepts that cap but does not apply it to the pins "
+                  "of a propagated clock, so the cap row compares it with the greatest slew that "
+                  "OpenSTA reports at a CK pin."]
+    lines += ["",
+              "The worst pin of each check is given below. The limit of a late rise is the "
+              "latest arrival of the rise and its value the arrival, the limit of the minimum "
+              f"CK low is the required low time and its value the low time of {clock} at the "
+              "pin, and a slew is given against its limit.", ""]
+    rows = []
+    for corner in CORNERS:
+        timing = timings[corner]
+        late = timing.worst_late_rise()
+        pulse = worst_pulse(timing)
+        slew = worst_clock_slew(timing)
+        cap = cap_check(timing)
+        found = [("late rise", late and (f"{late.endpoint} rise", late.required, late.arrival,
+                                         late.slack)),
+                 (f"minimum CK {pulse.sense if pulse else 'low'}",
+                  pulse and (pulse.pin, pulse.required, pulse.actual, pulse.slack))]
+        found += [(name, limit and (f"{limit.pin} {limit.edge}".strip(), limit.limit, limit.value,
+                                    limit.slack))
+                  for name, limit in (("CK slew", slew), ("clock-path cap", cap))]
+        for name, values in found:
+            if values is None:
+                rows.append((corner, name, "none", "-", "-", "-"))
+            else:
+                rows.append((corner, name, values[0], *(ps(value) for value in values[1:])))
+    lines += table(("corner", "check", "pin", "limit (ps)", "value (ps)", "slack (ps)"), rows)
+    return lines + [""]
+
+
 def _path_section(timings):
-    lines = ["## 5. Worst setup path", ""]
+    lines = ["## 6. Worst setup path", ""]
     for corner in CORNERS:
         timing = timings[corner]
         path = timing.worst("max")
@@ -822,10 +1064,10 @@ def _path_section(timings):
 
 
 def _endpoint_section(timings):
-    lines = ["## 6. Endpoints", "",
+    lines = ["## 7. Endpoints", "",
              "Every timing endpoint is listed below with its worst setup and hold slack and the "
-             "transitions that are checked. An endpoint with no checked transition is "
-             "unconstrained.", ""]
+             "transitions that are checked. The setup of a data pin's rise is its late rise. An "
+             "endpoint with no checked transition is unconstrained.", ""]
     rows = []
     names = sorted(set().union(*(timing.endpoint_names() for timing in timings.values())),
                    key=_natural)
@@ -848,7 +1090,7 @@ def _endpoint_section(timings):
 
 
 def _limit_section(timings):
-    lines = ["## 7. Slew and capacitance limits", "",
+    lines = ["## 8. Slew and capacitance limits", "",
              "The max slew and max capacitance limits of the Liberty are checked at every pin, "
              "and the worst pin of each is given below.", ""]
     rows = []
@@ -896,7 +1138,7 @@ def main(argv=None):
             inputs = Inputs(liberty[corner], Path(args.netlist), Path(args.sdc), spef,
                             args.design, Path(args.script))
             timing = run_corner(corner, inputs, args.work, args.sta)
-            timing.late_rise = late_rise_in(liberty[corner])
+            timing.ck_slew_limit = ck_slew_limit(liberty[corner])
             trouble = input_problems(timing)
             if trouble:
                 raise BlockTimingError(f"{corner}: " + "; ".join(trouble))
@@ -918,9 +1160,19 @@ def main(argv=None):
     output.write_text(text)
     failed = [item for corner in CORNERS for item in problems(timings[corner])]
     for corner in CORNERS:
-        setup, hold = timings[corner].worst("max"), timings[corner].worst("min")
-        print(f"{corner}: worst setup {ps(setup.slack)} ps at {setup.endpoint}, "
-              f"worst hold {ps(hold.slack)} ps at {hold.endpoint}")
+        timing = timings[corner]
+        worst = [("setup", timing.worst("max")), ("late rise", timing.worst_late_rise()),
+                 ("hold", timing.worst("min"))]
+        text = [f"worst {name} {ps(path.slack)} ps at {path.endpoint}"
+                for name, path in worst if path is not None]
+        pulse = worst_pulse(timing)
+        if pulse is not None:
+            text.append(f"minimum CK {pulse.sense} slack {ps(pulse.slack)} ps at {pulse.pin}")
+        for name, limit in (("CK slew", worst_clock_slew(timing)),
+                            ("clock-path cap", cap_check(timing))):
+            if limit is not None:
+                text.append(f"{name} slack {ps(limit.slack)} ps at {limit.pin}")
+        print(f"{corner}: " + ", ".join(text))
     for item in failed:
         print(f"blocktiming: {item}", file=sys.stderr)
     print(output)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import functools
 import os
 import re
 import stat
@@ -23,7 +24,7 @@ BLOCK = ROOT / "blocks" / "and8"
 NETLIST = BLOCK / "and8.v"
 SDC = BLOCK / "and8.sdc"
 SCRIPT = BLOCK / "timing.tcl"
-LIB_DIR = ROOT / "lib"
+LIB_DIR = ROOT / "build" / "lib"
 TYP = blocktiming.CORNERS[0]
 
 HAND_BOUND = 0.10
@@ -178,11 +179,17 @@ def test_small_output_reads():
     assert (timing.version, timing.corner, timing.design, timing.spef) == \
         ("3.1.0", TYP, "pair", False)
     assert timing.clock.period == 1.5 and timing.clock.propagated
-    assert len(timing.paths) == 6 and len(timing.unconstrained) == 6
+    assert len(timing.paths) == 8 and len(timing.unconstrained) == 4
     assert timing.endpoint_names() == {"Y", "u_a/A", "u_b/A"}
     assert [(limit.check, limit.pin, limit.slack) for limit in timing.limits] == \
         [("max slew", "u_a/A", 0.5408), ("max capacitance", "u_b/Y", 0.096)]
-    assert blocktiming.problems(timing) == []
+    assert [(pulse.pin, pulse.sense, pulse.slack) for pulse in timing.pulses] == \
+        [("u_a/CK", "low", 0.505), ("u_b/CK", "low", 0.5051)]
+    assert [item.pin for item in timing.clock_pins] == ["u_a/CK", "u_b/CK"]
+    assert [(limit.pin, limit.value) for limit in timing.clock_slews] == \
+        [("u_a/CK", 0.0203), ("u_b/CK", 0.0202)]
+    assert timing.caps == {"CK": {"rise": 0.174, "fall": 0.174}}
+    assert blocktiming.problems(timing) == [] and blocktiming.input_problems(timing) == []
     assert blocktiming.levels(timing) == {"u_a": 1, "u_b": 2}
 
 
@@ -253,8 +260,8 @@ def test_limit_just_past_zero_fails(check, slack, fails):
     ("| slew        0.100000", "| slew        0.1x", "not understood"),
     ("| max capacitance\n", "| max fanout\n", "not understood"),
     ("section annotation\nnone", "section annotation\nnothing", "must read 'none'"),
-    ("finished endpoints=3 paths=6", "finished endpoints=3 paths=7", "counts 7 paths"),
-    ("finished endpoints=3 paths=6", "finished endpoints=4 paths=6", "counts 4 endpoints"),
+    ("finished endpoints=3 paths=8", "finished endpoints=3 paths=9", "counts 9 paths"),
+    ("finished endpoints=3 paths=8", "finished endpoints=4 paths=8", "counts 4 endpoints"),
     ("clock name=CK period=1.500000", "clock name=CK period=inf", "not a finite"),
     ("timing version=3.1.0", "timing  version=3.1.0 version=3.1.0", "garbled field"),
 ])
@@ -265,7 +272,8 @@ def test_garbled_line_fails(old, new, message):
         blocktiming.parse(text.replace(old, new, 1))
 
 
-@pytest.mark.parametrize("section", ["paths", "unconstrained", "limits", "annotation"])
+@pytest.mark.parametrize("section", ["paths", "unconstrained", "limits", "pulse", "clock_pins",
+                                     "clock_slew", "clock_caps", "annotation"])
 def test_missing_section_fails(section):
     text = small_text()
     assert f"section {section}\n" in text
@@ -290,8 +298,10 @@ def test_no_paths_fails():
 
 
 def test_missing_unconstrained_line_fails():
-    text = small_text().replace("unconstrained analysis=max endpoint=u_b/A edge=rise\n", "")
-    with pytest.raises(BlockTimingError, match="u_b/A max rise has neither"):
+    text = small_text()
+    assert "unconstrained analysis=min endpoint=u_b/A edge=rise\n" in text
+    text = text.replace("unconstrained analysis=min endpoint=u_b/A edge=rise\n", "")
+    with pytest.raises(BlockTimingError, match="u_b/A min rise has neither"):
         blocktiming.parse(text)
 
 
@@ -331,15 +341,18 @@ def test_second_clock_fails():
         blocktiming.parse(text)
 
 
-@pytest.mark.parametrize("analysis, capture, name", [
-    ("max", "rise", "setup (setup_rising)"),
-    ("max", "fall", "setup (setup_falling)"),
-    ("min", "rise", "hold (hold_rising)"),
-    ("min", "fall", "hold (hold_falling)"),
+@pytest.mark.parametrize("analysis, edge, capture, name", [
+    ("max", "fall", "rise", "setup (setup_rising)"),
+    ("max", "fall", "fall", "setup (setup_falling)"),
+    ("max", "rise", "fall", "late rise (setup_falling)"),
+    ("min", "fall", "rise", "hold (hold_rising)"),
+    ("min", "fall", "fall", "hold (hold_falling)"),
+    ("min", "rise", "fall", "hold (hold_falling)"),
 ])
-def test_cell_check_is_named_by_analysis_and_edge(analysis, capture, name):
+def test_cell_check_is_named_by_analysis_and_edge(analysis, edge, capture, name):
     path = next(path for path in blocktiming.parse(small_text()).paths if path.check == "cell")
-    assert blocktiming.check_name(dataclasses.replace(path, analysis=analysis, capture=capture)) == name
+    changed = dataclasses.replace(path, analysis=analysis, edge=edge, capture=capture)
+    assert blocktiming.check_name(changed) == name
 
 
 # ------------------------------------------------------------------ annotation
@@ -363,6 +376,213 @@ def test_connected_driver_without_parasitics_is_refused():
 def test_garbled_annotation_fails(old, new, message):
     with pytest.raises(BlockTimingError, match=message):
         blocktiming.parse(annotated_text().replace(old, new, 1))
+
+
+# ------------------------------------------------------------------ CK constraints, parsed
+
+def with_pulse_slack(text, pin, slack):
+    """Output text with one pin's low time moved so that its pulse width slack is the one given."""
+    row = re.compile(rf"^\| {re.escape(pin)} \(low\)(\s+)(\S+)(\s+)\S+(\s+)\S+ \(\w+\)$", re.M)
+    match = row.search(text)
+    required = float(match.group(2))
+    state = "MET" if slack >= 0 else "VIOLATED"
+    return text.replace(match.group(0), f"| {pin} (low){match.group(1)}{match.group(2)}"
+                                         f"{match.group(3)}{required + slack:.6f}{match.group(4)}"
+                                         f"{slack:.6f} ({state})")
+
+
+def with_clock_slew(text, pin, slew):
+    """Output text with the slew of one CK pin changed, and its slack with it."""
+    block = re.compile(rf"\| Pin {re.escape(pin)} \^\n\| max slew    (\S+)\n\| slew        \S+\n"
+                       r"\| -+\n\| Slack       \S+ \(\w+\)\n")
+    match = block.search(text.split("section clock_slew\n")[1])
+    limit = float(match.group(1))
+    slack = limit - slew
+    new = (f"| Pin {pin} ^\n| max slew    {match.group(1)}\n| slew        {slew:.6f}\n"
+           f"| --------------------\n| Slack       {slack:.6f} "
+           f"({'MET' if slack >= 0 else 'VIOLATED'})\n")
+    head, tail = text.split("section clock_slew\n")
+    return head + "section clock_slew\n" + tail.replace(match.group(0), new)
+
+
+def clock_slew_blocks(text):
+    head, rest = text.split("section clock_slew\n| max slew\n| \n")
+    body, tail = rest.split("| \nsection clock_caps\n")
+    blocks = re.split(r"(?m)^(?=\| Pin )", body)
+    return head + "section clock_slew\n| max slew\n| \n", [block for block in blocks if block], \
+        "| \nsection clock_caps\n" + tail
+
+
+def test_late_rise_is_apart_from_setup():
+    timing = blocktiming.read(SMALL)
+    assert (timing.worst("max").endpoint, timing.worst("max").edge) == ("Y", "rise")
+    late = timing.worst_late_rise()
+    assert (late.endpoint, late.edge, late.slack) == ("u_b/A", "rise", 0.53)
+    assert blocktiming.check_name(late) == "late rise (setup_falling)"
+
+
+@pytest.mark.parametrize("order", ["file", "reversed"])
+def test_worst_late_rise_in_both_orders(order):
+    head, blocks, tail = path_blocks(small_text())
+    if order == "reversed":
+        blocks = blocks[::-1]
+    assert blocktiming.parse(head + "".join(blocks) + tail).worst_late_rise().endpoint == "u_b/A"
+
+
+@pytest.mark.parametrize("order", ["file", "reversed"])
+def test_worst_pulse_width_in_both_orders(order):
+    text = small_text()
+    rows = [line for line in text.splitlines(keepends=True) if "/CK (low)" in line]
+    assert len(rows) == 2
+    if order == "reversed":
+        text = text.replace(rows[0] + rows[1], rows[1] + rows[0])
+    timing = blocktiming.parse(text)
+    assert [pulse.pin for pulse in timing.pulses][0] == ("u_a/CK" if order == "file" else "u_b/CK")
+    assert blocktiming.worst_pulse(timing).pin == "u_a/CK"
+
+
+@pytest.mark.parametrize("order", ["file", "reversed"])
+def test_worst_clock_slew_in_both_orders(order):
+    head, blocks, tail = clock_slew_blocks(small_text())
+    assert len(blocks) == 2
+    if order == "reversed":
+        blocks = blocks[::-1]
+    timing = blocktiming.parse(head + "".join(blocks) + tail)
+    assert blocktiming.worst_clock_slew(timing).pin == "u_a/CK"
+    assert blocktiming.cap_check(timing).pin == "u_a/CK"
+
+
+@pytest.mark.parametrize("slack, fails", [(-0.0001, True), (0.0, False)])
+def test_late_rise_just_past_zero_fails(slack, fails):
+    timing = blocktiming.parse(with_slack(small_text(), "max", "u_b/A", "rise", slack))
+    found = blocktiming.problems(timing)
+    assert bool(found) is fails
+    if fails:
+        assert found == [f"{TYP}: worst late rise slack -0.000100 ns at u_b/A (rise) from u_a/Y"]
+
+
+@pytest.mark.parametrize("slack, fails", [(-0.0001, True), (0.0, False)])
+def test_pulse_width_just_past_zero_fails(slack, fails):
+    timing = blocktiming.parse(with_pulse_slack(small_text(), "u_b/CK", slack))
+    found = blocktiming.problems(timing)
+    assert bool(found) is fails
+    if fails:
+        assert found == [f"{TYP}: minimum CK low at u_b/CK is 0.244900 ns against 0.245000 ns, "
+                         "1 CK pin(s) short"]
+
+
+@pytest.mark.parametrize("slew, fails", [(0.1741, True), (0.174, False)])
+def test_clock_slew_just_past_the_limit_fails(slew, fails):
+    timing = blocktiming.parse(with_clock_slew(small_text(), "u_b/CK", slew))
+    found = blocktiming.problems(timing)
+    assert bool(found) is fails
+    if fails:
+        assert found == [f"{TYP}: CK slew at u_b/CK is 0.174100 ns against its limit of 0.174000 ns",
+                         f"{TYP}: CK slew at u_b/CK is 0.174100 ns against the clock-path cap of "
+                         "0.174000 ns"]
+
+
+@pytest.mark.parametrize("cap, fails", [(0.0202, True), (0.0203, False)])
+def test_clock_path_cap_just_past_the_slew_fails(cap, fails):
+    text = small_text().replace("-clock_path 0.174000", f"-clock_path {cap:.6f}")
+    found = blocktiming.problems(blocktiming.parse(text))
+    assert bool(found) is fails
+    if fails:
+        assert found == [f"{TYP}: CK slew at u_a/CK is 0.020300 ns against the clock-path cap of "
+                         "0.020200 ns"]
+
+
+@pytest.mark.parametrize("limit, fails", [(0.1739, True), (0.174, False)])
+def test_cap_looser_than_the_library_fails(limit, fails):
+    timing = blocktiming.parse(small_text())
+    timing.ck_slew_limit = limit
+    found = blocktiming.problems(timing)
+    assert bool(found) is fails
+    if fails:
+        assert found == [f"{TYP}: the clock-path cap of 0.174000 ns is looser than the library's "
+                         "CK slew limit of 0.173900 ns"]
+
+
+def test_rise_cap_alone_is_the_tighter():
+    text = small_text().replace(
+        "| set_max_transition -clock_path 0.174000 [get_clocks {CK}]",
+        "| set_max_transition -clock_path -rise 0.020000 [get_clocks {CK}]\n"
+        "| set_max_transition -clock_path -fall 0.174000 [get_clocks {CK}]")
+    timing = blocktiming.parse(text)
+    assert timing.cap("CK") == 0.02
+    assert blocktiming.problems(timing)[0].endswith("against the clock-path cap of 0.020000 ns")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("path analysis=max endpoint=u_b/A edge=rise", "path analysis=max endpoint=u_b/A edge=fall",
+     None),
+    ("| u_b/CK (low) ", "| u_b/CK (high)", "u_b/CK has no minimum CK low check"),
+    ("| Pin u_b/CK ^", "| Pin u_b/Y ^",
+     "u_b/CK has no slew limit check|u_b/Y is checked as a CK pin"),
+    ("clock_pin pin=u_b/CK net=CK\n", "", "u_b/CK is checked as a CK pin but is not"),
+    ("| set_max_transition -clock_path 0.174000 [get_clocks {CK}]\n", "",
+     "clock CK has no clock-path slew cap on its rise and fall"),
+    ("-clock_path 0.174000", "-clock_path -rise 0.174000", "clock CK has no clock-path slew cap on its fall"),
+])
+def test_missing_ck_check_is_refused(old, new, message):
+    text = small_text()
+    assert old in text
+    if message is None:
+        # u_b/A left with its fall check alone
+        head, blocks, tail = path_blocks(text)
+        blocks = [block for block in blocks if not block.startswith(old)]
+        text = head + "".join(blocks) + tail.replace(
+            "section limits", "unconstrained analysis=max endpoint=u_b/A edge=rise\nsection limits")
+        text = text.replace("paths=8", "paths=7")
+        message = "data pin u_b/A has no late-rise check"
+    else:
+        text = text.replace(old, new, 1)
+    found = blocktiming.input_problems(blocktiming.parse(text))
+    assert any(re.search(message, item) for item in found), found
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| u_a/CK (low)                            0.245000    0.750000    0.505000 (MET)",
+     "| u_a/CK (low)                            0.245000    0.750000    0.505100 (MET)",
+     "does not follow"),
+    ("0.505000 (MET)", "0.505000 (VIOLATED)", "does not follow"),
+    ("| u_a/CK (low)", "| u_a/CK low", "pulse width line not understood"),
+    ("| Pin                                        Width       Width       Slack",
+     "| Pin                                        Width       Slack", "header not understood"),
+    ("| u_b/CK (low)", "| u_a/CK (low)", "gives u_a/CK low twice"),
+    ("clock_pin pin=u_b/CK", "clock_pin pin=u_a/CK", "listed twice"),
+    ("clock_pin pin=u_b/CK net=CK", "clock_pin pin=u_b/CK", "fields missing"),
+    ("| Pin u_b/CK ^", "| Pin u_a/CK ^", "gives u_a/CK twice"),
+    ("| Slack       0.153800 (MET)", "| Slack       0.153900 (MET)", "does not follow"),
+    ("section clock_slew\n| max slew", "section clock_slew\n| max capacitance",
+     "max capacitance line not understood"),
+    ("-clock_path 0.174000", "-clock_path 0.17x", "not understood"),
+    ("-clock_path 0.174000", "-clock_path 0.000000", "not a positive slew"),
+    ("[get_clocks {CK}]", "[get_ports {CK}]", "not understood"),
+    ("| set_max_transition -clock_path 0.174000 [get_clocks {CK}]",
+     "| set_max_transition -clock_path 0.174000 [get_clocks {CK}]\n"
+     "| set_max_transition -clock_path -rise 0.1 [get_clocks {CK}]", "two rise caps"),
+])
+def test_garbled_ck_report_fails(old, new, message):
+    text = small_text()
+    assert old in text
+    with pytest.raises(BlockTimingError, match=message):
+        blocktiming.parse(text.replace(old, new, 1))
+
+
+def test_capacitance_in_the_ck_slew_report_fails():
+    head, rest = small_text().split("section clock_slew\n")
+    body, tail = rest.split("section clock_caps\n")
+    body = body.replace("max slew", "max capacitance").replace("| slew       ", "| capacitance")
+    with pytest.raises(BlockTimingError, match="CK slew report gives max capacitance"):
+        blocktiming.parse(head + "section clock_slew\n" + body + "section clock_caps\n" + tail)
+
+
+def test_pulse_width_header_without_rows_fails():
+    text = small_text()
+    rows = "".join(line for line in text.splitlines(keepends=True) if "/CK (low)" in line)
+    with pytest.raises(BlockTimingError, match="names no pin"):
+        blocktiming.parse(text.replace(rows, ""))
 
 
 # ------------------------------------------------------------------ command, stand-in OpenSTA
@@ -394,9 +614,13 @@ def test_command_passes_and_writes_the_report(tmp_path, capsys):
     assert text.startswith("<!-- Generated by python3 -m cladomo.blocktiming")
     assert [line for line in text.splitlines() if line.startswith("## ")] == [
         "## 1. Run", "## 2. Clock", "## 3. Worst slack", "## 4. Checks by stage",
-        "## 5. Worst setup path", "## 6. Endpoints", "## 7. Slew and capacitance limits"]
+        "## 5. CK constraints", "## 6. Worst setup path", "## 7. Endpoints",
+        "## 8. Slew and capacitance limits"]
     assert "a period of 1.500 ns" in text
     assert f"| {TYP} | 450.0 | Y rise | 180.0 | Y fall |" in text
+    assert f"| {TYP} | late rise | u_b/A rise | 620.1 | 90.1 | 530.0 |" in text
+    assert f"| {TYP} | minimum CK low | u_a/CK | 245.0 | 750.0 | 505.0 |" in text
+    assert f"| {TYP} | clock-path cap | u_a/CK rise | 174.0 | 20.3 | 153.7 |" in text
 
 
 @pytest.mark.parametrize("slack, code", [(-0.0001, 1), (0.0, 0)])
@@ -473,15 +697,28 @@ def test_and8_runs_at_both_corners(and8):
     assert slow.arrival > typical.arrival
 
 
-def test_and8_level_rise_has_no_check(and8):
-    timing = and8["timings"][TYP]
-    open_rise = {item.endpoint for item in timing.unconstrained
-                 if item.analysis == "max" and item.edge == "rise"}
-    data_pins = {name for name in timing.endpoint_names() if "/" in name}
-    assert open_rise == data_pins
+def test_and8_level_rise_is_checked_by_the_late_rise(and8):
+    sdc = sdc_values(SDC)
+    period = sdc["period"]
+    for corner, timing in and8["timings"].items():
+        falls = {path.endpoint for path in timing.paths if path.check == "cell" and path.edge == "fall"}
+        rises = [path for path in timing.paths if blocktiming.is_late_rise(path)]
+        # every data pin but u_l1_3/B, which clTIE holds
+        assert {path.endpoint for path in rises} == falls and len(falls) == 13
+        for path in rises:
+            # a port's rise reaches the deeper levels through the input-to-Y arcs
+            from_port = path.start_instance() is None
+            assert path.launch == ("fall" if from_port else "rise")
+            assert path.capture_time(period) == pytest.approx(1.5 * period if from_port else period / 2)
+            if from_port and len(path.points) == 2:
+                # the port's own slew reaches the pin through a short wire
+                limit = late_rise_limit(corner, sdc["data_slew"], sdc["port_slew"],
+                                        pins=(path.endpoint.split("/")[1],))
+                assert path.margin == pytest.approx(limit, abs=0.5e-3)
+        assert sum(1 for path in rises if path.start_instance() is None and len(path.points) == 2) == 7
     text = and8["output"].read_text()
-    assert "nothing bounds a level's evaluate arc inside the phase" in text
-    assert "| level 2 to level 3 | rise | - | none | no check | - | - |" in text
+    assert "| level 2 to level 3 | rise | CK rise, 0.000 ns | CK fall, 0.750 ns | late rise " \
+           "(setup_falling) |" in text
 
 
 def test_and8_output_checks_at_the_ck_fall(and8):
@@ -489,8 +726,32 @@ def test_and8_output_checks_at_the_ck_fall(and8):
     for path in timing.paths:
         if path.check == "port":
             assert path.capture == "fall"
+        elif blocktiming.is_late_rise(path):
+            assert path.analysis == "max"
         else:
             assert (path.analysis, path.edge, path.capture, path.launch) == ("max", "fall", "rise", "fall")
+
+
+def test_and8_meets_its_minimum_ck_low(and8):
+    sdc = sdc_values(SDC)
+    for corner, timing in and8["timings"].items():
+        required = dand2_pin(corner, "CK").number("min_pulse_width_low")
+        assert sdc["period"] / 2 >= required
+        assert len(timing.pulses) == 7
+        for pulse in timing.pulses:
+            assert pulse.sense == "low" and pulse.required == pytest.approx(required, abs=1e-6)
+            assert pulse.actual == pytest.approx(sdc["period"] / 2, abs=1e-4) and pulse.met
+
+
+def test_and8_checks_every_ck_pin(and8):
+    for corner, timing in and8["timings"].items():
+        limit = dand2_pin(corner, "CK").number("max_transition")
+        pins = {item.pin for item in timing.clock_pins}
+        assert pins == {f"{name}/CK" for name in blocktiming.levels(timing)}
+        assert {item.pin for item in timing.clock_slews} == pins
+        assert all(item.limit == pytest.approx(limit, abs=1e-6) for item in timing.clock_slews)
+        assert timing.cap("CK") == pytest.approx(sdc_values(SDC)["ck_slew_limit"], abs=1e-6)
+        assert timing.cap("CK") == pytest.approx(limit, abs=1e-6)
 
 
 def test_sta_missing_net_in_spef_fails(and8, tmp_path):
@@ -504,10 +765,172 @@ def test_sta_missing_net_in_spef_fails(and8, tmp_path):
 def test_sta_tight_constraints_fail_every_check(tmp_path):
     inputs = blocktiming.Inputs(LIB_DIR / f"cladomo_{TYP}.lib", NETLIST, CASES / "and8_tight.sdc",
                                 None, "and8", SCRIPT)
-    found = blocktiming.problems(blocktiming.run_corner(TYP, inputs, tmp_path / "work"))
-    kinds = [re.match(rf"{TYP}: (worst setup|worst hold|max slew|max capacitance)", item).group(1)
-             for item in found]
-    assert kinds == ["worst setup", "worst hold", "max slew", "max capacitance"]
+    timing = blocktiming.run_corner(TYP, inputs, tmp_path / "work")
+    assert blocktiming.input_problems(timing) == []
+    kinds = [re.match(rf"{TYP}: (worst setup|worst late rise|worst hold|max slew|max capacitance|"
+                      r"minimum CK low|CK slew at \S+ is \S+ ns against (its limit|the clock-path cap))",
+                      item).group(1) for item in blocktiming.problems(timing)]
+    assert kinds == ["worst setup", "worst late rise", "worst hold", "max slew", "max capacitance",
+                     "minimum CK low"] + [f"CK slew at u_l1_0/CK is 0.300000 ns against {name}"
+                                          for name in ("its limit", "the clock-path cap")]
+
+
+# ------------------------------------------------------------------ planted CK cases
+
+STEP = 0.001
+
+
+@functools.lru_cache
+def read_liberty(path):
+    return libparse.read(path)
+
+
+def dand2_pin(corner, name, folder=None):
+    library = read_liberty((folder or LIB_DIR) / f"cladomo_{corner}.lib")
+    return libparse.pin(libparse.cell(library, "clDAND2"), name)
+
+
+def late_rise_limit(corner, data_slew, ck_slew, pins=("A", "B")):
+    """The longest late rise of clDAND2's given data pins at the given slews, from the Liberty."""
+    return max(libparse.table(libparse.timing(dand2_pin(corner, name), "CK", "setup_falling"),
+                              "rise_constraint").interpolated(data_slew, ck_slew)
+               for name in pins)
+
+
+def sdc_variant(folder, name, values=(), replace=(), extra=""):
+    """The and8 SDC with some of its values and lines changed and lines added."""
+    text = SDC.read_text()
+    for key, value in values:
+        text, count = re.subn(rf"^set {key}(\s+)\S+$", rf"set {key}\g<1>{value:.6f}", text, flags=re.M)
+        assert count == 1, key
+    for old, new in replace:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = Path(folder) / f"{name}.sdc"
+    path.write_text(text + extra)
+    return path
+
+
+def liberty_variant(folder, corner, old, new):
+    """A copy of the Liberty of one corner with one piece of text changed in clDAND2."""
+    text = (LIB_DIR / f"cladomo_{corner}.lib").read_text()
+    start = text.index("  cell (clDAND2) {")
+    end = text.index("\n  cell (", start + 1)
+    cell, count = re.subn(old, new, text[start:end], flags=re.S)
+    assert count, old
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"cladomo_{corner}.lib").write_text(text[:start] + cell + text[end:])
+    return folder
+
+
+def run_planted(folder, corner, sdc, spef, lib_dir=None):
+    inputs = blocktiming.Inputs((lib_dir or LIB_DIR) / f"cladomo_{corner}.lib", NETLIST, sdc, spef,
+                                "and8", SCRIPT)
+    timing = blocktiming.run_corner(corner, inputs, Path(folder) / "work")
+    return timing, blocktiming.input_problems(timing), blocktiming.problems(timing)
+
+
+@pytest.mark.parametrize("corner", blocktiming.CORNERS)
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_sta_ck_low_under_the_minimum_fails(and8, tmp_path, corner, side):
+    required = dand2_pin(corner, "CK").number("min_pulse_width_low")
+    low = required - STEP if side == "past" else required + STEP
+    # the data ports, launched at the CK fall, must still settle inside the short low phase
+    sdc = sdc_variant(tmp_path, "short_low", values=[("in_delay", low / 4)], replace=[(
+        "create_clock -name CK -period $period [get_ports CK]",
+        f"create_clock -name CK -period $period -waveform {{0 {sdc_values(SDC)['period'] - low:.6f}}} "
+        "[get_ports CK]")])
+    timing, trouble, found = run_planted(tmp_path, corner, sdc, and8["spef"])
+    assert trouble == []
+    pulse = blocktiming.worst_pulse(timing)
+    assert pulse.required == pytest.approx(required, abs=1e-6)
+    assert pulse.actual == pytest.approx(low, abs=0.2e-3)
+    if side == "past":
+        assert len(found) == 1
+        assert found[0].startswith(f"{corner}: minimum CK low at ") and "7 CK pin(s) short" in found[0]
+    else:
+        assert found == []
+
+
+@pytest.mark.parametrize("corner", blocktiming.CORNERS)
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_sta_late_input_rise_fails(and8, tmp_path, corner, side):
+    values = sdc_values(SDC)
+    limit = late_rise_limit(corner, values["data_slew"], values["port_slew"])
+    delay = values["period"] - limit + (STEP if side == "past" else -STEP)
+    # A port that rises this late reaches the next levels and the outputs too late
+    # as well, and those paths would fail first, so they are cut here.
+    sdc = sdc_variant(tmp_path, "late_rise", extra=(
+        f"\nset_input_delay -clock CK -clock_fall -rise {delay:.6f} $inputs\n"
+        "set_false_path -from $inputs -through [get_pins {u_l1_*/Y}]\n"))
+    timing, trouble, found = run_planted(tmp_path, corner, sdc, and8["spef"])
+    assert trouble == []
+    late = timing.worst_late_rise()
+    assert late.endpoint.startswith("u_l1_") and late.start_instance() is None
+    assert late.capture_time(values["period"]) == \
+        pytest.approx(1.5 * values["period"])
+    assert late.slack == pytest.approx(-STEP if side == "past" else STEP, abs=0.3e-3)
+    if side == "past":
+        assert len(found) == 1 and found[0].startswith(f"{corner}: worst late rise slack -")
+    else:
+        assert found == []
+
+
+@pytest.mark.parametrize("corner", blocktiming.CORNERS)
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_sta_slow_ck_fails(and8, tmp_path, corner, side):
+    limit = dand2_pin(corner, "CK").number("max_transition")
+    slew = limit + STEP if side == "past" else limit - STEP
+    sdc = sdc_variant(tmp_path, "slow_ck", values=[("port_slew", slew)])
+    timing, trouble, found = run_planted(tmp_path, corner, sdc, and8["spef"])
+    assert trouble == []
+    assert blocktiming.worst_clock_slew(timing).value == pytest.approx(slew, abs=0.5e-3)
+    if side == "past":
+        assert len(found) == 3 and all(re.search(r" at u_l\d_\d/CK ", item) for item in found)
+        assert f"against its limit of {limit:.6f} ns" in found[1]
+        assert f"against the clock-path cap of {limit:.6f} ns" in found[2]
+    else:
+        assert found == []
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_sta_clock_path_cap_alone_fails(and8, tmp_path, side):
+    limit = dand2_pin(TYP, "CK").number("max_transition")
+    loose = libparse.read(LIB_DIR / f"cladomo_{TYP}.lib").number("default_max_transition")
+    assert loose > limit + 2 * STEP
+    folder = liberty_variant(tmp_path / "lib", TYP,
+                             r"(pin \(CK\) \{.*?max_transition : )[^;]+;", rf"\g<1>{loose};")
+    slew = limit + STEP if side == "past" else limit - STEP
+    sdc = sdc_variant(tmp_path, "slow_ck", values=[("port_slew", slew)])
+    timing, trouble, found = run_planted(tmp_path, TYP, sdc, and8["spef"], folder)
+    assert trouble == []
+    # OpenSTA 3.1 holds the CK pins to the Liberty's limit alone
+    assert all(item.limit == pytest.approx(loose, abs=1e-6) for item in timing.clock_slews)
+    if side == "past":
+        assert len(found) == 1 and f"against the clock-path cap of {limit:.6f} ns" in found[0]
+    else:
+        assert found == []
+
+
+def test_sta_sdc_without_a_clock_path_cap_is_refused(and8, tmp_path):
+    sdc = sdc_variant(tmp_path, "no_cap",
+                      replace=[("set_max_transition -clock_path $ck_slew_limit [get_clocks CK]", "")])
+    timing, trouble, found = run_planted(tmp_path, TYP, sdc, and8["spef"])
+    assert trouble == ["clock CK has no clock-path slew cap on its rise and fall "
+                       "(set_max_transition -clock_path)"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (r"\n *min_pulse_width_low : [^;]+;", "", "has no minimum CK low check"),
+    (r"(pin \(CK\) \{.*?)\n *max_transition : [^;]+;", r"\g<1>", "has no slew limit check"),
+    (r"\n      timing \(\) \{\n        related_pin : \"CK\";\n        timing_type : setup_falling;"
+     r".*?\n      \}", "", "has no late-rise check"),
+])
+def test_sta_liberty_without_a_ck_constraint_is_refused(and8, tmp_path, old, new, message):
+    folder = liberty_variant(tmp_path / "lib", TYP, old, new)
+    timing, trouble, found = run_planted(tmp_path, TYP, SDC, and8["spef"], folder)
+    assert trouble and all(message in item for item in trouble), trouble
 
 
 def test_sta_garbled_sdc_fails(tmp_path):

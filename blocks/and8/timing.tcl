@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# timing.tcl    block slack, limits and endpoints for blocktiming
+# timing.tcl    block slack, limits, CK checks and endpoints for blocktiming
 # ----------------------------------------------------------------------------
 
 proc setting {name} {
@@ -144,6 +144,53 @@ report_check_types -max_slew -max_capacitance -digits 6 -verbose
 foreach line [split [sta::redirect_string_end] "\n"] {
     puts "| $line"
 }
+
+# ----------------------------------------------------------------- CK checks
+
+# Every CK pin of a domino cell is a register clock pin to OpenSTA. Each report
+# asks for more lines than there are pins, so none is cut.
+set clock_pins [all_registers -clock_pins]
+set pin_count [expr {2 * [llength $clock_pins] + 1}]
+
+puts "section pulse"
+if {$clock_pins ne ""} {
+    sta::redirect_string_begin
+    report_check_types -min_pulse_width -digits 6 -max_count $pin_count
+    foreach line [split [sta::redirect_string_end] "\n"] {
+        puts "| $line"
+    }
+}
+
+puts "section clock_pins"
+set clock_nets {}
+foreach pin $clock_pins {
+    set net [get_full_name [get_nets -of_objects $pin]]
+    puts "clock_pin pin=[get_full_name $pin] net=$net"
+    lappend clock_nets $net
+}
+
+puts "section clock_slew"
+foreach net [lsort -unique $clock_nets] {
+    sta::redirect_string_begin
+    report_check_types -max_slew -verbose -digits 6 -net $net\
+        -max_count [expr {[llength [get_pins -of_objects [get_nets $net]]] + 1}]
+    foreach line [split [sta::redirect_string_end] "\n"] {
+        puts "| $line"
+    }
+}
+
+# The clock-path slew caps are read back as OpenSTA holds them, from its own
+# SDC writer, because no command reports them.
+puts "section clock_caps"
+set written [file join [pwd] "$corner.sdc"]
+write_sdc -digits 6 $written
+set channel [open $written]
+foreach line [split [read $channel] "\n"] {
+    if {[string match "set_max_transition -clock_path *" $line]} {
+        puts "| $line"
+    }
+}
+close $channel
 
 # Without a SPEF every driver is unannotated, so the check applies only when
 # one was read.

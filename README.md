@@ -234,7 +234,7 @@ The platform's settings are listed below.
 | steps that insert a buffer | off until clBUF_4 exists: `REMOVE_ABC_BUFFERS`, `DONT_BUFFER_PORTS`, `GPL_TIMING_DRIVEN = 0`, `SKIP_CTS_REPAIR_TIMING` and `SKIP_INCREMENTAL_REPAIR`, and `platform.tcl` replaces the repair helpers and `clock_tree_synthesis` with a message in the log. CK is therefore driven from its port with no clock tree |
 | pin swap | `SKIP_PIN_SWAP = 1`, because a domino cell's Liberty function is symmetric in CK and its data pins |
 
-A block's SDC launches data inputs at the CK fall and takes outputs at the next CK fall, because inputs must settle during precharge and the outputs are valid from the end of evaluation until precharge starts again. It sets a propagated clock with a stated slew on the CK port, so that every CK pin sees the slew of its own wire. OpenSTA takes a domino cell as a register on the CK rise, so the setup of a data input is checked against the CK rise and the evaluate chain is timed from each CK pin through the late-input arcs to the outputs.
+A block's SDC launches data inputs at the CK fall and takes outputs at the next CK fall, because inputs must settle during precharge and the outputs are valid from the end of evaluation until precharge starts again. It sets a propagated clock with a stated slew on the CK port, so that every CK pin sees the slew of its own wire, and caps the clock path's slew at the library's CK slew limit of 0.174 ns (the `max_transition` of clDAND2's CK). OpenSTA takes a domino cell as a register on the CK rise, so the setup of a falling data input is checked against the CK rise, the rise of a data input against the CK fall that ends its evaluate phase (the late rise, `setup_falling`), and the evaluate chain is timed from each CK pin through the late-input arcs to the outputs.
 
 The release 1 block `and8` (blocks/and8/) is an eight-input AND tree of seven clDAND2 in three levels under one CK. The eighth input of the tree is held at 1 by clTIE, so the block computes the AND of its seven data ports, and clINV_2 gives the complement. Its ports are listed below.
 
@@ -256,7 +256,7 @@ The release 1 block `and8` (blocks/and8/) is an eight-input AND tree of seven cl
 | signoff routed | 10 of 10 items pass: every row cell as now drawn, LVS (50 devices), KLayout DRC with no marker |
 | flow wall time | 2.0 min on 2 cores (`taskset -c 0,1`), of which 12 s in the flow's own steps |
 
-`make block-timing` (run by `make check`) times the routed block with OpenSTA at both corners, with the project's Liberty and the SPEF of the flow's OpenRCX extraction, through `blocks/and8/timing.tcl` and `python3 -m cladomo.blocktiming`. It writes `build/doc/and8_timing.md`, which says which check bounds each stage of the tree, and it fails on a negative setup or hold slack or a broken slew or capacitance limit. The committed copy `doc/and8_timing.md` names the commit and date of its run. At the SDC's period of 1.5 ns the worst setup slack is 326.2 ps at typ_1p20V_25C and 122.1 ps at slow_1p08V_125C, both on the evaluate chain from u_l1_3 to YN.
+`make block-timing` (run by `make check`) times the routed block with OpenSTA at both corners, with the project's Liberty and the SPEF of the flow's OpenRCX extraction, through `blocks/and8/timing.tcl` and `python3 -m cladomo.blocktiming`. It writes `build/doc/and8_timing.md`, which says which check bounds each stage of the tree and gives the worst pin of each CK constraint (late rise, minimum CK low, CK slew limit and clock-path cap). It fails on a negative setup, late-rise, hold or pulse width slack, on a broken slew or capacitance limit, on a CK pin slew above the clock-path cap or a cap looser than the library's CK slew limit, and on a CK pin or data pin that OpenSTA did not check. OpenSTA 3.1 accepts `set_max_transition -clock_path` but applies it to no pin of a propagated clock, so the cap is compared with the slew that OpenSTA reports at each CK pin. The committed copy `doc/and8_timing.md` names the commit and date of its run. At the SDC's period of 1.5 ns the worst setup slack is 326.2 ps at typ_1p20V_25C and 122.1 ps at slow_1p08V_125C, both on the evaluate chain from u_l1_3 to YN.
 
 ## 9. Repository
 
