@@ -256,7 +256,7 @@ The release 1 block `and8` (blocks/and8/) is an eight-input AND tree of seven cl
 | signoff routed | 10 of 10 items pass: every row cell as now drawn, LVS (50 devices), KLayout DRC with no marker |
 | flow wall time | 2.0 min on 2 cores (`taskset -c 0,1`), of which 12 s in the flow's own steps |
 
-`make block-timing` (run by `make check`) times the routed block with OpenSTA at both corners, with the project's Liberty and the SPEF of the flow's OpenRCX extraction, through `blocks/and8/timing.tcl` and `python3 -m cladomo.blocktiming`. It writes `build/doc/and8_timing.md`, which says which check bounds each stage of the tree and gives the worst pin of each CK constraint (late rise, minimum CK low, CK slew limit and clock-path cap). It fails on a negative setup, late-rise, hold or pulse width slack, on a broken slew or capacitance limit, on a CK pin slew above the clock-path cap or a cap looser than the library's CK slew limit, and on a CK pin or data pin that OpenSTA did not check. OpenSTA 3.1 accepts `set_max_transition -clock_path` but applies it to no pin of a propagated clock, so the cap is compared with the slew that OpenSTA reports at each CK pin. The committed copy `doc/and8_timing.md` names the commit and date of its run. At the SDC's period of 1.5 ns the worst setup slack is 326.2 ps at typ_1p20V_25C and 122.1 ps at slow_1p08V_125C, both on the evaluate chain from u_l1_3 to YN.
+`make block-timing` (run by `make check`) times the routed block with OpenSTA at both corners, with the project's Liberty and the SPEF of the flow's OpenRCX extraction, through `blocks/and8/timing.tcl` and `python3 -m cladomo.blocktiming`. It writes `build/doc/and8_timing.md`, which says which check bounds each stage of the tree and gives the worst pin of each CK constraint (late rise, minimum CK low, CK slew limit and clock-path cap). It fails on a negative setup, late-rise, hold or pulse width slack, on a broken slew or capacitance limit, on a CK pin slew above the clock-path cap or a cap looser than the library's CK slew limit, and on a CK pin or data pin that OpenSTA did not check. OpenSTA 3.1 accepts `set_max_transition -clock_path` but applies it to no pin of a propagated clock, so the cap is compared with the slew that OpenSTA reports at each CK pin. The committed copy `doc/and8_timing.md` names the commit and date of its run. At the SDC's period of 1.5 ns the worst setup slack is 326.2 ps at typ_1p20V_25C and 122.1 ps at slow_1p08V_125C, both on the evaluate chain from u_l1_3 to YN. The worst late-rise slack is 453.6 ps and 301.3 ps, both at u_l3_0/B, and the 750 ps CK low phase is 490.0 ps and 435.0 ps longer than the minimum CK low of 260 ps and 315 ps.
 
 ## 9. Repository
 

@@ -9,8 +9,8 @@ The run is identified below.
 
 | item | value |
 |---|---|
-| commit | f9d7ae4 |
-| date | 2026-12-20 23:46 UTC |
+| commit | c1b0501 |
+| date | 2026-12-21 03:35 UTC |
 | OpenSTA | 3.1.0 |
 | netlist | build/block/6_final.v |
 | SDC | build/block/6_final.sdc |
@@ -26,7 +26,7 @@ The SDC gives CK a period of 1.500 ns, rising at 0.000 ns and falling at 0.750 n
 
 ## 3. Worst slack
 
-The worst slack of each corner is given below. A negative slack fails the run, and a slack of exactly 0 passes. The result also fails on a slew or capacitance limit of section 7.
+The worst setup and hold slack of each corner is given below. A negative slack fails the run, and a slack of exactly 0 passes. The result also fails on a CK constraint of section 5 or a slew or capacitance limit of section 8.
 
 | corner | setup slack (ps) | setup endpoint | hold slack (ps) | hold endpoint | result |
 |---|---|---|---|---|---|
@@ -40,20 +40,39 @@ Each stage of the tree is bounded by the check given below, with the worst slack
 | stage | edge | launched at | checked at | check | slack typ_1p20V_25C (ps) | slack slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|---|
 | data ports to level 1 | fall | CK fall, 0.750 ns | CK rise, 1.500 ns | setup (setup_rising) | 550.0 | 550.0 |
-| data ports to level 1 | rise | - | none | no check | - | - |
+| data ports to level 1 | rise | CK fall, 0.750 ns | CK fall, 2.250 ns | late rise (setup_falling) | 1158.3 | 1110.9 |
 | level 1 to level 2 | fall | CK fall, 0.750 ns | CK rise, 1.500 ns | setup (setup_rising) | 696.9 | 670.3 |
-| level 1 to level 2 | rise | - | none | no check | - | - |
+| level 1 to level 2 | rise | CK rise, 0.000 ns | CK fall, 0.750 ns | late rise (setup_falling) | 539.8 | 443.3 |
 | level 2 to level 3 | fall | CK fall, 0.750 ns | CK rise, 1.500 ns | setup (setup_rising) | 697.8 | 671.8 |
-| level 2 to level 3 | rise | - | none | no check | - | - |
+| level 2 to level 3 | rise | CK rise, 0.000 ns | CK fall, 0.750 ns | late rise (setup_falling) | 453.6 | 301.3 |
 | evaluate chain to Y and YN | fall | CK rise, 0.000 ns | CK fall, 0.750 ns | output delay 100.0 ps | 326.2 | 122.1 |
 | data ports through to Y and YN | fall | CK fall, 0.750 ns | CK fall, 2.250 ns | output delay 100.0 ps | 860.1 | 657.8 |
 | precharge at Y and YN | fall | CK fall, 0.750 ns | CK fall, 0.750 ns | output delay 100.0 ps, min | 179.9 | 223.0 |
 
-OpenSTA checks the fall of a domino data pin against the next CK rise (setup_rising). That check keeps a precharging input from falling into the next evaluate phase, and it does not bound evaluation inside the phase. The rise of a level's input during evaluate has no check at its pin, because the late-rise constraint (setup_falling) is not in the Liberty yet, so nothing bounds a level's evaluate arc inside the phase except the chain's path to the outputs.
+OpenSTA checks the fall of a domino data pin against the next CK rise (setup_rising), which keeps a precharging input from falling into the next evaluate phase. The rise of a data pin is checked against the CK fall that ends its evaluate phase (late rise, setup_falling), which bounds each level's evaluation inside the phase.
 
-OpenSTA also times a data port straight through the input-to-Y arcs to the outputs, from its launch in precharge to the CK fall given in its row. That path ignores the CK rise that releases the evaluation, so it bounds nothing and is listed for completeness.
+OpenSTA also times a data port straight through the input-to-Y arcs to the outputs, from its launch in precharge to the CK fall given in its row. For an input that settles in precharge, that path ignores the CK rise that releases the evaluation and bounds nothing. It binds only an input that rises during evaluate.
 
-## 5. Worst setup path
+## 5. CK constraints
+
+A domino cell carries three constraints on CK besides the setup of a falling input, and OpenSTA checks each of them at every pin. The late rise (setup_falling) requires a data pin to rise a stated time before the CK fall that ends its evaluate phase. The minimum CK low (min_pulse_width_low) requires CK to stay low long enough for every dynamic node to precharge. The CK slew limit (max_transition of the CK pin) holds the slew at every CK pin.
+
+The SDC caps the slew of CK's clock path at the library's CK slew limit of 174.0 ps. OpenSTA 3.1 accepts that cap but does not apply it to the pins of a propagated clock, so the cap row compares it with the greatest slew that OpenSTA reports at a CK pin.
+
+The worst pin of each check is given below. The limit of a late rise is the latest arrival of the rise and its value the arrival, the limit of the minimum CK low is the required low time and its value the low time of CK at the pin, and a slew is given against its limit.
+
+| corner | check | pin | limit (ps) | value (ps) | slack (ps) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | late rise | u_l3_0/B rise | 629.2 | 175.6 | 453.6 |
+| typ_1p20V_25C | minimum CK low | u_l1_2/CK | 260.0 | 750.0 | 490.0 |
+| typ_1p20V_25C | CK slew | u_l1_3/CK rise | 174.0 | 20.3 | 153.7 |
+| typ_1p20V_25C | clock-path cap | u_l1_3/CK rise | 174.0 | 20.3 | 153.7 |
+| slow_1p08V_125C | late rise | u_l3_0/B rise | 584.9 | 283.6 | 301.3 |
+| slow_1p08V_125C | minimum CK low | u_l1_2/CK | 315.0 | 750.0 | 435.0 |
+| slow_1p08V_125C | CK slew | u_l1_3/CK rise | 174.0 | 20.3 | 153.7 |
+| slow_1p08V_125C | clock-path cap | u_l1_3/CK rise | 174.0 | 20.3 | 153.7 |
+
+## 6. Worst setup path
 
 The worst setup path at typ_1p20V_25C runs from u_l1_3/Y to YN, arriving at 323.8 ps against a required time of 650.0 ps, a slack of 326.2 ps. Its stages are listed below.
 
@@ -85,36 +104,36 @@ The worst setup path at slow_1p08V_125C runs from u_l1_3/Y to YN, arriving at 52
 | u_inv/Y | fall | 55.9 | 527.7 |
 | YN | fall | 0.2 | 528.0 |
 
-## 6. Endpoints
+## 7. Endpoints
 
-Every timing endpoint is listed below with its worst setup and hold slack and the transitions that are checked. An endpoint with no checked transition is unconstrained.
+Every timing endpoint is listed below with its worst setup and hold slack and the transitions that are checked. The setup of a data pin's rise is its late rise. An endpoint with no checked transition is unconstrained.
 
 | endpoint | setup edges | setup typ_1p20V_25C (ps) | setup slow_1p08V_125C (ps) | hold edges | hold typ_1p20V_25C (ps) | hold slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|---|
 | Y | rise, fall | 358.2 | 178.1 | rise, fall | 179.9 | 223.0 |
 | YN | rise, fall | 326.2 | 122.1 | rise, fall | 209.1 | 273.4 |
-| u_l1_0/A | fall | 550.1 | 550.1 | none | - | - |
-| u_l1_0/B | fall | 550.1 | 550.1 | none | - | - |
-| u_l1_1/A | fall | 550.1 | 550.1 | none | - | - |
-| u_l1_1/B | fall | 550.1 | 550.1 | none | - | - |
-| u_l1_2/A | fall | 550.0 | 550.0 | none | - | - |
-| u_l1_2/B | fall | 550.0 | 550.0 | none | - | - |
-| u_l1_3/A | fall | 550.1 | 550.1 | none | - | - |
+| u_l1_0/A | rise, fall | 550.1 | 550.1 | none | - | - |
+| u_l1_0/B | rise, fall | 550.1 | 550.1 | none | - | - |
+| u_l1_1/A | rise, fall | 550.1 | 550.1 | none | - | - |
+| u_l1_1/B | rise, fall | 550.1 | 550.1 | none | - | - |
+| u_l1_2/A | rise, fall | 550.0 | 550.0 | none | - | - |
+| u_l1_2/B | rise, fall | 550.0 | 550.0 | none | - | - |
+| u_l1_3/A | rise, fall | 550.1 | 550.1 | none | - | - |
 | u_l1_3/B | none | - | - | none | - | - |
-| u_l2_0/A | fall | 697.7 | 671.5 | none | - | - |
-| u_l2_0/B | fall | 697.3 | 670.9 | none | - | - |
-| u_l2_1/A | fall | 697.2 | 670.7 | none | - | - |
-| u_l2_1/B | fall | 696.9 | 670.3 | none | - | - |
-| u_l3_0/A | fall | 697.8 | 671.8 | none | - | - |
-| u_l3_0/B | fall | 698.0 | 672.0 | none | - | - |
+| u_l2_0/A | rise, fall | 554.2 | 459.9 | none | - | - |
+| u_l2_0/B | rise, fall | 540.3 | 444.3 | none | - | - |
+| u_l2_1/A | rise, fall | 553.4 | 458.6 | none | - | - |
+| u_l2_1/B | rise, fall | 539.8 | 443.3 | none | - | - |
+| u_l3_0/A | rise, fall | 467.2 | 316.5 | none | - | - |
+| u_l3_0/B | rise, fall | 453.6 | 301.3 | none | - | - |
 
-## 7. Slew and capacitance limits
+## 8. Slew and capacitance limits
 
 The max slew and max capacitance limits of the Liberty are checked at every pin, and the worst pin of each is given below.
 
 | corner | check | pin | limit | value | slack |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | max slew | u_l1_2/B rise | 640.8 ps | 100.2 ps | 540.6 ps |
+| typ_1p20V_25C | max slew | u_l1_3/CK rise | 174.0 ps | 20.3 ps | 153.7 ps |
 | typ_1p20V_25C | max capacitance | u_l3_0/Y rise | 108.0 fF | 12.0 fF | 96.0 fF |
-| slow_1p08V_125C | max slew | u_l1_2/B rise | 640.8 ps | 100.2 ps | 540.6 ps |
+| slow_1p08V_125C | max slew | u_l1_3/CK rise | 174.0 ps | 20.3 ps | 153.7 ps |
 | slow_1p08V_125C | max capacitance | u_l3_0/Y rise | 108.0 fF | 11.8 fF | 96.2 fF |
