@@ -150,9 +150,9 @@ Every other row names the later part that brings its test.
 The second review raised four cases that the timing model of "Cladomo
 architecture", section 5.3, does not stop. Cases 1, 3 and 4 were simulated on
 the clDAND2 schematic, and each showed the failure that the review describes.
-Case 2 needs clDSOP, which is not built yet. The fix of every case belongs to a
-part that is not built yet, so each adds a rule to that part and stands in
-signoff/pending as review:case1 to review:case4, as the table below shows.
+Case 2 needs clDSOP, which is not built yet, so it stands in signoff/pending
+as review:case2. Cases 1, 3 and 4 are met by the domino constraints and the
+discipline check, as the table below shows, and section 8 names their tests.
 
 .. list-table::
    :header-rows: 1
@@ -167,12 +167,12 @@ signoff/pending as review:case1 to review:case4, as the table below shows.
        node cannot recover, so Y stays 1 for the rest of the phase. The only
        input constraint is the setup to CK rise, so STA reports almost a full
        period of slack.
-     - shown, not built yet
+     - shown, met
      - The domino discipline check on each block's final netlist, and
        ``$nochange`` on a falling input while CK is high in the Verilog
        model, for the domino constraints issue (finding M4 of section 4). A
        hold constraint in the Liberty was planned first, but OpenSTA pairs it
-       with the CK fall before the launch.
+       with the CK fall before the launch. Met (section 8).
    * - 2
      - In clDSOP, X0 falls exactly at its setup time, then Z0 and Z1 rise with
        Z2 = 0, and charge sharing takes the node over the output threshold.
@@ -183,21 +183,21 @@ signoff/pending as review:case1 to review:case4, as the table below shows.
    * - 3
      - Y falls while the node is only partly precharged, so Y falling does
        not prove precharge, and no minimum CK low time is given.
-     - shown, not built yet
+     - shown, met
      - The CK low time that brings every dynamic node within 5% of VDD is
        characterised and published as min_pulse_width_low and as a Verilog
-       width check, for the domino constraints issue. Y must also be below
-       10% of VDD at the largest load (finding D5 of section 4). The hold
-       bench starts from that shortest precharge.
+       width check. Y's own fall is timed by OpenSTA through the precharge
+       arc at its real load (finding D15). The hold bench starts from that
+       shortest precharge when it is built. Met (section 8).
    * - 4
      - A rising input that arrives just before CK falls leaves Y short of a
        full level and the node not discharged. The late-input arc has no
        constraint against CK fall, so STA accepts a path that never
        evaluates.
-     - shown, not built yet
+     - shown, met
      - A setup_falling arc with rise_constraint from every domino input to
-       CK, the latest rise that still gives a full Y and a discharged node,
-       for the domino constraints issue.
+       CK, the latest rise that still gives a full Y and a discharged node.
+       Met (section 8).
 
 2.1 Testbench
 ~~~~~~~~~~~~~
@@ -988,3 +988,154 @@ four arcs of clDAND2 and the two of clINV_2 at typ_1p20V_25C, with
 OpenSTA's own delay calculation (``report_dcalc``) at the same point, and
 each kind of figure of a small Liberty case (tests/cases/datasheet) with
 the mean of the four table entries around the stated point.
+
+8. Changes with the domino constraints
+--------------------------------------
+
+clDAND2's Liberty now bounds the three misuses of a domino cell that cases 1,
+3 and 4 raised. The characteriser takes the minimum CK low at the library's
+CK slew limit of 0.174 ns, which is also CK's ``max_transition``, and the
+late rise of each data input at every CK slew of the clock grid up to that
+limit, writing each row as its greatest. OpenSTA checks both on a block, and
+the discipline check refuses an input that can fall while CK is high. The
+findings that this change covers are listed below. Sections named in the
+fix column are those of "Cladomo architecture", and D15 is a finding of
+"Design review of the architecture", section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - id
+     - fix as built
+     - covered by
+   * - M4
+     - ``cladomo.discipline`` reads a block's final netlist, its SDC and
+       the Liberty files, and refuses a domino data input whose source is
+       not a domino output of the same clock, a tie cell, or a port or
+       register launched on the CK fall (section 7.5). The Verilog model
+       carries ``$nochange`` on each falling data input while CK is high.
+     - tests/test_discipline.py: the planted netlists of
+       tests/cases/discipline/ (written by ``make_cases.py`` there) are
+       refused with the instance and pin named, and the routed and8 passes.
+       ``make discipline`` runs the check on and8 in CI. Case 1 is recorded
+       side by side below.
+   * - D2
+     - The discipline check traces every domino CK pin to the port of
+       ``create_clock`` through non-inverting buffers.
+     - The planted netlist with clDAND2's CK and A pins swapped is refused
+       (tests/test_discipline.py).
+   * - D3
+     - The check reads the SDC's launch edges and looks through
+       non-inverting buffers on data and clock nets.
+     - A planted port with a rising-edge input delay is refused, and a chain
+       of two buffers of a small test Liberty is looked through on a data
+       net and on CK. The cla4 final netlist follows in release 2.
+   * - D5
+     - The constraint bench proves the setup, the late rise and the minimum
+       CK low of clDAND2 at one grid point a corner, each at its Liberty
+       value and one stated step of 10 ps past it (section 7.5).
+     - signoff's bench ``constraint`` at both corners, bound by the project's
+       spec row constraint_cases (no case may miss), and
+       tests/test_constraint_bench.py, whose Liberty copies move each figure
+       30 ps either way and must be caught. The hold bench's start after
+       exactly the minimum CK low comes with the release 2 hold bench.
+   * - D15
+     - Setup at the sharpest CK slew, the minimum CK low at the CK slew
+       limit, and the late rise as the greatest over the CK slews of
+       18.6, 96.6 and 174 ps. CK's ``max_transition`` is 0.174 ns, and the
+       and8 SDC caps the clock path's slew at the same value.
+     - The constraint bench runs each figure at the CK slew where the
+       Liberty takes it, prints the late rise at every CK slew beside the
+       written one, and shows that the minimum CK low taken at the sharpest
+       CK slew fails at the limit. The planted SDCs of
+       tests/test_blocktiming.py break the minimum CK low, the late rise
+       and the CK slew limit 1 ps past each and pass 1 ps inside it.
+
+The minimum CK low is the CK low time, 50% to 50% with both CK edges at
+the slew limit, after which the dynamic node is within 5% of VDD where the
+next CK rise starts. The node is read there and not at the rise's 50% point,
+because the rising edge couples it above VDD: after a 300 ps low phase it
+lies above VDD at the 50% point and below VDD where the rise starts, in every
+data state at both corners
+(tests/test_constraint_bench.py::test_rising_edge_couples_the_node_above_its_precharged_level). At typ_1p20V_25C the low time is shorter than one CK ramp of
+290 ps, so the characteriser and the bench draw CK as a runt pulse that
+turns on its falling ramp and keeps the 50% to 50% time. The late rise is
+taken at the smallest load of the clock grid (1 fF), because Y's own rise
+at its real load is timed by OpenSTA through the late-input arc. The figures
+of the committed Liberty are listed below, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - minimum CK low at a CK slew of 174 ps (Liberty)
+     - 260
+     - 315
+   * - minimum CK low at a CK slew of 18.6 ps (constraint bench)
+     - 85
+     - 120
+   * - late rise of A at a data slew of 18.6, 174 and 640.8 ps
+     - 106.3, 150.0, 206.3
+     - 143.8, 200.0, 300.0
+   * - late rise of B at the same data slews
+     - 118.8, 162.5, 225.0
+     - 156.3, 218.8, 325.0
+
+The late rise grows with the CK slew at every data slew of both corners on
+the extracted clDAND2 at 1 fF. "Cladomo architecture", section 5.3, quotes a
+held-out figure that falls with the CK slew at slow_1p08V_125C (205.5 ps at
+18.6 ps, 189.8 ps at 174 ps), whose load and output criterion are not
+stated, so the two are not compared here. The written value is the
+greatest, so it holds for either trend.
+
+The routed and8 meets the new checks at its period of 1.5 ns, as listed
+below from ``doc/and8_timing.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - worst slack, typ_1p20V_25C
+     - worst slack, slow_1p08V_125C
+   * - late rise (u_l3_0/B)
+     - 453.6 ps
+     - 301.3 ps
+   * - minimum CK low (750 ps low phase)
+     - 490.0 ps
+     - 435.0 ps
+   * - CK slew, max_transition 174 ps
+     - 153.7 ps
+     - 153.7 ps
+
+OpenSTA 3.1 accepts ``set_max_transition -clock_path`` on the propagated CK
+of and8 without a message but does not apply it, because its slew check
+holds a clock pin to the clock-path limit only on an ideal clock. The block
+timing report therefore compares the cap with the slew that OpenSTA reports
+at every domino CK pin itself. CK's ``max_transition`` in the Liberty is
+checked by OpenSTA as usual.
+
+8.1 Case 1 in OpenSTA and in the discipline check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The netlist of case 1 (tests/cases/discipline/register_rise.v) drives A of a
+clDAND2 from the kit's sg13g2_dfrbp_1 clocked on the CK rise, at a period of
+2 ns, with the project's and the kit's typical Liberty files. The two
+verdicts are listed below. tests/test_discipline.py holds both, so a change
+that lets OpenSTA flag the fall, or the check pass it, fails the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - tool
+     - verdict at u_l1_0/A
+   * - OpenSTA 3.1 (``register_rise_sta.tcl``)
+     - A falls 0.1727 ns after the CK rise, in the middle of evaluate. Its
+       fall is checked only against the next CK rise (setup slack 1.8273 ns,
+       met), and ``report_check_types -violators`` lists no violation.
+   * - ``cladomo.discipline``
+     - refused: "data input comes from register u_reg/Q (sg13g2_dfrbp_1),
+       clocked on CLK, launched on the rise of CK"

@@ -307,3 +307,25 @@ def test_threshold_outside_the_supply_fails(threshold):
 @pytest.mark.parametrize("node, works", [(0.95 * 1.2, True), (0.95 * 1.2 - 1e-6, False)])
 def test_low_judgement_at_its_limit(node, works):
     assert bench_module.low_works({"node_at_rise": node}, 1.2, SETTINGS_FIXED) is works
+
+
+# ------------------------------------------------------------------ why the node is read where CK starts to rise
+
+@pytest.mark.parametrize("process", ["tt", "ss"])
+def test_rising_edge_couples_the_node_above_its_precharged_level(tmp_path, process):
+    text = bench_module.LOW_DECK.read_text()
+    old = ".csparam read_time = {read_at}"
+    assert text.count(old) == 1
+    deck = tmp_path / "dand2_min_low.sp"
+    deck.write_text(text.replace(old, ".csparam read_time = {rise_start + clock_ramp / 2}"))
+    corner = ngspice.corner(process)
+    runner = bench_module.Runner(corner, NETLIST, tmp_path, 2)
+    settings = bench_module.load_settings(SETTINGS)
+    every = bench_module.states()
+    at_half = runner.many([(deck, bench_module.low_values(settings, state, 0.3e-9, settings.clock_limit),
+                            bench_module.LOW_FIGURES) for state in every])
+    at_start = runner.many([(bench_module.LOW_DECK,
+                             bench_module.low_values(settings, state, 0.3e-9, settings.clock_limit),
+                             bench_module.LOW_FIGURES) for state in every])
+    for half, start in zip(at_half, at_start):
+        assert half["node_at_rise"] > corner.vdd > start["node_at_rise"]
