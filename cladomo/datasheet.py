@@ -209,19 +209,6 @@ def truth_rows(function_text, inputs, where):
             for values in itertools.product((0, 1), repeat=len(inputs))]
 
 
-def is_domino(cell, where):
-    """A cell whose output function names its clock pin."""
-    pins = libparse.pins(cell)
-    inputs = [name for name, pin in pins if pin.attr("direction") == "input"]
-    clocks = {name for name, pin in pins if is_clock(pin)}
-    for name, pin in pins:
-        if pin.attr("direction") == "output" and pin.attr("function") is not None:
-            function = verilog.Function(pin.attr("function"), inputs, f"{where} pin {name}")
-            if clocks & {value for kind, value in function.tokens if kind == "name"}:
-                return True
-    return False
-
-
 def arc_name(timing, output, edge, inputs_clocked):
     related = " ".join(libparse.related(timing))
     kind = libparse.timing_type(timing)
@@ -361,7 +348,8 @@ class Sheet:
         self.inputs = [n for n, pin in pins if pin.attr("direction") == "input"]
         self.inputs.sort(key=lambda n: not is_clock(self.pin(n)))
         self.outputs = [n for n, pin in pins if pin.attr("direction") == "output"]
-        self.domino = is_domino(self.cell, self.where)
+        self.clock = verilog.domino_clock(self.cell, self.where)
+        self.domino = self.clock is not None
         self.lines = []
         self.section = 0
         self._check_pins()
@@ -609,7 +597,7 @@ class Sheet:
                 for timing in self.pin(pin_name, index).subgroups("timing"):
                     for edge in ("rise", "fall"):
                         kind = f"{edge}_constraint"
-                        if not timing.subgroups(kind):
+                        if not timing.subgroups(kind) or self.is_late_rise(timing, kind):
                             continue
                         value = self.lookup(libparse.table(timing, kind), corner) * corner.time_ps
                         measured = None
@@ -618,6 +606,88 @@ class Sheet:
                         key = (pin_name, f"{edge} ({libparse.timing_type(timing)})", " ".join(libparse.related(timing)))
                         entries.put(key, index, (value, measured))
         return entries.complete()
+
+    def is_late_rise(self, timing, kind):
+        return (self.domino and kind == "rise_constraint" and libparse.timing_type(timing) == "setup_falling"
+                and self.clock in libparse.related(timing))
+
+    def clock_limits(self):
+        """Minimum CK low and CK slew limit of each corner, in library units."""
+        limits = []
+        for index in range(len(self.corners)):
+            pin = self.pin(self.clock, index)
+            for name in ("min_pulse_width_low", "max_transition"):
+                if pin.attr(name) is None:
+                    raise DatasheetError(f"{self.corners[index].path}: clock pin {self.clock} of {self.name} "
+                                         f"has no {name}")
+            limits.append((pin.number("min_pulse_width_low"), pin.number("max_transition")))
+        return limits
+
+    def late_rise_tables(self, pin_name, index):
+        """The written and measured late rise of a data input at one corner."""
+        late = [timing for timing in libparse.timings(self.pin(pin_name, index), self.clock, "setup_falling")
+                if timing.subgroups("rise_constraint")]
+        if len(late) != 1:
+            raise DatasheetError(f"{self.corners[index].path}: {self.name} input {pin_name} has "
+                                 f"{len(late) or 'no'} setup_falling rise_constraint to {self.clock}, not one")
+        written = libparse.table(late[0], "rise_constraint")
+        if written.variables != ("constrained_pin_transition", "related_pin_transition"):
+            raise DatasheetError(f"{written.where()}: the late rise of {pin_name} must be indexed by the data slew "
+                                 f"and then the {self.clock} slew")
+        return written, libparse.measured(late[0], "rise_constraint")
+
+    def late_rise(self, slew_limits):
+        """Rows of each data input and corner: the written figure and the measured one at each CK slew
+        up to the slew limit. The written figure is the greatest that STA can read there."""
+        points, rows = None, []
+        for pin_name in self.inputs:
+            if pin_name == self.clock:
+                continue
+            for index, corner in enumerate(self.corners):
+                written, measured = self.late_rise_tables(pin_name, index)
+                slews = [point for point in written.index_2 if point <= slew_limits[index]]
+                if not slews:
+                    raise DatasheetError(f"{written.where()}: no {self.clock} slew of the late rise of {pin_name} "
+                                         f"lies within the {self.clock} slew limit")
+                shown = [_fixed(point * corner.time_ps) for point in slews]
+                if points is None:
+                    points = shown
+                elif shown != points:
+                    raise DatasheetError(f"{written.where()}: the late rise of {pin_name} is taken at {self.clock} "
+                                         f"slews {', '.join(shown)} ps, where another is at {', '.join(points)} ps")
+                data = STATED_SLEW_PS / corner.time_ps
+                greatest = max(written.interpolated(data, point) for point in slews) * corner.time_ps
+                found = [measured.interpolated(data, point) * corner.time_ps for point in slews]
+                # A measured figure equal to the written one may interpolate a few ulp above it.
+                for point, value in zip(shown, found):
+                    if value > greatest + 1e-6:
+                        raise DatasheetError(f"{written.where()}: the late rise of {pin_name} is written as "
+                                             f"{_fixed(greatest)} ps, less than the {_fixed(value)} ps measured at "
+                                             f"a {self.clock} slew of {point} ps")
+                rows.append([pin_name, corner.name, _fixed(greatest), *(_fixed(value) for value in found)])
+        return points or [], rows
+
+    def clock_rules(self):
+        limits = self.clock_limits()
+        points, rows = self.late_rise([slew for _, slew in limits])
+        clock = self.clock
+        self.say(f"The clock must keep the limits below at every {clock} pin, in ps. The minimum {clock} low is",
+                 f"taken at the {clock} slew limit, because a slower {clock} fall lengthens the precharge.",
+                 "OpenSTA checks both from the Liberty.")
+        self.table(["limit"] + [corner.name for corner in self.corners], [
+            [f"minimum {clock} low", *(_fixed(low * corner.time_ps) for (low, _), corner in zip(limits, self.corners))],
+            [f"{clock} slew limit", *(_fixed(slew * corner.time_ps) for (_, slew), corner in zip(limits, self.corners))],
+        ])
+        self.lines.append("")
+        if not rows:
+            return
+        self.say(f"A data input must rise at least its late rise before the {clock} fall (50% to 50%), so that the",
+                 f"output still rises in that evaluate phase. A slower {clock} fall can move the late rise either way,",
+                 f"so the Liberty gives the greatest measured figure over the {clock} slews up to the slew limit.",
+                 f"The table below gives it with the measured figures at each of those {clock} slews, at a data",
+                 f"slew of {_number(STATED_SLEW_PS)} ps, in ps.")
+        self.table(["pin", "corner", "Liberty"] + [f"measured, {clock} slew {point} ps" for point in points], rows)
+        self.lines.append("")
 
     def rules(self):
         self.heading("Rules of use")
@@ -634,7 +704,9 @@ class Sheet:
                  "A node left charged while CK stays high leaks towards the output threshold and the output stage",
                  "then draws current. Outputs are valid from the first evaluate phase after a full precharge phase.")
         self.say("An input must not fall while CK is high. No Liberty form makes OpenSTA check this, so the",
-                 "block designer must hold it.")
+                 "block designer must hold it. The Verilog model states the rule as a `$nochange` check on each",
+                 "data input, for simulators that run timing checks.")
+        self.clock_rules()
         entries = self.constraints()
         if not entries:
             self.say("The Liberty gives no constraint for this cell.")

@@ -35,9 +35,12 @@ DATA_EDGES = {
     "fall_constraint": "negedge",
 }
 
-# These are timing checks that Yosys does not read, so no model is written
-# rather than one that silently drops them.
-UNWRITTEN_ATTRIBUTES = ("min_pulse_width_low", "min_pulse_width_high", "min_period")
+PULSE_WIDTHS = {
+    "min_pulse_width_low": "negedge",
+}
+
+# No model is written for these, rather than one that silently drops them.
+UNWRITTEN_ATTRIBUTES = ("min_pulse_width_high", "min_period")
 
 
 class VerilogError(Exception):
@@ -218,6 +221,40 @@ def units(library):
     }
 
 
+# ------------------------------------------------------------------ domino
+
+def domino_clock(cell, where):
+    """The clock pin that an output function of a domino cell names, or None."""
+    pins = libparse.pins(cell)
+    inputs = [name for name, group in pins if group.attr("direction") == "input"]
+    clocks = {name for name, group in pins if group.attr("clock") == "true"}
+    named = set()
+    for name, group in pins:
+        if group.attr("direction") == "output" and group.attr("function") is not None:
+            function = Function(group.attr("function"), inputs, f"{where} pin {name}")
+            named |= clocks & {value for kind, value in function.tokens if kind == "name"}
+    if len(named) > 1:
+        raise VerilogError(f"{where}: outputs name the clock pins {', '.join(sorted(named))}, "
+                           "where a domino cell has one")
+    return named.pop() if named else None
+
+
+def domino_figures(cell, name, clock):
+    """Refuse a domino cell whose Liberty lacks its minimum CK low or a late rise."""
+    missing = []
+    if libparse.pin(cell, clock).attr("min_pulse_width_low") is None:
+        missing.append(f"min_pulse_width_low on {clock}")
+    for pin_name, group in libparse.pins(cell):
+        if pin_name == clock or group.attr("direction") != "input":
+            continue
+        late = [timing for timing in libparse.timings(group, clock, "setup_falling")
+                if timing.subgroups("rise_constraint")]
+        if not late:
+            missing.append(f"setup_falling rise_constraint of {pin_name} to {clock}")
+    if missing:
+        raise cell.error(f"domino cell {name} has no {', no '.join(missing)}")
+
+
 # ------------------------------------------------------------------ model
 
 def _direction(pin_group, name):
@@ -276,14 +313,21 @@ def paths(cell, name, inputs, scale, labels):
     return lines
 
 
-def checks(cell, name, inputs, scale, labels):
-    """Timing check lines of one input pin, setup and hold paired by edge."""
+def checks(cell, name, inputs, scale, labels, clock=None):
+    """Timing check lines of one input pin, setup and hold paired by edge.
+    A data input of a domino cell also gets its late rise as $setup and $nochange
+    while the clock is high."""
     pairs = {}
     notes = {}
+    lines = []
     pin_group = libparse.pin(cell, name)
     for attribute in UNWRITTEN_ATTRIBUTES:
         if pin_group.attr(attribute) is not None:
-            raise pin_group.error(f"{attribute} on {name} has no Verilog check that Yosys reads")
+            raise pin_group.error(f"{attribute} on {name} has no Verilog check here")
+    for attribute, edge in PULSE_WIDTHS.items():
+        if pin_group.attr(attribute) is not None:
+            width = picoseconds(pin_group.number(attribute), scale)
+            lines.append((f"$width({edge} {name}, {width});", f"// {attribute} of {name}"))
     for timing in pin_group.subgroups("timing"):
         kind = libparse.timing_type(timing)
         if kind not in CONSTRAINTS:
@@ -304,9 +348,16 @@ def checks(cell, name, inputs, scale, labels):
                 pairs[key][limit] = found
                 notes.setdefault(key, []).append(f"{kind} {table} at {found.point()}")
 
-    lines = []
+    late_rise = ("negedge", clock, "posedge")
     for key, limits in pairs.items():
         reference_edge, reference, data_edge = key
+        if clock is not None and key == late_rise:
+            if "hold" in limits:
+                raise pin_group.error(f"hold_falling rise_constraint on domino input {name} "
+                                      "has no Verilog form here")
+            lines.append((f"$setup(posedge {name}, negedge {clock}, "
+                          f"{limits['setup'].picoseconds()});", "// " + "; ".join(notes[key])))
+            continue
         values = [str(limits[limit].picoseconds()) if limit in limits else "0"
                   for limit in ("setup", "hold")]
         missing = [limit for limit in ("setup", "hold") if limit not in limits]
@@ -315,6 +366,10 @@ def checks(cell, name, inputs, scale, labels):
             note += f"; no {missing[0]} table, so 0"
         lines.append((f"$setuphold({reference_edge} {reference}, {data_edge} {name}, "
                       f"{values[0]}, {values[1]});", note))
+
+    if clock is not None and name != clock:
+        lines.append((f"$nochange(posedge {clock}, negedge {name}, 0, 0);",
+                      f"// no fall of {name} while {clock} is high"))
     return lines
 
 
@@ -325,6 +380,7 @@ def model(library, name, source):
     labels = units(library)
     pins = [(pin_name, _direction(group, pin_name)) for pin_name, group in libparse.pins(cell)]
     inputs = [pin_name for pin_name, direction in pins if direction == "input"]
+    clock = domino_clock(cell, f"{cell.path}:{cell.line} cell {name}")
 
     assigns = []
     delays = []
@@ -338,10 +394,12 @@ def model(library, name, source):
             expression = Function(function, inputs, f"{pin_group.path}:{pin_group.line}")
             assigns.append(f"  assign {pin_name} = {expression.verilog()};")
             delays.extend(paths(cell, pin_name, inputs, scale, labels))
-        else:
-            if pin_group.subgroups("timing") or any(
-                    pin_group.attr(attribute) is not None for attribute in UNWRITTEN_ATTRIBUTES):
-                timing_checks.extend(checks(cell, pin_name, inputs, scale, labels))
+        elif clock is not None or pin_group.subgroups("timing") or any(
+                pin_group.attr(attribute) is not None
+                for attribute in (*PULSE_WIDTHS, *UNWRITTEN_ATTRIBUTES)):
+            timing_checks.extend(checks(cell, pin_name, inputs, scale, labels, clock))
+    if clock is not None:
+        domino_figures(cell, name, clock)
 
     text = [
         RULE,
@@ -350,7 +408,8 @@ def model(library, name, source):
         "// Generated by cladomo.verilog from the typical Liberty",
         f"// ({source}). Every delay and limit is the table entry at the",
         "// second point of index_1 and of index_2 (the only point of a one-point",
-        "// index), in whole ps, and each line names its table and entry.",
+        "// index), or a pin attribute such as min_pulse_width_low, in whole ps,",
+        "// and each line names its table and entry or its attribute.",
         "",
         "`timescale 1ps/1ps",
         "",

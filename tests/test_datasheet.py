@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from cladomo import datasheet
+from cladomo import datasheet, libparse
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -17,6 +17,7 @@ TYP = CASES / "small_typ.lib"
 SLOW = CASES / "small_slow.lib"
 LIMITS = CASES / "small.limits.toml"
 SITE = CASES / "site.lef"
+BUILT = [ROOT / "build" / "lib" / f"cladomo_{corner}.lib" for corner in ("typ_1p20V_25C", "slow_1p08V_125C")]
 
 
 def write(tmp_path, libs=(TYP, SLOW), lef_dir=CASES, site=SITE, limits=LIMITS, cells=("clSMALL",)):
@@ -45,6 +46,25 @@ def rows(text, title):
         if line.startswith("| ") and not line.startswith("|---"):
             found.append([cell.strip() for cell in line.strip("|").split("|")])
     return found
+
+
+def tables(text, title):
+    """Each table of a section as a list of rows, the header first."""
+    found, current = [], []
+    for line in section(text, title).splitlines() + [""]:
+        if line.startswith("|"):
+            if not line.startswith("|---"):
+                current.append([cell.strip() for cell in line.strip("|").split("|")])
+        elif current:
+            found.append(current)
+            current = []
+    return found
+
+
+def table_headed(text, title, *columns):
+    found = [table for table in tables(text, title) if table[0][:len(columns)] == list(columns)]
+    assert len(found) == 1, f"{len(found)} tables headed {', '.join(columns)} in {title}"
+    return found[0]
 
 
 @pytest.fixture
@@ -103,6 +123,67 @@ def test_sharpest_related_slew_whichever_order_the_values_lie_in(tmp_path):
                   'values ("0.900, 0.010", "0.900, 0.030")')
     text = write(tmp_path, libs=(lib, SLOW))["clSMALL"]
     assert rows(text, "Rules of use")[-1][3] == "900.0"
+
+
+def test_clock_limits_at_both_corners(small):
+    assert table_headed(small, "Rules of use", "limit") == [
+        ["limit", "typ", "slow"], ["minimum CK low", "200.0", "400.0"], ["CK slew limit", "500.0", "500.0"]]
+
+
+def test_late_rise_written_with_the_measured_figure_at_each_ck_slew(small):
+    assert table_headed(small, "Rules of use", "pin", "corner") == [
+        ["pin", "corner", "Liberty", "measured, CK slew 20.0 ps", "measured, CK slew 100.0 ps",
+         "measured, CK slew 500.0 ps"],
+        ["A", "typ", "110.0", "100.0", "110.0", "90.0"],
+        ["A", "slow", "220.0", "200.0", "220.0", "180.0"]]
+
+
+def test_late_rise_is_not_repeated_among_the_setup_times(small):
+    setup = table_headed(small, "Rules of use", "pin", "edge (check)")
+    assert [row[1] for row in setup[1:]] == ["fall (setup_rising)"]
+
+
+@pytest.mark.parametrize("measured, where", [
+    ('"0.12, 0.10, 0.08, 0.14, 0.12, 0.10"', "20.0"),
+    ('"0.08, 0.10, 0.12, 0.10, 0.12, 0.14"', "500.0"),
+])
+def test_written_late_rise_below_a_measured_one_fails(tmp_path, measured, where):
+    lib = garbled(tmp_path, TYP, '"0.09, 0.10, 0.08, 0.11, 0.12, 0.10"', measured)
+    with pytest.raises(datasheet.DatasheetError, match=rf"written as 110.0 ps, less than the 130.0 ps measured "
+                                                       rf"at a CK slew of {where} ps"):
+        write(tmp_path, libs=(lib, SLOW))
+
+
+@pytest.mark.parametrize("written", ['"0.11, 0.10, 0.09", "0.13, 0.12, 0.11"',
+                                     '"0.09, 0.10, 0.11", "0.11, 0.12, 0.13"'])
+def test_greatest_written_late_rise_whichever_end_it_lies_at(tmp_path, written):
+    lib = garbled(tmp_path, TYP, '"0.10, 0.10, 0.10", "0.12, 0.12, 0.12"', written)
+    text = write(tmp_path, libs=(lib, SLOW))["clSMALL"]
+    assert table_headed(text, "Rules of use", "pin", "corner")[1][:3] == ["A", "typ", "120.0"]
+
+
+def measured_past_the_limit(tmp_path, limit):
+    """Both corners with a measured late rise above the written one at the 500 ps CK slew only."""
+    libs = []
+    for source, old, new in ((TYP, '"0.09, 0.10, 0.08, 0.11, 0.12, 0.10"', '"0.09, 0.10, 0.13, 0.11, 0.12, 0.15"'),
+                             (SLOW, '"0.18, 0.2, 0.16, 0.22, 0.24, 0.2"', '"0.18, 0.2, 0.16, 0.22, 0.24, 0.2"')):
+        lib = garbled(tmp_path, source, old, new)
+        lib.write_text(lib.read_text().replace("max_transition : 0.5;\n      min_pulse_width_low",
+                                               f"max_transition : {limit};\n      min_pulse_width_low"))
+        libs.append(lib)
+    return libs
+
+
+def test_ck_slew_just_past_the_limit_is_left_out(tmp_path):
+    text = write(tmp_path, libs=measured_past_the_limit(tmp_path, 0.4999))["clSMALL"]
+    assert table_headed(text, "Rules of use", "pin", "corner")[:2] == [
+        ["pin", "corner", "Liberty", "measured, CK slew 20.0 ps", "measured, CK slew 100.0 ps"],
+        ["A", "typ", "110.0", "100.0", "110.0"]]
+
+
+def test_ck_slew_at_the_limit_is_taken(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="less than the 140.0 ps measured at a CK slew of 500.0 ps"):
+        write(tmp_path, libs=measured_past_the_limit(tmp_path, 0.5))
 
 
 def test_rules_state_the_evaluate_phase_of_the_limits(small):
@@ -170,7 +251,7 @@ def test_table_with_a_missing_entry_fails(tmp_path):
 
 def test_unreadable_liberty_fails(tmp_path):
     lib = garbled(tmp_path, TYP, "cell (clSMALL) {", "cell (clSMALL) {{")
-    with pytest.raises(datasheet.DatasheetError, match="small_typ.lib:44: expected an attribute or group name"):
+    with pytest.raises(datasheet.DatasheetError, match="small_typ.lib:52: expected an attribute or group name"):
         write(tmp_path, libs=(lib, SLOW))
 
 
@@ -203,6 +284,55 @@ def test_measured_setup_of_the_wrong_shape_fails(tmp_path):
     lib = garbled(tmp_path, TYP, '"-0.04, 0.5, -0.06, 0.5"', '"-0.04, -0.06"')
     with pytest.raises(datasheet.DatasheetError, match="holds 2 values for a 2 by 2 table"):
         write(tmp_path, libs=(lib, SLOW))
+
+
+LATE_RISE = '''      timing () {
+        related_pin : "CK";
+        timing_type : setup_falling;
+        measured_rise_constraint : "0.09, 0.10, 0.08, 0.11, 0.12, 0.10";
+        rise_constraint (late_2x3) {
+          values ("0.10, 0.10, 0.10", "0.12, 0.12, 0.12");
+        }
+      }
+'''
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("      min_pulse_width_low : 0.2;\n", "", "clock pin CK of clSMALL has no min_pulse_width_low"),
+    ("      max_transition : 0.5;\n      min_pulse_width_low", "      min_pulse_width_low",
+     "clock pin CK of clSMALL has no max_transition"),
+    ("min_pulse_width_low : 0.2;", "min_pulse_width_low : 0.2ns;", "min_pulse_width_low is not a number: '0.2ns'"),
+    ("max_transition : 0.5;\n      min_pulse_width_low", "max_transition : fast;\n      min_pulse_width_low",
+     "max_transition is not a number: 'fast'"),
+    (LATE_RISE, "", "input A has no setup_falling rise_constraint to CK, not one"),
+    (LATE_RISE, LATE_RISE + LATE_RISE, "input A has 2 setup_falling rise_constraint to CK, not one"),
+    (LATE_RISE, LATE_RISE.replace('related_pin : "CK"', 'related_pin : "A"'),
+     "input A has no setup_falling rise_constraint to CK"),
+    ('    measured_rise_constraint : "0.09, 0.10, 0.08, 0.11, 0.12, 0.10";\n', "",
+     "has no measured_rise_constraint"),
+    ('"0.09, 0.10, 0.08, 0.11, 0.12, 0.10"', '"0.09, 0.10, 0.08, 0.11, 0.12"', "holds 5 values for a 2 by 3 table"),
+    ('"0.09, 0.10, 0.08, 0.11, 0.12, 0.10"', '"0.09, 0.10, 0.08, 0.11, 0.I2, 0.10"', "holds '0.I2', not a number"),
+    ('values ("0.10, 0.10, 0.10", "0.12, 0.12, 0.12")', 'values ("0.10, 0.10, 0.10", "0.12, 0.12")',
+     "do not fit index_1 by index_2 \\(2 by 3\\)"),
+    ('index_2 ("0.02, 0.1, 0.5")', 'index_2 ("0.02, 0.2, 0.5")', "taken at CK slews 20.0, 100.0, 500.0 ps, "
+     "where another is at 20.0, 200.0, 500.0 ps"),
+    ("    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
+     '    index_1 ("0.01, 0.03");\n    index_2 ("0.02, 0.1, 0.5");',
+     "    variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;\n"
+     '    index_1 ("0.01, 0.03");\n    index_2 ("0.02, 0.1, 0.5");',
+     "must be indexed by the data slew and then the CK slew"),
+    ("max_transition : 0.5;\n      min_pulse_width_low", "max_transition : 0.019;\n      min_pulse_width_low",
+     "no CK slew of the late rise of A lies within the CK slew limit"),
+])
+def test_missing_or_garbled_domino_figure_fails(tmp_path, capsys, old, new, message):
+    lib = garbled(tmp_path, TYP, old, new)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        write(tmp_path, libs=(lib, SLOW))
+    status = datasheet.main(["--lib", str(lib), str(SLOW), "--lef-dir", str(CASES), "--site-lef", str(SITE),
+                             "--limits", str(LIMITS), "--out", str(tmp_path / "out"), "clSMALL"])
+    assert status == 1
+    assert "datasheet: error" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
 
 
 def test_corner_not_in_the_limits_fails(tmp_path):
@@ -361,3 +491,35 @@ def test_delays_agree_with_opensta_at_the_stated_point(library, tmp_path):
         delay, slew = arcs[key]
         assert float(table[title][0]) == pytest.approx(delay, abs=0.051), title
         assert float(table[title][1]) == pytest.approx(slew, abs=0.051), title
+
+
+# ------------------------------------------------------------------ the built Liberty's domino figures
+
+def test_domino_figures_of_the_built_liberty(tmp_path):
+    text = datasheet.write(["clDAND2"], [str(p) for p in BUILT], str(ROOT / "build" / "lef"),
+                           str(ROOT / "build" / "lef" / "clCoreSite.lef"),
+                           str(ROOT / "signoff" / "cladomo.limits.toml"), str(tmp_path / "out"))["clDAND2"]
+    cells = {}
+    for path in BUILT:
+        library = libparse.read(path)
+        cells[library.attr("default_operating_conditions")] = libparse.cell(library, "clDAND2")
+
+    limits = table_headed(text, "Rules of use", "limit")
+    assert limits[0] == ["limit", *cells]
+    for row, name in zip(limits[1:], ("min_pulse_width_low", "max_transition")):
+        expected = [libparse.pin(cell, "CK").number(name) * 1000 for cell in cells.values()]
+        assert [float(value) for value in row[1:]] == pytest.approx(expected, abs=0.051), row
+
+    late = table_headed(text, "Rules of use", "pin", "corner")
+    rows = {(row[0], row[1]): [float(value) for value in row[2:]] for row in late[1:]}
+    assert sorted(rows) == sorted((pin, corner) for pin in ("A", "B") for corner in cells)
+    for (pin, corner), (written, *measured) in rows.items():
+        timing = [timing for timing in libparse.timings(libparse.pin(cells[corner], pin), "CK", "setup_falling")
+                  if timing.subgroups("rise_constraint")][0]
+        table = libparse.measured(timing, "rise_constraint")
+        assert table.index_1[0] <= 0.020 <= table.index_1[1]
+        share = (0.020 - table.index_1[0]) / (table.index_1[1] - table.index_1[0])
+        expected = [1000 * (table.values[0][column] + (table.values[1][column] - table.values[0][column]) * share)
+                    for column in range(len(table.index_2))]
+        assert measured == pytest.approx(expected, abs=0.051), (pin, corner)
+        assert written >= max(measured), (pin, corner)

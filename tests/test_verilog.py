@@ -11,8 +11,11 @@ from pathlib import Path
 import pytest
 
 from cladomo import libparse, verilog
+from cladomo.cells import registry
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "liberty"
+BUILT = ROOT / "build" / "lib" / "cladomo_typ_1p20V_25C.lib"
 OWN = CASES / "own_typ.lib"
 FORMS = CASES / "verilog_forms_typ.lib"
 OWN_CELLS = ["clINV_2", "clDAND2", "clTIE", "clTAP", "clFILL_1"]
@@ -27,6 +30,14 @@ CHECK = re.compile(
     r"^\s*\$setuphold\((?P<reference_edge>posedge|negedge) (?P<reference>\w+), "
     r"(?P<data_edge>posedge|negedge) (?P<data>\w+), (?P<setup>-?\d+), (?P<hold>-?\d+)\);"
     r"\s*// (?P<note>.+)$")
+LATE_RISE = re.compile(
+    r"^\s*\$setup\(posedge (?P<data>\w+), negedge (?P<reference>\w+), (?P<limit>-?\d+)\);"
+    r"\s*// (?P<note>.+)$")
+WIDTH = re.compile(
+    r"^\s*\$width\(negedge (?P<pin>\w+), (?P<limit>-?\d+)\);\s*// min_pulse_width_low of (?P=pin)$")
+NOCHANGE = re.compile(
+    r"^\s*\$nochange\(posedge (?P<reference>\w+), negedge (?P<data>\w+), 0, 0\);"
+    r"\s*// no fall of (?P=data) while (?P=reference) is high$")
 SPECIFY_LINE = re.compile(r"^\s*(\(|\$)")
 
 
@@ -75,8 +86,32 @@ def read_back(library_path, texts):
 
             path = PATH.match(line)
             check = CHECK.match(line)
-            assert path or check, f"{cell_name}: unread specify line {line!r}"
-            if path:
+            late = LATE_RISE.match(line)
+            width = WIDTH.match(line)
+            if NOCHANGE.match(line):
+                continue
+            assert path or check or late or width, f"{cell_name}: unread specify line {line!r}"
+            statement = line.split("//")[0].strip()
+            if late:
+                timings = [timing for timing in
+                           libparse.timings(libparse.pin(cell, late["data"]), late["reference"],
+                                            "setup_falling")
+                           if timing.subgroups("rise_constraint")]
+                assert len(timings) == 1, line
+                table = libparse.table(timings[0], "rise_constraint")
+                first, second = stated_entry(table)
+                point = ", ".join(f"{value} {'ps' if unit == 1e-12 else 'ns'}"
+                                  for value in point_text(table, first, second))
+                assert late["note"] == f"setup_falling rise_constraint at {point}", line
+                found.append((cell_name, statement, "setup_falling rise_constraint", first, second,
+                              table.at(first, second), int(late["limit"])))
+                assert int(late["limit"]) == expected_ps(table.at(first, second), unit), line
+            elif width:
+                pin = libparse.pin(cell, width["pin"])
+                found.append((cell_name, statement, "min_pulse_width_low", 0, 0,
+                              pin.number("min_pulse_width_low"), int(width["limit"])))
+                assert int(width["limit"]) == expected_ps(pin.number("min_pulse_width_low"), unit), line
+            elif path:
                 output = path["output"] or path["edge_output"]
                 kind = {"posedge": "rising_edge", "negedge": "falling_edge",
                         None: "combinational"}[path["edge"]]
@@ -95,7 +130,7 @@ def read_back(library_path, texts):
                     first, second = stated_entry(table)
                     assert re.findall(r"[-\d.e]+(?= )", path["point"] + " ") == \
                         point_text(table, first, second), line
-                    found.append((cell_name, line.split("//")[0].strip(), name, first, second,
+                    found.append((cell_name, statement, name, first, second,
                                   table.at(first, second), value))
                     assert value == expected_ps(table.at(first, second), unit), line
             else:
@@ -117,18 +152,19 @@ def read_back(library_path, texts):
                     point = ", ".join(f"{value} {'ps' if unit == 1e-12 else 'ns'}"
                                       for value in point_text(table, first, second))
                     assert f"{kind} {name} at {point}" in check["note"], line
-                    found.append((cell_name, line.split("//")[0].strip(), f"{kind} {name}",
+                    found.append((cell_name, statement, f"{kind} {name}",
                                   first, second, table.at(first, second), int(check[limit])))
                     assert int(check[limit]) == expected_ps(table.at(first, second), unit), line
     return found
 
 
 def liberty_arcs(library_path, cells):
-    """Count of delay tables and constraint tables that the files must hold."""
+    """Count of delay tables, constraint tables and pulse widths that the files must hold."""
     library = libparse.read(library_path)
     count = 0
     for cell_name in cells:
         for _, pin in libparse.pins(libparse.cell(library, cell_name)):
+            count += pin.attr("min_pulse_width_low") is not None
             for timing in pin.subgroups("timing"):
                 names = ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint")
                 count += sum(len(timing.subgroups(name)) *
@@ -142,7 +178,7 @@ def test_every_delay_is_its_stated_entry(written):
     for cell, statement, table, first, second, liberty, value in found:
         print(f"{cell:8} {statement:45} {table:30} [{first}][{second}] "
               f"{liberty:g} ns -> {value} ps")
-    assert len(found) == liberty_arcs(OWN, OWN_CELLS) == 2 + 6
+    assert len(found) == liberty_arcs(OWN, OWN_CELLS) == 2 + 6 + 3
 
     # Known entries, including the halves: 0.0905 ns and -0.0555 ns.
     values = {(cell, table, statement.split(" = ")[0]): value
@@ -157,11 +193,19 @@ def test_every_delay_is_its_stated_entry(written):
     assert setups == {"$setuphold(posedge CK, negedge A, -49, 0);": -49,
                       "$setuphold(posedge CK, negedge B, -56, 0);": -56}
 
+    # Late rise at the second point of both indices (0.1305 and 0.14149 ns), and
+    # the minimum CK low of 0.2485 ns.
+    late = {statement: value for cell, statement, table, _, _, _, value in found
+            if table == "setup_falling rise_constraint"}
+    assert late == {"$setup(posedge A, negedge CK, 131);": 131,
+                    "$setup(posedge B, negedge CK, 141);": 141}
+    assert values[("clDAND2", "min_pulse_width_low", "$width(negedge CK, 249);")] == 249
+
 
 def test_forms_in_picosecond_units(written):
     texts = written(FORMS, FORM_CELLS)
     found = read_back(FORMS, texts)
-    assert len(found) == liberty_arcs(FORMS, FORM_CELLS) == 4 + 2 + 3
+    assert len(found) == liberty_arcs(FORMS, FORM_CELLS) == 4 + 2 + 3 + 2
 
     # 48.5 ps rounds up and 24.4999 ps down, for both related pins.
     xnor = sorted((table, value) for cell, _, table, _, _, _, value in found if cell == "clXNOR2")
@@ -169,6 +213,94 @@ def test_forms_in_picosecond_units(written):
     assert "$setuphold(posedge CK, posedge D, 31, 6);" in texts["clSAMPLE"]
     assert "$setuphold(posedge CK, negedge D, -42, 0);" in texts["clSAMPLE"]
     assert "(posedge CK => (Q : D & CK)) = (71, 81);" in texts["clSAMPLE"]
+    assert "$setup(posedge D, negedge CK, 120);" in texts["clSAMPLE"]
+    assert "$width(negedge CK, 151);" in texts["clSAMPLE"]
+
+
+# ------------------------------------------------------------------ domino checks
+
+def specify_lines(text):
+    body = text.split("  specify\n")[1].split("  endspecify")[0]
+    return [line.split("//")[0].strip() for line in body.splitlines()]
+
+
+def test_domino_checks_of_each_input(written):
+    lines = specify_lines(written(OWN, ["clDAND2"])["clDAND2"])
+    checks = [line for line in lines if line.startswith("$")]
+    assert checks == [
+        "$setuphold(posedge CK, negedge A, -49, 0);",
+        "$setup(posedge A, negedge CK, 131);",
+        "$nochange(posedge CK, negedge A, 0, 0);",
+        "$setuphold(posedge CK, negedge B, -56, 0);",
+        "$setup(posedge B, negedge CK, 141);",
+        "$nochange(posedge CK, negedge B, 0, 0);",
+        "$width(negedge CK, 249);",
+    ]
+
+
+def test_static_cells_get_no_domino_checks(written):
+    texts = written(OWN, ["clINV_2", "clTIE"])
+    assert "$" not in texts["clINV_2"].split("specify")[1]
+    forms = written(FORMS, ["clXNOR2", "clAOI21"])
+    assert not any("$nochange" in text or "$width" in text for text in forms.values())
+
+
+def test_every_data_input_of_the_built_library(tmp_path):
+    # The built typical Liberty, so this follows the characteriser's own figures.
+    cells = registry.names()
+    verilog.write(BUILT, tmp_path, cells)
+    texts = {name: (tmp_path / f"{name}.v").read_text() for name in cells}
+    found = read_back(BUILT, texts)
+    assert len(found) == liberty_arcs(BUILT, cells)
+    lines = specify_lines(texts["clDAND2"])
+    for data in ("A", "B"):
+        assert f"$nochange(posedge CK, negedge {data}, 0, 0);" in lines
+        assert sum(line.startswith(f"$setup(posedge {data}, negedge CK, ") for line in lines) == 1
+    assert sum(line.startswith("$width(negedge CK, ") for line in lines) == 1
+
+
+def garbled(tmp_path, old, new):
+    text = OWN.read_text()
+    assert text.count(old) == 1, f"{old!r} is not once in {OWN}"
+    path = tmp_path / "garbled_typ.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+LATE_RISE_B = '''      timing () {
+        related_pin : "CK";
+        timing_type : setup_falling;
+        rise_constraint (setup) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.0186, 0.0966, 0.174");
+          values ("0.15, 0.14, 0.13", "0.145, 0.14149, 0.14", "0.17, 0.16, 0.15");
+        }
+      }
+'''
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("      min_pulse_width_low : 0.2485;\n", "",
+     "domino cell clDAND2 has no min_pulse_width_low on CK"),
+    (LATE_RISE_B, "", "domino cell clDAND2 has no setup_falling rise_constraint of B to CK"),
+    (LATE_RISE_B, LATE_RISE_B.replace("rise_constraint", "fall_constraint"),
+     "domino cell clDAND2 has no setup_falling rise_constraint of B to CK"),
+    (LATE_RISE_B, LATE_RISE_B.replace('related_pin : "CK"', 'related_pin : "A"'),
+     "domino cell clDAND2 has no setup_falling rise_constraint of B to CK"),
+    ("min_pulse_width_low : 0.2485;", "min_pulse_width_low : 0.24B5;",
+     "min_pulse_width_low is not a number: '0.24B5'"),
+    ("min_pulse_width_low : 0.2485;", "min_pulse_width_low : ;", "attribute min_pulse_width_low has no value"),
+    ('"0.145, 0.14149, 0.14"', '"0.145, O.14149, 0.14"', "holds 'O.14149', not a number"),
+    ('"0.145, 0.14149, 0.14"', '"0.145, 0.14149"', "do not fit index_1 by index_2 (3 by 3)"),
+    (LATE_RISE_B, LATE_RISE_B + LATE_RISE_B.replace("setup_falling", "hold_falling"),
+     "hold_falling rise_constraint on domino input B has no Verilog form here"),
+])
+def test_domino_figure_missing_or_garbled(tmp_path, capsys, old, new, words):
+    library = garbled(tmp_path, old, new)
+    code = verilog.main(["--lib", str(library), "--out", str(tmp_path / "out"), "clINV_2", "clDAND2"])
+    assert code == 1
+    assert words in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
 
 
 # ------------------------------------------------------------------ module
@@ -215,8 +347,16 @@ def test_banner(written):
 
 TOOL_CASES = [pytest.param(cell, marks=pytest.mark.xfail(
                   strict=True, reason="listed miss (test:icarus_timing_checks): Icarus 13 warns 'Timing "
-                                      "checks are not supported' on every $setuphold with -gspecify"))
+                                      "checks are not supported' on every $setuphold, $setup, $nochange "
+                                      "and $width with -gspecify"))
               if cell == "clDAND2" else cell for cell in OWN_CELLS]
+
+YOSYS_WIDTH = pytest.mark.xfail(
+    strict=True, reason="listed miss (test:yosys_width): Yosys 0.69 read_verilog -specify stops with "
+                        "'ERROR: syntax error, unexpected ')'' on $width(negedge CK, ...), which a domino "
+                        "model carries for its minimum CK low")
+YOSYS_CASES = [pytest.param(cell, marks=YOSYS_WIDTH) if cell in ("clDAND2", "forms") else cell
+               for cell in OWN_CELLS + ["forms"]]
 
 
 @pytest.mark.parametrize("cell", TOOL_CASES)
@@ -229,7 +369,7 @@ def test_icarus_reads_without_warning(tmp_path, cell):
     assert result.stdout + result.stderr == ""
 
 
-@pytest.mark.parametrize("cell", OWN_CELLS + ["forms"])
+@pytest.mark.parametrize("cell", YOSYS_CASES)
 def test_yosys_reads_without_warning(tmp_path, cell):
     assert shutil.which("yosys"), "yosys is not on PATH"
     if cell == "forms":
@@ -242,6 +382,34 @@ def test_yosys_reads_without_warning(tmp_path, cell):
                             capture_output=True, text=True)
     assert result.returncode == 0
     assert result.stdout + result.stderr == ""
+
+
+def test_yosys_keeps_late_rise_and_nochange(tmp_path):
+    # Without its $width line, which Yosys cannot read, the model's other checks
+    # must reach Yosys as timing rules with their limits.
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    verilog.write(OWN, tmp_path, ["clDAND2"])
+    model = tmp_path / "clDAND2.v"
+    text = model.read_text()
+    assert text.count("$width(") == 1
+    model.write_text("\n".join(line for line in text.splitlines() if "$width(" not in line) + "\n")
+    result = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {model}; write_rtlil -selected -"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    rules = [(kind, rtlil_integer(limit)) for kind, limit in re.findall(
+        r'cell \$specrule \S+\n\s+parameter \\TYPE "(\$\w+)"\n\s+parameter signed \\T_LIMIT_MIN (\S+)',
+        result.stdout)]
+    assert sorted(rules) == sorted([("$setuphold", -49), ("$setuphold", -56), ("$setup", 131),
+                                    ("$setup", 141), ("$nochange", 0), ("$nochange", 0)])
+
+
+def rtlil_integer(text):
+    """A decimal or a signed binary constant (32's1...1) of an RTLIL parameter."""
+    match = re.fullmatch(r"(\d+)'s([01]+)", text)
+    if not match:
+        return int(text)
+    value = int(match.group(2), 2)
+    return value - (1 << int(match.group(1))) if match.group(2)[0] == "1" else value
 
 
 def test_icarus_edge_paths_delay_the_domino_output(tmp_path):
@@ -278,7 +446,8 @@ def test_icarus_edge_paths_delay_the_domino_output(tmp_path):
     (CASES / "garbled/unclosed_group.lib", "clINV_2",       "is not closed"),
     (CASES / "none_typ.lib",               "clINV_2",       "no such file"),
     (CASES / "verilog_refused_typ.lib",    "clRECOVERY",    "recovery_rising on input R"),
-    (CASES / "verilog_refused_typ.lib",    "clPULSE",       "min_pulse_width_low on CK"),
+    (CASES / "verilog_refused_typ.lib",    "clPULSE",       "min_pulse_width_high on CK"),
+    (CASES / "verilog_refused_typ.lib",    "clTWO_CLOCKS",  "name the clock pins CK, CKB"),
     (CASES / "verilog_refused_typ.lib",    "clUNKNOWN_PIN", "names Z, which is not an input"),
     (CASES / "verilog_refused_typ.lib",    "clUNBALANCED",  "unbalanced parentheses"),
     (CASES / "verilog_refused_typ.lib",    "clNO_FUNCTION", "output Y has no function"),

@@ -19,6 +19,7 @@ library (small_slow) {
   }
   default_operating_conditions : slow;
   define (measured_fall_constraint, timing, string);
+  define (measured_rise_constraint, timing, string);
   lu_table_template (delay_2x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -30,6 +31,12 @@ library (small_slow) {
     variable_2 : related_pin_transition;
     index_1 ("0.01, 0.03");
     index_2 ("0.01, 0.05");
+  }
+  lu_table_template (late_2x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.01, 0.03");
+    index_2 ("0.02, 0.1, 0.5");
   }
   power_lut_template (energy_2x2) {
     variable_1 : input_transition_time;
@@ -68,6 +75,14 @@ library (small_slow) {
           values ("0.02, 1.8", "0.06, 1.8");
         }
       }
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_falling;
+        measured_rise_constraint : "0.18, 0.2, 0.16, 0.22, 0.24, 0.2";
+        rise_constraint (late_2x3) {
+          values ("0.2, 0.2, 0.2", "0.24, 0.24, 0.24");
+        }
+      }
       internal_power () {
         when : "!CK";
         rise_power (energy_2) {
@@ -83,6 +98,7 @@ library (small_slow) {
       clock : true;
       capacitance : 0.003;
       max_transition : 0.5;
+      min_pulse_width_low : 0.4;
     }
     pin (Y) {
       direction : output;

@@ -1,6 +1,7 @@
 /* small_typ.lib    one small domino cell with round values at the stated point
    Every table is 2 by 2 around the datasheet's stated point (20 ps, 10 fF),
-   so each figure at that point is the mean of the four entries. */
+   so each figure at that point is the mean of the four entries. The late rise
+   is 2 by 3, one column for each CK slew, and each figure is a column's mean. */
 
 library (small_typ) {
   delay_model : table_lookup;
@@ -19,6 +20,7 @@ library (small_typ) {
   }
   default_operating_conditions : typ;
   define (measured_fall_constraint, timing, string);
+  define (measured_rise_constraint, timing, string);
   lu_table_template (delay_2x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -30,6 +32,12 @@ library (small_typ) {
     variable_2 : related_pin_transition;
     index_1 ("0.01, 0.03");
     index_2 ("0.01, 0.05");
+  }
+  lu_table_template (late_2x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.01, 0.03");
+    index_2 ("0.02, 0.1, 0.5");
   }
   power_lut_template (energy_2x2) {
     variable_1 : input_transition_time;
@@ -68,6 +76,14 @@ library (small_typ) {
           values ("0.010, 0.900", "0.030, 0.900");
         }
       }
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_falling;
+        measured_rise_constraint : "0.09, 0.10, 0.08, 0.11, 0.12, 0.10";
+        rise_constraint (late_2x3) {
+          values ("0.10, 0.10, 0.10", "0.12, 0.12, 0.12");
+        }
+      }
       internal_power () {
         when : "!CK";
         rise_power (energy_2) {
@@ -83,6 +99,7 @@ library (small_typ) {
       clock : true;
       capacitance : 0.003;
       max_transition : 0.5;
+      min_pulse_width_low : 0.2;
     }
     pin (Y) {
       direction : output;

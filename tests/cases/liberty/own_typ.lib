@@ -56,7 +56,9 @@ library (cladomo_typ_1p20V_25C) {
     }
   }
 
-  /* domino AND2: evaluate, precharge, late inputs and setup */
+  /* domino AND2: evaluate, precharge, late inputs, setup, late rise and
+     minimum CK low; the late rise rows are not flat, so that the entry read
+     is known */
   cell (clDAND2) {
     area : 8.064;
     cell_leakage_power : 90;
@@ -72,6 +74,15 @@ library (cladomo_typ_1p20V_25C) {
           values ("-0.052", "-0.0487", "-0.041");
         }
       }
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_falling;
+        rise_constraint (setup) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.0186, 0.0966, 0.174");
+          values ("0.12, 0.125, 0.13", "0.135, 0.1305, 0.14", "0.15, 0.155, 0.16");
+        }
+      }
     }
     pin (B) {
       direction : input;
@@ -85,8 +96,23 @@ library (cladomo_typ_1p20V_25C) {
           values ("-0.06", "-0.0555", "-0.05");
         }
       }
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_falling;
+        rise_constraint (setup) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.0186, 0.0966, 0.174");
+          values ("0.15, 0.14, 0.13", "0.145, 0.14149, 0.14", "0.17, 0.16, 0.15");
+        }
+      }
     }
-    pin (CK) { direction : input; clock : true; capacitance : 0.003; }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.003;
+      max_transition : 0.174;
+      min_pulse_width_low : 0.2485;
+    }
     pin (Y) {
       direction : output;
       function : "(CK & A & B)";

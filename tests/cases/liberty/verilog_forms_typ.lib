@@ -13,6 +13,10 @@ library (forms_typ_1p20V_25C) {
   lu_table_template (constraint_1d) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_2d) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
 
   /* postfix inversion, and one timing group for two related pins */
   cell (clXNOR2) {
@@ -45,7 +49,8 @@ library (forms_typ_1p20V_25C) {
     pin (Y) { direction : output; function : "!(A1 A2 + B)"; }
   }
 
-  /* an edge arc with both tables, setup and hold on both data edges */
+  /* an edge arc with both tables, setup and hold on both data edges; Q names
+     the clock, so it is a domino cell with a late rise and minimum CK low */
   cell (clSAMPLE) {
     pin (D) {
       direction : input;
@@ -60,8 +65,17 @@ library (forms_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_1d) { index_1 ("20, 100, 200"); values ("5, 6, 7"); }
       }
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_2d) {
+          index_1 ("20, 100, 200");
+          index_2 ("20, 100");
+          values ("110, 111", "121, 120.4999", "130, 131");
+        }
+      }
     }
-    pin (CK) { direction : input; clock : true; }
+    pin (CK) { direction : input; clock : true; min_pulse_width_low : 150.5; }
     pin (Q) {
       direction : output;
       function : "D*CK";

@@ -23,10 +23,17 @@ library (refused_typ_1p20V_25C) {
     pin (Q) { direction : output; function : "R"; }
   }
 
-  /* a pulse width, which Yosys cannot read as $width */
+  /* a high pulse width, which the writer has no form for */
   cell (clPULSE) {
-    pin (CK) { direction : input; clock : true; min_pulse_width_low : 0.1; }
+    pin (CK) { direction : input; clock : true; min_pulse_width_high : 0.1; min_pulse_width_low : 0.1; }
     pin (Y) { direction : output; function : "CK"; }
+  }
+
+  /* an output that names two clock pins */
+  cell (clTWO_CLOCKS) {
+    pin (CK) { direction : input; clock : true; min_pulse_width_low : 0.1; }
+    pin (CKB) { direction : input; clock : true; min_pulse_width_low : 0.1; }
+    pin (Y) { direction : output; function : "CK & CKB"; }
   }
 
   /* a function that names no pin of the cell */

@@ -27,7 +27,7 @@ A block designer needs the views below. The committed copies are those of the la
 | GDS | none | `build/gds/CELL.gds` |
 | results of the last sign-off run | `doc/results.md` | `build/doc/results.md` (`make results`) |
 
-Each datasheet gives the cell's function, pins and input capacitance, size, delay, slew and switching energy at an input slew of 20 ps and a load of 10 fF at both corners, its leakage states, and for a domino cell the rules of use, the setup times and the longest evaluate phase. It is written by `python3 -m cladomo.datasheet` (`make datasheets`) from the Liberty, the LEF and the locked limits only, so it exists before sign-off. The measured figures of sign-off go to the results page, which `python3 -m cladomo.results` (`make results`) writes after `make signoff` from signoff's report and spec tables, naming the commit checked out when it runs and the date of the report. The layout pictures are drawn by KLayout from the GDS (`python3 -m cladomo.picture`) and are not committed, so a datasheet's picture shows once `make datasheets` has run.
+Each datasheet gives the cell's function, pins and input capacitance, size, delay, slew and switching energy at an input slew of 20 ps and a load of 10 fF at both corners, its leakage states, and for a domino cell the rules of use, the longest evaluate phase, the minimum CK low, the CK slew limit, the late rise of each data input and the setup times. It is written by `python3 -m cladomo.datasheet` (`make datasheets`) from the Liberty, the LEF and the locked limits only, so it exists before sign-off. The measured figures of sign-off go to the results page, which `python3 -m cladomo.results` (`make results`) writes after `make signoff` from signoff's report and spec tables, naming the commit checked out when it runs and the date of the report. The layout pictures are drawn by KLayout from the GDS (`python3 -m cladomo.picture`) and are not committed, so a datasheet's picture shows once `make datasheets` has run.
 
 To draw with the PCells in the KLayout GUI, start KLayout with the macro that registers the library `Cladomo` (section 6):
 
@@ -195,7 +195,15 @@ Leakage is the power drawn from every source at a DC operating point, the supply
 
 Every output carries `max_capacitance`, the largest load of its own table. clTIE has no arc, so its outputs take the largest load of any grid (0.216 pF). The library sets `default_max_transition` to 0.6408 ns and `default_max_capacitance` to 0.108 pF, the tightest of the cells' own limits, so that a pin without its own limit is held to what every table covers.
 
-The Verilog writer `python3 -m cladomo.verilog` (`make verilog`) writes `build/verilog/CELL.v` with a continuous assignment of the Liberty function and a specify block. Each delay and setup limit is the typical Liberty's value at the second point of each index, rounded to whole picoseconds, and each line names its table and entry. The Liberty's setup limits are 0, so the `$setuphold` checks have an empty window and never fire. iverilog 13 warns that it does not support timing checks.
+The Verilog writer `python3 -m cladomo.verilog` (`make verilog`) writes `build/verilog/CELL.v` with a continuous assignment of the Liberty function and a specify block. Each delay and limit from a table is the typical Liberty's value at the second point of each index, rounded to whole picoseconds, and each line names its table and entry. The Liberty's setup limits of the falling inputs are 0, so those `$setuphold` checks have an empty window and never fire. A domino cell (one whose output function names its clock pin) also gets the checks below, and the writer refuses a domino cell whose Liberty lacks one of their figures.
+
+| check | Verilog form | figure |
+|---|---|---|
+| late rise | `$setup(posedge A, negedge CK, t)` | `setup_falling` `rise_constraint` of the input, at the second point of each index |
+| no falling input while CK is high | `$nochange(posedge CK, negedge A, 0, 0)` | none, written for every data input |
+| minimum CK low | `$width(negedge CK, t)` | `min_pulse_width_low` on CK |
+
+iverilog 13 warns that it does not support timing checks on every one of these forms, and runs none of them. Yosys 0.69 (`read_verilog -specify`) reads `$setup` and `$nochange` as `$specrule` cells, but stops with a syntax error on `$width`, so a domino model does not read in Yosys with `-specify`. Without `-specify` Yosys skips the specify block. signoff/pending lists both misses.
 
 The committed copies in `lib/` and `verilog/` are refreshed by `make update-lib` and `make update-verilog`, and signoff's rebuilt check holds them equal to the built ones. signoff's liberty, logic and arcs checks judge the committed Liberty and Verilog.
 
