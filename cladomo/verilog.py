@@ -436,7 +436,14 @@ def model(library, name, source):
         for line, note in delays:
             text.append(f"    {line:<{width}}  {note}")
         for line, note in timing_checks:
-            text.append(f"    {line:<{width}}  {note}")
+            # Yosys stops on a $width rule (it parses no form of it), so the line
+            # is kept from Yosys; every other reader sees it.
+            if line.startswith("$width("):
+                text.append("`ifndef YOSYS")
+                text.append(f"    {line:<{width}}  {note}")
+                text.append("`endif")
+            else:
+                text.append(f"    {line:<{width}}  {note}")
         text.append("  endspecify")
 
     text.append("endmodule")

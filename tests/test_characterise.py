@@ -416,7 +416,7 @@ def test_no_setup_in_the_liberty_is_negative(path):
     for cell in library.subgroups("cell"):
         for _, pin in libparse.pins(cell):
             for timing in libparse.timings(pin):
-                if not libparse.timing_type(timing).startswith("setup_"):
+                if libparse.timing_type(timing) != "setup_rising":
                     continue
                 for kind in ("rise_constraint", "fall_constraint"):
                     if not timing.subgroups(kind):

@@ -22,7 +22,7 @@ from cladomo.characterise.settings import load
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 CELLS = ("clINV_2", "clDAND2")
-BUILDERS = ("switching", "late_input", "quiet", "setup_trial")
+BUILDERS = ("switching", "late_input", "quiet", "setup_trial", "late_rise_trial", "min_low_trial")
 
 # Set by the planted-fault runs, which load the package of a patched copy.
 UNDER_TEST = "CLADOMO_UNDER_TEST"
@@ -137,8 +137,8 @@ def deck_faults(text, first_edge, switching):
                 faults.append(f"{where} starts at {corners[0][0]:g} s, not 0 s")
             if corners[0][1] not in rails:
                 faults.append(f"{where} starts at {corners[0][1]:g} V, not at a rail")
-            for (_, held), (time, level) in zip(corners, corners[1:]):
-                if level not in rails and level != held:
+            for index, ((_, held), (time, level)) in enumerate(zip(corners, corners[1:]), start=1):
+                if level not in rails and level != held and not runt_turn(corners, index):
                     faults.append(f"{where} holds {level:g} V at {time:g} s, not a rail")
 
             # Compared at the writer's precision, with no other tolerance.
@@ -146,6 +146,16 @@ def deck_faults(text, first_edge, switching):
                 faults.append(f"{where} has its first edge at {corners[1][0]:g} s, "
                               f"not {first_edge:g} s as the settings give")
     return faults
+
+
+def runt_turn(corners, index):
+    """A level off the rails is a runt pulse's turn when the drive falls into it
+    and rises out of it at once, with no hold."""
+    if index + 2 >= len(corners) or index < 1:
+        return False
+    time, level = corners[index]
+    return (corners[index + 1] == (time, level) and corners[index - 1][1] > level
+            and corners[index + 2][1] > level and corners[index + 2][0] > time)
 
 
 def settings_first_edge(root=ROOT):
@@ -176,6 +186,19 @@ def fake_figures(job, clock):
                 lead = clock_drive.edges[point][0] + clock_drive.ramps[point] / 2 \
                     - pin.edges[point][0] - pin.ramps[point] / 2
                 figures[name] = job.vdd if lead >= 0 else 0.0
+            elif measure.kind == "at":
+                # Precharged once the low phase keeps a flat bottom.
+                clock_drive = drives[clock]
+                edges = clock_drive.edges[point]
+                figures[name] = job.vdd if edges[2] - edges[1] >= 2 * clock_drive.ramp(point, 1) else 0.0
+            elif job.title.split(", trial")[0].endswith(tuple(f"late rise of {pin}" for pin in drives)):
+                # The pin rises in time when it leads the CK fall.
+                pin = drives[measure.start.split("_")[0].upper()]
+                clock_drive = drives[clock]
+                lead = clock_drive.edges[point][1] + clock_drive.ramp(point, 1) / 2 \
+                    - pin.edges[point][0] - pin.ramp(point, 0) / 2
+                high = measure.name == "out"
+                figures[name] = job.vdd if (lead >= 0) == high else 0.0
             else:
                 figures[name] = 0.0
     return figures
@@ -259,6 +282,31 @@ def test_drives_at_the_rails_pass():
 def test_drive_just_off_a_rail_fails(levels, words):
     faults = deck_faults(hand_job(levels=levels), FIRST, True)
     assert len(faults) == 1 and "input a at point 0" in faults[0] and words in faults[0], faults
+
+
+def runt_job(levels, edges, ramps):
+    """A deck of one point whose CK makes the given edges, A and B held low."""
+    drives = [deck.Drive("CK", [levels], [edges], [ramps]),
+              deck.Drive("A", [(0.0, 0.0)], [(FIRST,)], [5e-11]),
+              deck.Drive("B", [(0.0, 0.0)], [(FIRST,)], [5e-11])]
+    job = deck.Job("clTEST CK low", "clTEST", ["A", "B", "CK", "Y", "VDD", "VSS"], VDD, drives,
+                   {"Y": [1e-15]}, [4e-9], [1e-12], {}, [deck.Measure("q1", "integ", "i(vvdd)", "ck_e1", "tstop")])
+    return deck.text(job)
+
+
+def test_runt_turn_off_the_rails_passes():
+    levels, edges, ramps = arcs.low_pulse(VDD, FIRST, 1e-9, 1.05e-9, 0.29e-9)
+    assert 0 < levels[2] < VDD
+    assert deck_faults(runt_job(levels, edges, ramps), FIRST, False) == []
+
+
+@pytest.mark.parametrize("levels, edges, ramps, words", [
+    ((0.0, VDD, 0.3, VDD), (FIRST, 1e-9, 1.4e-9), (1e-10, 1e-10, 1e-10), "holds 0.3 V at"),
+    ((0.0, 0.6, VDD, 0.0), (FIRST, 1e-9, 1.4e-9), (1e-10, 1e-10, 1e-10), "holds 0.6 V at"),
+])
+def test_level_off_the_rails_that_is_no_runt_turn_fails(levels, edges, ramps, words):
+    faults = deck_faults(runt_job(levels, edges, ramps), FIRST, False)
+    assert len(faults) == 1 and words in faults[0], faults
 
 
 @pytest.mark.parametrize("shift", [1e-12, -1e-12])

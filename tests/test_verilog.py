@@ -351,12 +351,7 @@ TOOL_CASES = [pytest.param(cell, marks=pytest.mark.xfail(
                                       "and $width with -gspecify"))
               if cell == "clDAND2" else cell for cell in OWN_CELLS]
 
-YOSYS_WIDTH = pytest.mark.xfail(
-    strict=True, reason="listed miss (test:yosys_width): Yosys 0.69 read_verilog -specify stops with "
-                        "'ERROR: syntax error, unexpected ')'' on $width(negedge CK, ...), which a domino "
-                        "model carries for its minimum CK low")
-YOSYS_CASES = [pytest.param(cell, marks=YOSYS_WIDTH) if cell in ("clDAND2", "forms") else cell
-               for cell in OWN_CELLS + ["forms"]]
+YOSYS_CASES = OWN_CELLS + ["forms"]
 
 
 @pytest.mark.parametrize("cell", TOOL_CASES)
@@ -475,3 +470,11 @@ def test_single_table_arc_of_a_static_cell(tmp_path):
     verilog.write(CASES / "own_missing_typ.lib", tmp_path, ["clINV_2"])
     text = (tmp_path / "clINV_2.v").read_text()
     assert "(A => Y) = 90;" in text
+
+
+def test_width_is_kept_from_yosys_alone(tmp_path):
+    verilog.write(OWN, tmp_path, ["clDAND2"])
+    lines = (tmp_path / "clDAND2.v").read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if "$width(" in line)
+    assert lines[index - 1] == "`ifndef YOSYS" and lines[index + 1] == "`endif"
+    assert sum("`ifndef" in line for line in lines) == 1

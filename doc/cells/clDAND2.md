@@ -39,8 +39,8 @@ The input capacitance is given as the range over the states of the other inputs,
 
 | pin | corner | rise (fF) | fall (fF) | max slew (ps) |
 |---|---|---|---|---|
-| CK | typ_1p20V_25C | 2.38 to 3.10 | 2.32 to 3.05 | 640.8 |
-| CK | slow_1p08V_125C | 2.27 to 2.98 | 2.21 to 2.91 | 640.8 |
+| CK | typ_1p20V_25C | 2.38 to 3.10 | 2.32 to 3.05 | 174.0 |
+| CK | slow_1p08V_125C | 2.27 to 2.98 | 2.21 to 2.91 | 174.0 |
 | A | typ_1p20V_25C | 0.73 to 1.55 | 0.80 to 0.87 | 640.8 |
 | A | slow_1p08V_125C | 0.73 to 1.50 | 0.79 to 0.86 | 640.8 |
 | B | typ_1p20V_25C | 0.83 to 1.73 | 0.84 to 0.86 | 640.8 |
@@ -114,7 +114,23 @@ The cell has no keeper, so the rules below must be kept by every block that uses
 
 The longest evaluate phase is 50 ns, because a dynamic node that stays high is held only by its capacitance. The clock may stop low, or high only in standby with every input at 1. A node left charged while CK stays high leaks towards the output threshold and the output stage then draws current. Outputs are valid from the first evaluate phase after a full precharge phase.
 
-An input must not fall while CK is high. No Liberty form makes OpenSTA check this, so the block designer must hold it.
+An input must not fall while CK is high. No Liberty form makes OpenSTA check this, so the block designer must hold it. The Verilog model states the rule as a `$nochange` check on each data input, for simulators that run timing checks.
+
+The clock must keep the limits below at every CK pin, in ps. The minimum CK low is taken at the CK slew limit, because a slower CK fall lengthens the precharge. OpenSTA checks both from the Liberty.
+
+| limit | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| minimum CK low | 260.0 | 315.0 |
+| CK slew limit | 174.0 | 174.0 |
+
+A data input must rise at least its late rise before the CK fall (50% to 50%), so that the output still rises in that evaluate phase. A slower CK fall can move the late rise either way, so the Liberty gives the greatest measured figure over the CK slews up to the slew limit. The table below gives it with the measured figures at each of those CK slews, at a data slew of 20 ps, in ps.
+
+| pin | corner | Liberty | measured, CK slew 18.6 ps | measured, CK slew 96.6 ps | measured, CK slew 174.0 ps |
+|---|---|---|---|---|---|
+| A | typ_1p20V_25C | 106.6 | 75.5 | 88.0 | 106.6 |
+| A | slow_1p08V_125C | 144.3 | 119.3 | 125.5 | 144.3 |
+| B | typ_1p20V_25C | 119.1 | 81.8 | 94.2 | 119.1 |
+| B | slow_1p08V_125C | 156.8 | 131.8 | 138.0 | 156.8 |
 
 The constraints below are read from the Liberty at a data slew of 20 ps and the sharpest CK slew of the tables, in ps. A setup time found negative by simulation is given as 0 in the Liberty, so that OpenSTA holds every falling input to the CK rise. A negative measured figure is the time by which an input could in fact fall after the CK rise, a margin that STA does not use.
 
