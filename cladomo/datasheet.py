@@ -704,8 +704,9 @@ class Sheet:
                  "A node left charged while CK stays high leaks towards the output threshold and the output stage",
                  "then draws current. Outputs are valid from the first evaluate phase after a full precharge phase.")
         self.say("An input must not fall while CK is high. No Liberty form makes OpenSTA check this, so the",
-                 "block designer must hold it. The Verilog model states the rule as a `$nochange` check on each",
-                 "data input, for simulators that run timing checks.")
+                 "block designer must hold it. The discipline check (`python3 -m cladomo.discipline`) refuses a",
+                 "block netlist whose domino inputs may fall while CK is high, and the Verilog model states the",
+                 "rule as a `$nochange` check on each data input, for simulators that run timing checks.")
         self.clock_rules()
         entries = self.constraints()
         if not entries:

@@ -579,7 +579,7 @@ fix column are those of "Cladomo architecture".
        ``$nochange`` in the Verilog model (sections 5.3, 7.5).
      - The planted netlists of the discipline check, and the slack that
        OpenSTA reports for the same netlist recorded beside the check's
-       refusal, with the domino constraints issue. Not built yet.
+       refusal (section 8).
    * - D1
      - Extraction with ``parasitics = "rc"`` fails on every tapless cell with
        transistors, because Magic keeps the NWell and the substrate as nets
@@ -600,9 +600,8 @@ fix column are those of "Cladomo architecture".
      - ``SKIP_PIN_SWAP = 1``, the steps that need a buffer turned off until
        clBUF_4 exists, and a discipline check that refuses a CK pin that
        does not trace to the clock root (sections 6.4, 7.5).
-     - The and8 flow run, with the release 1 block issue, and a planted
-       netlist with swapped pins that the discipline check must refuse,
-       with the domino constraints issue. Not built yet.
+     - The and8 flow run (section 6), and a planted netlist with swapped
+       pins that the discipline check refuses (section 8).
    * - D3
      - The flow buffers the ports by default, so every port-fed domino input
        of the final netlist is driven by clBUF_4, which the first wording of
@@ -612,8 +611,8 @@ fix column are those of "Cladomo architecture".
      - The check reads the SDC, looks through non-inverting buffers on data
        and clock nets, and runs on the final netlist (section 7.5).
      - The discipline check on the and8 final netlist and a planted port
-       with a rising-edge input delay, with the domino constraints issue.
-       The cla4 final netlist follows in release 2. Not built yet.
+       with a rising-edge input delay (section 8). The cla4 final netlist
+       follows in release 2.
    * - D4
      - ``tapcell -distance 19.2`` places no tap in rows shorter than
        19.2 um and none in alternate inner rows of 26 um, and reports this
@@ -631,14 +630,13 @@ fix column are those of "Cladomo architecture".
        bench started from a full precharge, which left up to 5% of VDD of
        its margin unproven.
      - medium
-     - The minimum CK low also needs Y below 10% of VDD at the largest load.
-       The constraint bench proves setup, late rise and minimum CK low, and
+     - The minimum CK low first also needed Y below 10% of VDD at the
+       largest load, which D15 replaced (section 8). The constraint bench proves setup, late rise and minimum CK low, and
        the hold bench starts after exactly the minimum CK low (sections 5.3,
        7.3, 7.5).
      - The constraint bench at both corners, each figure failing one stated
-       step past its value, with the domino constraints issue. The hold
-       bench and its start come with the release 2 proof benches. Not built
-       yet.
+       step past its value (section 8). The hold bench and its start come
+       with the release 2 proof benches.
 
 4.1 Step of the setup bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -893,8 +891,8 @@ on the checkout of this change, and the timing report is committed as
      - ``SKIP_PIN_SWAP = 1``. ``platform.tcl`` replaces the repair helpers
        and ``clock_tree_synthesis`` with a message, and the flow's port
        buffering, floorplan repair and timing-driven placement are off.
-     - The and8 flow run. The discipline check that refuses a swapped CK pin
-       comes with the domino constraints issue.
+     - The and8 flow run. The discipline check refuses a swapped CK pin
+       (section 8).
    * - D4
      - clTAP is the tap and the endcap at a tapcell distance of 16 sites, and
        the tapcell step stops the flow when a row does not start and end with
@@ -915,8 +913,8 @@ on the checkout of this change, and the timing report is committed as
        fall of every level's data pin is checked against the next CK rise
        by setup_rising, now that the Liberty's setup is 0 or more, so the
        level-to-level paths are no longer unconstrained. The rise of a
-       data pin has no check until setup_falling is in the Liberty (the
-       domino constraints issue).
+       data pin is checked against the CK fall by setup_falling (section
+       8).
    * - D9
      - The and8 SDC sets a propagated clock and a 20 ps slew on the CK port.
      - The timing report, section 2. The cla4 SDC follows in release 2.
@@ -954,9 +952,10 @@ OpenSTA run on the same routed block, so the SDC states 1.5 ns.
 
 "Cladomo architecture", section 6.4, says that OpenSTA reports the
 level-to-level evaluate paths as unconstrained. That was measured with a
-negative setup in the Liberty. With the setup raised to 0, only the rise of
-a data pin is unchecked, and the one unconstrained endpoint of and8 is
-u_l1_3/B, which clTIE holds at 1.
+negative setup in the Liberty. With the setup raised to 0 and the late rise
+in the Liberty (section 8), every data pin is checked on both edges, and
+the one unconstrained endpoint of and8 is u_l1_3/B, which clTIE holds at
+1.
 
 7. Changes with the datasheets
 ------------------------------

@@ -158,6 +158,8 @@ The grids are subsets of the kit's own indices, so that the project's cells can 
 | clDAND2, CK to Y (evaluate and precharge) | 5 by 5 | as clINV_2 | 0.001, 0.0234, 0.039, 0.0648, 0.108 |
 | clDAND2, A or B to Y (late input) | 3 by 3 | 0.0186, 0.174, 0.6408 | 0.001, 0.039, 0.108 |
 | clDAND2, setup of A or B to CK rise | 3 by 1 | data 0.0186, 0.174, 0.6408, CK 0.0186 | none |
+| clDAND2, late rise of A or B to CK fall | 3 by 3 | data 0.0186, 0.174, 0.6408, CK 0.0186, 0.0966, 0.174 | 0.001 |
+| clDAND2, minimum CK low | one point | CK 0.174 | 0.001 |
 
 The domino arcs of clDAND2 take the forms below. The side inputs of each arc are held in their slowest state, which is chosen at the middle point of the grid when a cell has more than one candidate (clDAND2 has one).
 
@@ -167,6 +169,9 @@ The domino arcs of clDAND2 take the forms below. The side inputs of each arc are
 | precharge | `falling_edge` on CK, `cell_fall` and `fall_transition` | CK fall to Y fall |
 | late input | `positive_unate` from A or B, `cell_rise` and `rise_transition` | input rise to Y rise while CK is high, the other input high |
 | input setup | `setup_rising` on A or B, `fall_constraint` | latest fall before CK rise (50% to 50%) that keeps the dynamic node above the output stage threshold plus 5% of VDD for the rest of a 50 ns evaluate phase |
+| late rise | `setup_falling` on A or B, `rise_constraint` | latest rise before CK fall (50% to 50%) that still brings Y to 90% of VDD and the dynamic node below the output stage threshold, the other input high |
+| minimum CK low | `min_pulse_width_low` on CK | shortest CK low (50% to 50%, both CK edges at 0.174 ns) after which the dynamic node is within 5% of VDD where the next CK rise starts, in the data state that charges it slowest |
+| CK slew limit | `max_transition` on CK | 0.174 ns, a point of the CK slew index |
 
 Y's function is `(CK & A & B)`, and CK is a clock pin. The setup time is found by 6 bisection steps in a bracket of 400 ps, so it is known to 6.25 ps, and the safe end of the final bracket is kept. The middle slew is searched first, and each neighbour starts from a bracket centred on the value next to it. The search runs at the sharpest CK slew of the clock grid (18.6 ps), because a slower CK edge turns the foot on later and lets the input fall later, so the figure is safe for every slower clock. The settings loader refuses any other CK slew for the setup grid.
 
@@ -177,7 +182,15 @@ The measured setup times are negative, because the foot and the stack must first
 | A | 0.0186, 0.174, 0.6408 | -50.0, -93.75, -125.0 | -75.0, -131.25, -200.0 |
 | B | 0.0186, 0.174, 0.6408 | -43.75, -87.5, -125.0 | -62.5, -118.75, -200.0 |
 
-The setup bench (`make setup-bench`) runs a deck of its own on clDAND2 at the middle data slew and the sharpest CK slew of each input and corner. It reads the measured value, and shows that the node holds when the input falls at it and is disturbed when the input falls 10 ps later. Its deck puts a time point every 2 ps over the edges, because a plain 5 ps step limit read the node 3.1 mV low on the sharp CK edge.
+The CK slew moves the three CK constraints in different directions, so each is taken where it is longest within the CK slews that a block may present. CK's `max_transition` is the library's CK slew limit of 0.174 ns, which the block SDCs also cap (section 8). A slower CK fall turns the precharge pMOS on more slowly, so the minimum CK low is taken with both CK edges at the limit. The slower fall also keeps the foot on longer, so the late rise is searched at every CK slew of the clock grid up to the limit (18.6, 96.6 and 174 ps) and each row of the written `rise_constraint` holds the greatest of its row, because OpenSTA reads a CK slew index flat. The measured table is kept as `measured_rise_constraint`. Both are found by 7 bisection steps in an 800 ps (late rise) or 640 ps (CK low) bracket, every point of a table in one deck a step, so they are known to 6.25 ps and 5 ps. The late rise is taken at the smallest load of the clock grid, because Y's own rise at its real load is timed by OpenSTA through the late-input arc. The minimum CK low reads the node where the next CK rise starts, because the rising edge couples the node above VDD by its 50% point. It is shorter than one ramp of the 0.174 ns edge at typ_1p20V_25C, so the CK of that search is a runt pulse that turns on its falling ramp with the 50% to 50% time kept. The figures of the committed Liberty are listed below.
+
+| figure | data slew (ns) | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) |
+|---|---|---|---|
+| late rise of A, written | 0.0186, 0.174, 0.6408 | 106.25, 150.0, 206.25 | 143.75, 200.0, 300.0 |
+| late rise of B, written | 0.0186, 0.174, 0.6408 | 118.75, 162.5, 225.0 | 156.25, 218.75, 325.0 |
+| minimum CK low | none | 260 | 315 |
+
+The constraint bench `benches/constraint/constraint_bench.py` proves the three constraints on clDAND2 at one grid point of each input and corner, with decks of its own (`dand2_setup.sp` of the setup bench, `dand2_late_rise.sp` and `dand2_min_low.sp`). signoff runs it as the bench `constraint` on the committed Liberty and its own extracted netlist, and the project's spec row `constraint_cases` requires every case to be as expected (`make constraint-bench CORNER=slow_1p08V_125C` runs one corner). At the middle data slew it shows that clDAND2 works at each Liberty figure and fails 10 ps past it, each at the CK slew where the Liberty takes it. The setup is run at the sharpest CK slew, the late rise at every CK slew of its table (printed beside the written one, which must be the greatest) and one step short at the CK slew where it binds, and the minimum CK low in every data state at the slew limit, one step short failing in at least one. It also shows that the minimum CK low taken at the sharpest CK slew (85 ps at typ_1p20V_25C, 120 ps at slow_1p08V_125C) fails at the limit. The setup bench alone (`make setup-bench`) still runs the setup cases on the built Liberty. Its deck puts a time point every 2 ps over the edges, because a plain 5 ps step limit read the node 3.1 mV low on the sharp CK edge.
 
 Energy is taken from the VDD supply's charge over each edge's window, less the leakage of the settled state before the first edge and, for a rising output, less the load's C VDD^2. The quiet toggles of a domino cell (an input that moves while its output holds) start from a settled cycle, not from a DC operating point. One CK cycle runs first with the pin low, so that every stack node holds the charge that an evaluate phase leaves in it, and CK's own toggle is measured on its second cycle. The stack node under a rising input then charges from VDD through subthreshold current for nanoseconds, so the figure depends on the window, which is the characteriser's settle time (1 ns plus 25 ps a fF of load). A second deck (tests/cases/characterise/dand2_quiet_b.sp) agrees with the Liberty's B figure within 1% at both corners. These figures lie outside the factor of signoff's arcs check from its own figures, and signoff/pending lists the miss with both sets of numbers.
 
@@ -203,7 +216,7 @@ The Verilog writer `python3 -m cladomo.verilog` (`make verilog`) writes `build/v
 | no falling input while CK is high | `$nochange(posedge CK, negedge A, 0, 0)` | none, written for every data input |
 | minimum CK low | `$width(negedge CK, t)` | `min_pulse_width_low` on CK |
 
-iverilog 13 warns that it does not support timing checks on every one of these forms, and runs none of them. Yosys 0.69 (`read_verilog -specify`) reads `$setup` and `$nochange` as `$specrule` cells, but stops with a syntax error on `$width`, so a domino model does not read in Yosys with `-specify`. Without `-specify` Yosys skips the specify block. signoff/pending lists both misses.
+iverilog 13 warns that it does not support timing checks on every one of these forms, and runs none of them, which signoff/pending lists as a miss. Yosys 0.69 (`read_verilog -specify`) reads `$setup` and `$nochange` as `$specrule` cells, but stops with a syntax error on every form of `$width`, so the `$width` line stands inside `` `ifndef YOSYS ``, which Yosys defines. Other simulators read it.
 
 The committed copies in `lib/` and `verilog/` are refreshed by `make update-lib` and `make update-verilog`, and signoff's rebuilt check holds them equal to the built ones. signoff's liberty, logic and arcs checks judge the committed Liberty and Verilog.
 
@@ -299,7 +312,7 @@ The folders are listed below.
 | `cells/` | the CDL schematic of each cell |
 | `char/` | the characterisation settings |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, held equal to the built ones by signoff's rebuilt check (`make update-lef`, `make update-lib` and `make update-verilog` refresh them) |
-| `benches/` | the stated benches (`tie`, `tap`, `fill`, `kit`; the bench `template` runs the rule deck), the setup bench, the clDAND2 delay deck and the second review's decks. `make tie-bench CORNER=ss` runs the tie deck by hand at one corner through `benches/tie/tie_bench.py` |
+| `benches/` | the stated benches (`tie`, `tap`, `fill`, `kit`; the bench `template` runs the rule deck), the constraint and setup benches, the clDAND2 delay deck and the second review's decks. `make tie-bench CORNER=ss` runs the tie deck by hand at one corner through `benches/tie/tie_bench.py` |
 | `platform/cladomo/` | the OpenROAD flow scripts platform (section 8) |
 | `blocks/` | each routed block: structural Verilog, SDC and `config.mk` |
 | `signoff/` | `cladomo.toml`, the locked limits files and `pending` |
@@ -308,4 +321,4 @@ The folders are listed below.
 
 ## 10. Status
 
-`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original, rebuilt, liberty, logic, arcs and routed pass for every release 1 cell and the and8 block, and the spec rows tie_powerup, tap_leakage, fill_leakage and template_rules pass (the first three at both corners). The stretch row kit_inv2_delay is met and kit_dand2_delay is not (section 7 and `doc/results.md`). The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. The faults check catches every planted fault. datasheet_swapped_columns, a datasheet writer that swaps the delay and slew of every arc, is caught by the rebuilt check on `doc/cells`, and tap_no_ptap is caught by the routed LVS of the and8 block, and the own tie check also catches it and tap_one_ptap_contact, a ptap that holds one contact where two fit. The cells, spec rows and faults of the specification that are not built yet stand in `signoff/pending`, as do the listed misses of the project's tests and the quiet energies of clDAND2 (section 7).
+`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original, rebuilt, liberty, logic, arcs and routed pass for every release 1 cell and the and8 block, and the spec rows tie_powerup, tap_leakage, fill_leakage and template_rules pass (the first three at both corners), as does the project's own row constraint_cases of the constraint bench at both corners. The stretch row kit_inv2_delay is met and kit_dand2_delay is not (section 7 and `doc/results.md`). The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. The faults check catches every planted fault. datasheet_swapped_columns, a datasheet writer that swaps the delay and slew of every arc, is caught by the rebuilt check on `doc/cells`, min_low_sharpest_slew, a minimum CK low taken at the sharpest CK slew instead of the CK slew limit, by the spec row constraint_cases, and tap_no_ptap is caught by the routed LVS of the and8 block, and the own tie check also catches it and tap_one_ptap_contact, a ptap that holds one contact where two fit. The cells, spec rows and faults of the specification that are not built yet stand in `signoff/pending`, as do the listed misses of the project's tests and the quiet energies of clDAND2 (section 7).

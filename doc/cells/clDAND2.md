@@ -114,7 +114,7 @@ The cell has no keeper, so the rules below must be kept by every block that uses
 
 The longest evaluate phase is 50 ns, because a dynamic node that stays high is held only by its capacitance. The clock may stop low, or high only in standby with every input at 1. A node left charged while CK stays high leaks towards the output threshold and the output stage then draws current. Outputs are valid from the first evaluate phase after a full precharge phase.
 
-An input must not fall while CK is high. No Liberty form makes OpenSTA check this, so the block designer must hold it. The Verilog model states the rule as a `$nochange` check on each data input, for simulators that run timing checks.
+An input must not fall while CK is high. No Liberty form makes OpenSTA check this, so the block designer must hold it. The discipline check (`python3 -m cladomo.discipline`) refuses a block netlist whose domino inputs may fall while CK is high, and the Verilog model states the rule as a `$nochange` check on each data input, for simulators that run timing checks.
 
 The clock must keep the limits below at every CK pin, in ps. The minimum CK low is taken at the CK slew limit, because a slower CK fall lengthens the precharge. OpenSTA checks both from the Liberty.
 
