@@ -46,8 +46,8 @@ sys.modules.setdefault("setup_bench", setup_bench)
 _spec.loader.exec_module(setup_bench)
 
 
-class BenchError(Exception):
-    """A setting, Liberty entry, deck or run that the bench cannot use."""
+# One error for both benches, because the setup cases run through the setup bench.
+BenchError = setup_bench.BenchError
 
 
 # ------------------------------------------------------------------ settings
@@ -149,16 +149,8 @@ def corner_of_run():
 
 # ------------------------------------------------------------------ Liberty entries
 
-def _near(first, second):
-    return math.isclose(first, second, rel_tol=1e-6, abs_tol=1e-16)
-
-
-def _position(index, value, name, table):
-    found = [number for number, item in enumerate(index) if _near(item, value)]
-    if not found:
-        shown = ", ".join(f"{item:g}" for item in index)
-        raise BenchError(f"{table.where()}: {name} ({shown}) has no entry at {value:g}")
-    return found[0]
+_near = setup_bench._near
+_position = setup_bench._position
 
 
 @dataclass
@@ -220,7 +212,7 @@ def deck_with(path, values):
         raise BenchError(f"deck {path} is missing")
     try:
         return setup_bench.deck_text(Path(path).read_text(), values)
-    except setup_bench.BenchError as failure:
+    except BenchError as failure:
         raise BenchError(f"{Path(path).name}: {failure}") from None
 
 
@@ -311,12 +303,9 @@ def _ps(seconds):
 # ------------------------------------------------------------------ cases
 
 def setup_cases(report, runner, library_path, settings_path):
-    try:
-        setup_settings = setup_bench.load_settings(settings_path)
-        cases = [setup_bench.Case(runner.corner, pin, setup_bench.setup_entry(library_path, pin, setup_settings))
-                 for pin in PINS]
-    except setup_bench.BenchError as failure:
-        raise BenchError(str(failure)) from None
+    setup_settings = setup_bench.load_settings(settings_path)
+    cases = [setup_bench.Case(runner.corner, pin, setup_bench.setup_entry(library_path, pin, setup_settings))
+             for pin in PINS]
     deck = setup_bench.DECK.read_text()
     setup_bench.run_cases(cases, deck, setup_settings, runner.netlist, runner.folder / "setup", runner.workers)
     for case in cases:

@@ -328,6 +328,18 @@ def setup_trial(settings, cell, ports, inputs, outputs, vdd, clock, pin, output,
 
 # ------------------------------------------------------------------ late rise
 
+def _point_figures(figures, names, count):
+    """The named figures of each point, in order, every one of them present."""
+    results = []
+    for point in range(count):
+        keys = [f"{name}_{point}" for name in names]
+        missing = [key for key in keys if key not in figures]
+        if missing:
+            raise ArcError(f"missing figure {missing[0]}")
+        results.append([figures[key] for key in keys])
+    return results
+
+
 def late_rise_trial(settings, cell, ports, inputs, outputs, vdd, clock, pin, output, nodes, load, points,
                     title):
     """The pin rises while the clock is high, its 50% point lead seconds before
@@ -365,14 +377,8 @@ def late_rise_trial(settings, cell, ports, inputs, outputs, vdd, clock, pin, out
               settings.method, settings.reltol)
 
     def figures_of(figures):
-        results = []
-        for point in range(len(points)):
-            names = [f"out_{point}"] + [f"node{index}_{point}" for index in range(len(nodes))]
-            missing = [name for name in names if name not in figures]
-            if missing:
-                raise ArcError(f"missing figure {missing[0]}")
-            results.append((figures[names[0]], [figures[name] for name in names[1:]]))
-        return results
+        names = ["out"] + [f"node{index}" for index in range(len(nodes))]
+        return [(values[0], values[1:]) for values in _point_figures(figures, names, len(points))]
 
     return job, figures_of
 
@@ -414,14 +420,7 @@ def min_low_trial(settings, cell, ports, inputs, outputs, vdd, clock, nodes, loa
               settings.method, settings.reltol)
 
     def figures_of(figures):
-        results = []
-        for point in range(len(points)):
-            names = [f"node{index}_{point}" for index in range(len(nodes))]
-            missing = [name for name in names if name not in figures]
-            if missing:
-                raise ArcError(f"missing figure {missing[0]}")
-            results.append([figures[name] for name in names])
-        return results
+        return _point_figures(figures, [f"node{index}" for index in range(len(nodes))], len(points))
 
     return job, figures_of
 
