@@ -9,8 +9,8 @@ The run is identified below.
 
 | item | value |
 |---|---|
-| commit | c1b0501 |
-| date | 2026-12-21 03:35 UTC |
+| commit | 1e676fd |
+| date | 2026-12-21 03:52 UTC |
 | OpenSTA | 3.1.0 |
 | netlist | build/block/6_final.v |
 | SDC | build/block/6_final.sdc |
