@@ -140,8 +140,8 @@ block-timing: $(BLOCK_OUT)/6_final.odb $(LIB)
 # No Liberty form makes STA refuse an input that falls while CK is high, so the
 # final netlist's structure is checked against the block's own SDC.
 discipline: $(BLOCK_OUT)/6_final.odb $(TYPICAL)
-	$(PYTHON) -m cladomo.discipline --netlist $(BLOCK_OUT)/6_final.v --sdc blocks/$(BLOCK)/$(BLOCK).sdc \
-		--lib $(TYPICAL)
+	$(PYTHON) -m cladomo.discipline --netlist $(BLOCK_OUT)/6_final.v --design $(BLOCK) \
+		--sdc blocks/$(BLOCK)/$(BLOCK).sdc --lib $(TYPICAL)
 
 # ------------------------------------------------------------------ checks
 

@@ -33,8 +33,10 @@ WRITTEN_BY_HAND = {"make_cases.py", "buffers.lib", "conflict.lib", "register_ris
 PASSED = "discipline: 7 domino cells, 21 domino pins, 0 refused"
 
 
-def run(netlist, sdc, *libraries, capsys):
+def run(netlist, sdc, *libraries, capsys, design=None):
     arguments = ["--netlist", str(netlist), "--sdc", str(sdc)]
+    if design is not None:
+        arguments += ["--design", design]
     for library in libraries:
         arguments += ["--lib", str(library)]
     code = discipline.main(arguments)
@@ -118,11 +120,11 @@ REFUSED = {
     "port launched on the CK rise": (
         FINAL, "port_rise.sdc", [TYPICAL], {
             "u_l1_1/B": "data input comes from port A[3], which the SDC launches on the rise of CK "
-                        "(port_rise.sdc:"}),
+                        "(port_rise.sdc)"}),
     "rise launch added to the fall": (
         FINAL, "port_rise_added.sdc", [TYPICAL], {
             "u_l1_1/B": "data input comes from port A[3], which the SDC launches on the rise of CK "
-                        "(port_rise_added.sdc:"}),
+                        "(port_rise_added.sdc)"}),
     "port without an input delay": (
         FINAL, "port_missing.sdc", [TYPICAL], {
             "u_l1_3/A": "data input comes from port A[6], which has no set_input_delay in the SDC"}),
@@ -141,7 +143,7 @@ REFUSED = {
             for name in ("u_l1_0", "u_l1_1", "u_l1_2", "u_l1_3", "u_l2_0", "u_l2_1", "u_l3_0")}),
     "stage of a second clock": (
         "two_clocks.v", "two_clocks.sdc", [TYPICAL], {
-            "u_l1_3/A": "data input comes from port A[6], launched by clock CK (two_clocks.sdc:",
+            "u_l1_3/A": "data input comes from port A[6], launched by clock CK (two_clocks.sdc), not CK2",
             "u_l2_1/B": "data input comes from the domino output u_l1_3/Y (clDAND2) of clock CK2, not CK"}),
     "CK pin on a port with no clock": (
         "two_clocks.v", "block.sdc", [TYPICAL], {
@@ -170,7 +172,7 @@ REFUSED = {
             "u_l2_0/B": "data input is on net level1[1], which has no driver"}),
     "constant without a tie cell": (
         "constant.v", "block.sdc", [TYPICAL], {
-            "u_l1_3/B": "data input comes from the constant 1'b1 of the assign on line"}),
+            "u_l1_3/B": "data input comes from the constant 1'b1 on net one_, which no tie cell drives"}),
     "open input": (
         "unconnected.v", "block.sdc", [TYPICAL], {
             "u_l1_0/A": "data input is not connected"}),
@@ -200,63 +202,179 @@ def test_liberty_order_does_not_change_the_result(capsys):
 # ------------------------------------------------------------------ inputs that cannot be judged
 
 def unreadable():
-    garbled_line = line_of(CASES / "garbled.v", "u_l1_0 (A[0],")
-    bracket_line = line_of(CASES / "garbled.sdc", "$in_delay  [get_ports {A[*]}")
+    # OpenSTA finds the positional pin of u_l1_0 at the named pin that follows it
+    garbled_line = line_of(CASES / "garbled.v", "u_l1_0 (A[0],") + 1
+    truncated_end = len((CASES / "truncated.v").read_text().splitlines()) + 1
     return {
         "garbled netlist": (
-            CASES / "garbled.v", BLOCK_SDC, [TYPICAL],
-            f"garbled.v:{garbled_line}: instance u_l1_0 connects a pin by position"),
+            CASES / "garbled.v", BLOCK_SDC, [TYPICAL], [f"garbled.v line {garbled_line}, syntax error"]),
         "truncated netlist": (
-            CASES / "truncated.v", BLOCK_SDC, [TYPICAL], "module and8 has no endmodule"),
+            CASES / "truncated.v", BLOCK_SDC, [TYPICAL], [f"truncated.v line {truncated_end}, syntax error"]),
         "behavioural netlist": (
             CASES / "behavioural.v", BLOCK_SDC, [TYPICAL],
-            f"behavioural.v:{line_of(CASES / 'behavioural.v', 'reg held;')}: 'reg' is not read"),
+            [f"behavioural.v line {line_of(CASES / 'behavioural.v', 'reg held;')}, syntax error"]),
         "pin the cell lacks": (
             CASES / "unknown_pin.v", BLOCK_SDC, [TYPICAL],
-            "instance u_l1_0 connects pin C, which cell clDAND2 does not have"),
+            [f"unknown_pin.v line {line_of(CASES / 'unknown_pin.v', 'u_l1_0 (')}, instance u_l1_0 port C "
+             "not found"]),
         "no domino cell": (
-            CASES / "no_domino.v", BLOCK_SDC, [TYPICAL], "holds no domino cell"),
+            CASES / "no_domino.v", BLOCK_SDC, [TYPICAL], ["holds no domino cell"]),
         "clock pin without its evaluate arc": (
             CASES / "clocked_cell.v", BLOCK_SDC, [TYPICAL, BUFFERS],
-            "instance u_odd is a caseCLOCKED_AND2, whose clock pin CK is in its function with no "
-            "rising_edge arc"),
+            ["instance u_odd is a caseCLOCKED_AND2, whose clock pin CK is in its function with no "
+             "rising_edge arc"]),
         "garbled SDC": (
-            FINAL, CASES / "garbled.sdc", [TYPICAL], f"garbled.sdc:{bracket_line}: bracket is not closed"),
+            FINAL, CASES / "garbled.sdc", [TYPICAL], ["garbled.sdc line ", "incomplete command at end of file"]),
         "SDC option not read": (
-            FINAL, CASES / "unread.sdc", [TYPICAL], "set_input_delay option -reference_pin is not read"),
+            FINAL, CASES / "unread.sdc", [TYPICAL], ["set_input_delay option -reference_pin is not read"]),
         "SDC variable not set": (
-            FINAL, CASES / "undefined.sdc", [TYPICAL], "variable $data_ports is not set"),
+            FINAL, CASES / "undefined.sdc", [TYPICAL], ['can\'t read "data_ports": no such variable']),
         "SDC without a clock port": (
-            FINAL, CASES / "no_clock.sdc", [TYPICAL], "no create_clock names a port of the netlist"),
+            FINAL, CASES / "no_clock.sdc", [TYPICAL],
+            ["no_clock.sdc line ", "virtual clock CK can not be propagated"]),
+        "SDC without a clock port, ideal clock": (
+            FINAL, CASES / "no_clock_ideal.sdc", [TYPICAL], ["no create_clock names a port of the netlist"]),
+        "SDC port the netlist lacks": (
+            FINAL, CASES / "two_clocks.sdc", [TYPICAL], ["two_clocks.sdc line ", "port 'CK2' not found"]),
+        "generated clock": (
+            FINAL, CASES / "generated.sdc", [TYPICAL],
+            ["command create_generated_clock is not read by the discipline check"]),
         "missing netlist": (
-            CASES / "none.v", BLOCK_SDC, [TYPICAL], "none.v: netlist does not exist"),
+            CASES / "none.v", BLOCK_SDC, [TYPICAL], ["none.v: netlist does not exist"]),
         "missing SDC": (
-            FINAL, CASES / "none.sdc", [TYPICAL], "none.sdc: SDC does not exist"),
+            FINAL, CASES / "none.sdc", [TYPICAL], ["none.sdc: SDC does not exist"]),
         "missing Liberty": (
-            FINAL, BLOCK_SDC, [CASES / "none.lib"], "none.lib: no such file"),
+            FINAL, BLOCK_SDC, [CASES / "none.lib"], ["none.lib: no such file"]),
         "garbled Liberty": (
-            FINAL, BLOCK_SDC, [TYPICAL, CASES / "garbled.lib"], "group library (discipline_cases) is not closed"),
+            FINAL, BLOCK_SDC, [TYPICAL, CASES / "garbled.lib"], ["group library (discipline_cases) is not closed"]),
         "Liberty without the register": (
             CASES / "register_rise.v", BLOCK_SDC, [TYPICAL],
-            "cell sg13g2_dfrbp_1 of instance u_reg is in no Liberty file given"),
+            ["module sg13g2_dfrbp_1 not found for instance u_reg"]),
         "cell read two ways": (
             FINAL, AND8_SDC, [TYPICAL, CASES / "conflict.lib"],
-            "cell clINV_2 reads as buffer here and as inverter in"),
+            ["cell clINV_2 reads as buffer here and as inverter in"]),
     }
 
 
 @pytest.mark.parametrize("name", list(unreadable()))
 def test_unreadable_input_fails(name, capsys):
-    netlist, sdc, libraries, message = unreadable()[name]
+    netlist, sdc, libraries, fragments = unreadable()[name]
     code, lines, error = run(netlist, sdc, *libraries, capsys=capsys)
     assert code == 2
-    assert message in error
+    for fragment in fragments:
+        assert fragment in error
     assert lines == ["discipline: not judged"]
 
 
 def test_no_liberty_fails():
     with pytest.raises(discipline.DisciplineError, match="no Liberty file is given"):
-        discipline.check(FINAL, AND8_SDC, [])
+        discipline.check(FINAL, AND8_SDC, [], "and8")
+
+
+# ------------------------------------------------------------------ top module
+
+def test_named_design_passes_over_a_second_module(capsys):
+    code, lines, error = run(CASES / "two_modules.v", BLOCK_SDC, TYPICAL, capsys=capsys, design="and8")
+    assert (code, error, lines) == (0, "", [PASSED])
+
+
+@pytest.mark.parametrize("netlist, design, message", [
+    (CASES / "two_modules.v", None, "two_modules.v declares 2 modules, so --design must name the top one"),
+    (FINAL, "and9", "and9 is not a verilog module"),
+    (CASES / "two_modules.v", "spare", "port 'CK' not found"),
+], ids=["two modules unnamed", "unknown design", "the other module"])
+def test_design_that_cannot_be_linked_fails(netlist, design, message, capsys):
+    code, lines, error = run(netlist, BLOCK_SDC, TYPICAL, capsys=capsys, design=design)
+    assert code == 2
+    assert message in error
+    assert lines == ["discipline: not judged"]
+
+
+# ------------------------------------------------------------------ OpenSTA runs that cannot be trusted
+
+@pytest.mark.parametrize("program, message", [
+    ("no-such-sta", "OpenSTA (no-such-sta) is not on PATH"),
+    ("false", "OpenSTA exited with code 1"),
+    ("true", "OpenSTA stopped before the end of its records"),
+])
+def test_broken_opensta_fails(program, message):
+    with pytest.raises(discipline.DisciplineError) as caught:
+        discipline.check(FINAL, AND8_SDC, [TYPICAL], "and8", program=program)
+    assert message in str(caught.value)
+
+
+RECORDS = [
+    "port\tCK\tinput\tCK",
+    "port\tA\tinput\tA",
+    "instance\tu_l1_0\tclDAND2",
+    "pin\tu_l1_0\tA\tinput\tA\tX",
+    "pin\tu_l1_0\tY\toutput\t\tX",
+    "sdc\tcreate_clock -name CK -period 2.0000 [get_ports {CK}]",
+    "end",
+]
+
+
+def test_records_are_read():
+    netlist, written = discipline.read_records(RECORDS, "block.v")
+    assert netlist.ports == {"CK": "input", "A": "input"}
+    assert netlist.nets == {"CK": "CK", "A": "A"}
+    [instance] = netlist.instances
+    assert (instance.name, instance.cell, instance.pins) == ("u_l1_0", "clDAND2", {"A": "A", "Y": None})
+    assert written == ["create_clock -name CK -period 2.0000 [get_ports {CK}]"]
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:-1],
+    lambda lines: lines + ["port\tB\tinput\tB"],
+    lambda lines: lines[:2] + ["Warning 201: a pin is dropped"] + lines[2:],
+    lambda lines: lines[:3] + ["pin\tu_l1_0\tB\tinput\tB"] + lines[3:],
+    lambda lines: lines[:3] + ["pin\tu_l1_1\tB\tinput\tB\tX"] + lines[3:],
+    lambda lines: lines[:3] + ["pin\tu_l1_0\tA\tinput\tA\tX"] + lines[3:],
+    lambda lines: lines[:3] + ["pin\tu_l1_0\tB\tsideways\tB\tX"] + lines[3:],
+    lambda lines: lines[:2] + ["instance\tu_l1_0\t"] + lines[2:],
+    lambda lines: lines + lines,
+], ids=["no end", "after the end", "warning", "short pin", "pin of another instance", "pin twice",
+        "unknown direction", "instance without a cell", "instance twice"])
+def test_garbled_records_fail(edit):
+    with pytest.raises(discipline.DisciplineError):
+        discipline.read_records(edit(RECORDS), "block.v")
+
+
+def write_sdc(*commands):
+    netlist, _ = discipline.read_records(RECORDS, "block.v")
+    return discipline.read_constraints(list(commands), "block.sdc", netlist)
+
+
+def test_write_sdc_lines_are_read():
+    constraints = write_sdc(
+        "create_clock -name CK -period 2.0000 -waveform {0.0000 1.0000} \\",
+        "    [list [get_ports {CK}]]",
+        "set_input_delay 0.2000 -clock [get_clocks {CK}] -clock_fall -add_delay [get_ports {A}]",
+        "set_input_delay 0.2000 -clock [get_clocks {CK}] -rise -max -add_delay [get_ports {A}]",
+        "set_input_delay 0.2000 -add_delay [get_ports {A}]",
+        "set_load -pin_load 0.0050 [get_ports {A}]")
+    assert constraints.clocks["CK"].ports == ["CK"]
+    assert [(delay.clock, delay.edge) for delay in constraints.delays["A"]] == [
+        ("CK", "fall"), ("CK", "rise"), (None, "rise")]
+
+
+@pytest.mark.parametrize("commands, message", [
+    (["create_clock -name CK -period 2.0000 [get_ports {CK}"], "cannot be read"),
+    (["create_clock -name CK -period 2.0000 [get_pins {u_l1_0/Y}]"], "names pins, not ports"),
+    (["create_clock -name CK -period 2.0000 [get_ports {CK2}]"], "names port CK2, which the netlist"),
+    (["create_clock -name CK -period 2.0000 -add [get_ports {CK}]"], "create_clock -add"),
+    (["create_clock -name CK -period 2.0000 [get_ports {CK}]",
+      "set_sense -type clock -negative [get_pins {u_l1_0/CK}]"], "command set_sense is not read"),
+    (["create_clock -name CK -period 2.0000 [get_ports {CK}]",
+      "set_input_delay 0.2000 -clock [get_clocks {CK2}] -add_delay [get_ports {A}]"], "clock CK2, which is not"),
+    (["create_clock -name CK -period 2.0000 [get_ports {CK}]",
+      "set_input_delay -clock [get_clocks {CK}] -add_delay [get_ports {A}]"], "needs a delay and a port list"),
+    (["create_clock -name CK -period 2.0000"], "no create_clock names a port"),
+], ids=["open bracket", "clock on a pin", "unknown port", "two clocks on one port", "clock sense",
+        "unknown clock", "no delay", "virtual clock only"])
+def test_garbled_write_sdc_fails(commands, message):
+    with pytest.raises(discipline.DisciplineError, match=re.escape(message)):
+        write_sdc(*commands)
 
 
 # ------------------------------------------------------------------ cell kinds
@@ -283,10 +401,11 @@ def test_cells_are_sorted_by_kind():
 
 # ------------------------------------------------------------------ command line
 
-@pytest.mark.parametrize("netlist, code", [(FINAL, 0), (CASES / "inverter_between.v", 1)])
-def test_command_line(netlist, code):
+@pytest.mark.parametrize("netlist, design, code", [
+    (FINAL, [], 0), (FINAL, ["--design", "and8"], 0), (CASES / "inverter_between.v", [], 1)])
+def test_command_line(netlist, design, code):
     completed = subprocess.run([sys.executable, "-m", "cladomo.discipline", "--netlist", str(netlist),
-                                "--sdc", str(BLOCK_SDC), "--lib", str(TYPICAL)],
+                                *design, "--sdc", str(BLOCK_SDC), "--lib", str(TYPICAL)],
                                cwd=ROOT, capture_output=True, text=True)
     assert completed.returncode == code, completed.stderr
     assert completed.stdout.splitlines()[-1].startswith("discipline: 7 domino cells, 21 domino pins")

@@ -253,6 +253,10 @@ GARBLED_NETLISTS = [
     ("behavioural", "a reg is declared beside the wires", " wire one;\n", " wire one;\n reg held;\n"),
 ]
 
+# A second module after the and8, which a design name must pass over.
+SPARE_MODULE = ("two_modules", "a module spare of one clINV_2 follows the and8",
+                "module spare (A, Y);\n input A;\n output Y;\n\n clINV_2 u_spare (.A(A),\n    .Y(Y));\nendmodule\n")
+
 # buffers.lib with its last closing brace cut off
 GARBLED_LIBRARY = ("garbled", "buffers.lib without the brace that closes the library")
 
@@ -314,11 +318,16 @@ SDCS = [
                  "$in_delay  $inputs")),
     ("no_clock", "the clock is virtual, so no port is a clock root",
      SDC.replace("[get_ports CK]\nset_propagated_clock", "\nset_propagated_clock")),
+    ("no_clock_ideal", "the clock is virtual and ideal, so OpenSTA reads it without a warning and "
+     "no port is a clock root",
+     SDC.replace(" [get_ports CK]\nset_propagated_clock [get_clocks CK]\n", "\n")),
     ("forms", "the same launch edges written with other Tcl forms: a braced name, a quoted word, "
      "expr, get_clocks, all_inputs, a continued line, two commands on one line and the delay first",
      FORMS),
     ("undefined", "the input delays name the port list through a variable that is never set",
      SDC.replace("$in_delay  $inputs", "$in_delay  $data_ports")),
+    ("generated", "a clock generated from CK at u_l1_0/Y, which the check does not read",
+     SDC + "create_generated_clock -name CKD -source [get_ports CK] -divide_by 2 [get_pins u_l1_0/Y]\n"),
 ]
 
 
@@ -335,6 +344,8 @@ def netlist_texts():
         block = Block()
         note = edit(block)
         texts[f"{name}.v"] = "\n".join(header(f"{name}.v", note, "//")) + "\n\n" + block.text()
+    name, note, spare = SPARE_MODULE
+    texts[f"{name}.v"] = "\n".join(header(f"{name}.v", note, "//")) + "\n\n" + Block().text() + "\n" + spare
     for name, note, old, new in GARBLED_NETLISTS:
         body = Block().text()
         assert body.count(old) == 1

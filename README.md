@@ -279,13 +279,15 @@ The release 1 block `and8` (blocks/and8/) is an eight-input AND tree of seven cl
 
 `make block-timing` (run by `make check`) times the routed block with OpenSTA at both corners, with the project's Liberty and the SPEF of the flow's OpenRCX extraction, through `blocks/and8/timing.tcl` and `python3 -m cladomo.blocktiming`. It writes `build/doc/and8_timing.md`, which says which check bounds each stage of the tree and gives the worst pin of each CK constraint (late rise, minimum CK low, CK slew limit and clock-path cap). It fails on a negative setup, late-rise, hold or pulse width slack, on a broken slew or capacitance limit, on a CK pin slew above the clock-path cap or a cap looser than the library's CK slew limit, and on a CK pin or data pin that OpenSTA did not check. OpenSTA 3.1 accepts `set_max_transition -clock_path` but applies it to no pin of a propagated clock, so the cap is compared with the slew that OpenSTA reports at each CK pin. The committed copy `doc/and8_timing.md` names the commit and date of its run. At the SDC's period of 1.5 ns the worst setup slack is 326.2 ps at typ_1p20V_25C and 122.1 ps at slow_1p08V_125C, both on the evaluate chain from u_l1_3 to YN. The worst late-rise slack is 453.6 ps and 301.3 ps, both at u_l3_0/B, and the 750 ps CK low phase is 490.0 ps and 435.0 ps longer than the minimum CK low of 260 ps and 315 ps.
 
-OpenSTA takes a domino cell as a register on the CK rise, and no Liberty form makes it refuse a data input that falls while CK is high. A register launched on the CK rise into clDAND2 A therefore meets every OpenSTA check, because the fall of A is compared only with the next CK rise. `make discipline` (run by `make check`) checks the structure of the routed block instead, with `python3 -m cladomo.discipline` on the final netlist, the block's SDC and the typical Liberty. A user's block is checked with its own files, and `--lib` may be given more than once (the kit's Liberty is needed when the block holds kit registers):
+OpenSTA takes a domino cell as a register on the CK rise, and no Liberty form makes it refuse a data input that falls while CK is high. A register launched on the CK rise into clDAND2 A therefore meets every OpenSTA check, because the fall of A is compared only with the next CK rise. `make discipline` (run by `make check`) checks the structure of the routed block instead, with `python3 -m cladomo.discipline` on the final netlist, the block's SDC and the typical Liberty. A user's block is checked with its own files, and `--lib` may be given more than once (the kit's Liberty is needed when the block holds kit registers). `--design` names the top module, and it is needed only when the netlist declares more than one module:
 
 ```
 python3 -m cladomo.discipline --netlist 6_final.v --sdc NAME.sdc --lib build/lib/cladomo_typ_1p20V_25C.lib
 ```
 
-The check sorts the cells by their Liberty. A domino cell has a clock pin that its function names and a `rising_edge` arc from that pin, a register has an `ff` group, and a non-inverting buffer has one input and that input as its function. From every pin of a domino cell the check looks back through non-inverting buffers to the source of the net. A CK pin must trace to the port of a `create_clock`. A data input must come from a domino output of the same clock, a tie cell, a port that the SDC launches on the CK fall (`set_input_delay -clock_fall`), or a register launched on the CK fall (clocked on the falling edge, or on CK through inverters) whose clear and preset cannot move while CK is high. The refusals are listed below.
+OpenSTA reads the Liberty files, the netlist and the SDC for the check, as the block flow does, through `cladomo/discipline.tcl`. The script prints each port, instance and pin with its net and direction, and the SDC as OpenSTA's own `write_sdc` gives it back, with one `set_input_delay` for each port and clock edge. The check takes its clocks and launch edges from those lines and never interprets the SDC's Tcl itself.
+
+The check sorts the cells by their Liberty, which it reads with the project's own reader (`cladomo/libparse.py`). A domino cell has a clock pin that its function names and a `rising_edge` arc from that pin, a register has an `ff` group, and a non-inverting buffer has one input and that input as its function. From every pin of a domino cell the check looks back through non-inverting buffers to the source of the net. A CK pin must trace to the port of a `create_clock`. A data input must come from a domino output of the same clock, a tie cell, a port that the SDC launches on the CK fall (`set_input_delay -clock_fall`), or a register launched on the CK fall (clocked on the falling edge, or on CK through inverters) whose clear and preset cannot move while CK is high. The refusals are listed below.
 
 | refused | example |
 |---|---|
@@ -294,10 +296,10 @@ The check sorts the cells by their Liberty. A domino cell has a clock pin that i
 | a register whose clear or preset may move while CK is high | RESET_B from a port launched on the CK rise |
 | a port with no `set_input_delay`, or one launched on the CK rise or by another clock | `set_input_delay -clock CK` without `-clock_fall` |
 | a domino output of another clock | a stage on a second clock port |
-| a static cell or latch, an open or undriven input, a net with two drivers, a constant of an assign | sg13g2_and2_1 between two stages |
+| a static cell or latch, an open or undriven input, a net with two drivers, a constant in the netlist | sg13g2_and2_1 between two stages |
 | a CK pin that does not trace to the clock root | CK and A of one cell swapped by the resizer's pin swap |
 
-Each refusal takes one line, which names the instance and pin and the source that was found, and the last line gives the count. The check exits 0 only when nothing is refused. A netlist, SDC or Liberty that it cannot read stops it with the file and line, and nothing is judged. So do an SDC command that may set a clock or a launch edge and is not read (`create_generated_clock`, `set_input_delay -reference_pin`), a cell missing from the Liberty, a cell whose clock pin has no `rising_edge` arc, and a netlist without a domino cell. The netlist must be flat structural Verilog with named connections. Non-inverting static logic between domino stages is also refused, because the check judges the source of each input and not the logic on the way. The planted netlists and SDCs are written by `tests/cases/discipline/make_cases.py` from the shape of the routed and8, and tests/test_discipline.py runs the check on each, and OpenSTA on the register launched on the CK rise.
+Each refusal takes one line, which names the instance and pin and the source that was found, and the last line gives the count. The check exits 0 only when nothing is refused. Every error and warning of OpenSTA stops it with exit code 2, and nothing is judged, because a warning can mean a pin or instance that OpenSTA dropped (a cell missing from the Liberty, a pin that the cell lacks, an SDC object that is not found). So do a Liberty file that the project's reader cannot read, a line of the script's output that the check cannot parse, an SDC command that may set a clock or a launch edge and is not read (`create_generated_clock`, `set_sense`, `set_input_delay -reference_pin`), a cell whose clock pin has no `rising_edge` arc, and a netlist without a domino cell. The netlist must be flat, with a Liberty cell for every instance. Non-inverting static logic between domino stages is also refused, because the check judges the source of each input and not the logic on the way. The planted netlists and SDCs are written by `tests/cases/discipline/make_cases.py` from the shape of the routed and8, and tests/test_discipline.py runs the check on each, and OpenSTA on the register launched on the CK rise.
 
 ## 9. Repository
 
