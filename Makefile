@@ -159,8 +159,8 @@ template: $(TEMPLATE_GDS) $(TEMPLATE_DECK)
 	@values=$$($(PYTHON) -m cladomo.template $(TEMPLATE)) || exit 1; \
 	$(KLAYOUT) -b -r $(TEMPLATE_DECK) $$values -rd gds="$(TEMPLATE_GDS)" -rd report=$(TEMPLATE_REPORT)
 
-# The bench tests read the extracted netlists.
-test: views extract models
+# The bench tests read the extracted netlists, and the discipline tests the routed and8.
+test: views extract models block
 	$(PYTHON) -m pytest -q tests
 
 signoff: views extract models datasheets block
