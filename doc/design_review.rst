@@ -1047,7 +1047,9 @@ fix column are those of "Cladomo architecture", and D15 is a finding of
      - The constraint bench runs each figure at the CK slew where the
        Liberty takes it, prints the late rise at every CK slew beside the
        written one, and shows that the minimum CK low taken at the sharpest
-       CK slew fails at the limit. The planted SDCs of
+       CK slew fails at the limit. The fault min_low_sharpest_slew, a
+       characteriser that takes the minimum CK low at the sharpest CK slew,
+       is caught by the spec row constraint_cases. The planted SDCs of
        tests/test_blocktiming.py break the minimum CK low, the late rise
        and the CK slew limit 1 ps past each and pass 1 ps inside it.
 

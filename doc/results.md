@@ -13,8 +13,8 @@ The run is identified below.
 |---|---|
 | configuration | signoff/cladomo.toml |
 | signoff | 1.6c |
-| commit | ce23ae6 |
-| date | 2026-12-21 01:00 UTC |
+| commit | 4428e78 |
+| date | 2026-12-21 04:16 UTC |
 | verdict | OPEN |
 
 The corners of the run are listed below.
@@ -52,6 +52,7 @@ Each row of the specification is listed below with its figures at every corner. 
 | kit_buf4_delay (stretch) | clBUF_4 over sg13g2_buf_4, mean of the shared table points | at most 1 | not measured | not measured | not measured (stretch) |
 | kit_cla4_delay (stretch) | cla4, CK rise to the slowest output rise, over the same functions from kit cells | at most 0.5 | not measured | not measured | not measured (stretch) |
 | template_rules | rail width, site grid and pin on track over every row cell | at most 0 | 0 | 0 | met |
+| constraint_cases | clDAND2 setup, late rise and minimum CK low cases not as expected | at most 0 | 0 | 0 | met |
 
 ### 1.3 Goals
 
@@ -82,10 +83,10 @@ Each check of the run is listed below with its status and items.
 | logic | pass | 22 |
 | liberty | pass | 70 |
 | arcs | pass | 92 |
-| spec | open | 15 |
+| spec | open | 16 |
 | rebuilt | pass | 27 |
 | goals | open | 5 |
-| faults | pass | 6 |
+| faults | pass | 7 |
 
 ### 1.5 Open items
 
