@@ -14,7 +14,7 @@ from pathlib import Path
 
 from cladomo import libparse
 from cladomo.libparse import LibertyError
-from cladomo.verilog import Function, VerilogError
+from cladomo.verilog import Function, VerilogError, domino_clock
 
 
 class DisciplineError(Exception):
@@ -140,29 +140,19 @@ def classify(cell):
         if text is not None:
             functions[name] = _function(text, inputs, f"{where} pin {name}")
 
-    for pin_name in inputs:
-        group = directions[pin_name][1]
-        if group.attr("clock") != "true":
-            continue
-        named = any(pin_name in _names(function.tree) for function in functions.values())
-        evaluates = any(libparse.timing_type(timing) == "rising_edge"
-                        for name in outputs for timing in libparse.timings(
-                            directions[name][1], pin_name))
-        if named and evaluates:
-            model.clocks.append(pin_name)
-    if model.clocks:
-        model.kind = DOMINO
-        model.data = [name for name in inputs if name not in model.clocks]
-        return model
-
     # A clock pin in the function without its evaluate arc is more likely a
     # broken domino model than a static cell, so such a cell is not judged.
-    for pin_name in inputs:
-        if directions[pin_name][1].attr("clock") == "true" and any(
-                pin_name in _names(function.tree) for function in functions.values()):
-            model.kind = CLOCKED
-            model.clocks.append(pin_name)
-            return model
+    try:
+        clock = domino_clock(cell, where)
+    except VerilogError as error:
+        raise DisciplineError(cell.path, cell.line, str(error).split(": ", 1)[-1]) from None
+    if clock is not None:
+        model.clocks.append(clock)
+        evaluates = any(libparse.timing_type(timing) == "rising_edge"
+                        for name in outputs for timing in libparse.timings(directions[name][1], clock))
+        model.kind = DOMINO if evaluates else CLOCKED
+        model.data = [name for name in inputs if name != clock] if evaluates else []
+        return model
 
     if not inputs and functions and len(functions) == len(outputs) and all(
             not _names(function.tree) for function in functions.values()):

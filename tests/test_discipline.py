@@ -399,6 +399,18 @@ def test_cells_are_sorted_by_kind():
     assert (models["caseDFF_FALL"].clock_pin, models["caseDFF_FALL"].clock_edge) == ("CLK", "fall")
 
 
+def test_cell_whose_output_names_two_clock_pins_fails(tmp_path):
+    text = BUFFERS.read_text()
+    old = 'pin (A) { direction : input; }\n    pin (CK) { direction : input; clock : true; }'
+    assert text.count(old) == 1
+    edited = text.replace(old, 'pin (A) { direction : input; clock : true; }\n'
+                               '    pin (CK) { direction : input; clock : true; }')
+    path = tmp_path / "two_clocks.lib"
+    path.write_text(edited)
+    with pytest.raises(discipline.DisciplineError, match="outputs name the clock pins A, CK"):
+        discipline.read_libraries([path])
+
+
 # ------------------------------------------------------------------ command line
 
 @pytest.mark.parametrize("netlist, design, code", [
