@@ -28,7 +28,7 @@ LIMITS    := signoff/cladomo.limits.toml
 DATASHEET := $(CELLS:%=$(BUILD)/doc/%.md)
 PICTURE   := $(CELLS:%=$(BUILD)/doc/%.png)
 
-.PHONY: all views gds lef extract lib verilog models datasheets compare template setup-bench constraint-bench tie-bench test signoff \
+.PHONY: all views gds lef extract lib verilog models datasheets compare template setup-bench constraint-bench tables-bench tie-bench test signoff \
         results check update-lef update-lib update-verilog update-datasheets platform block block-timing \
         discipline clean
 
@@ -175,6 +175,11 @@ setup-bench: extract lib
 # through signoff, as the sign-off runs it on the committed Liberty.
 constraint-bench: extract
 	$(SIGNOFF) sim signoff/cladomo.toml constraint --corner $(or $(CORNER),typ_1p20V_25C)
+
+# OpenSTA's table figures against ngspice at one corner, through signoff on the
+# committed Liberty.
+tables-bench: extract
+	$(SIGNOFF) sim signoff/cladomo.toml tables --corner $(or $(CORNER),typ_1p20V_25C)
 
 # The tie deck at one corner, by hand. CORNER takes a corner name or its process (tt, ss).
 tie-bench: extract
