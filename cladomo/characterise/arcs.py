@@ -101,22 +101,23 @@ def _quiet_measures(prefix, pin, start, stop):
 
 # ------------------------------------------------------------------ switching arcs
 
-def _evenly_spaced(settings, inputs, outputs, points, count, measured, shape):
+def _evenly_spaced(settings, inputs, outputs, points, count, measured, shape, bounds=None):
     """Drives with count edges a point, each a ramp and a settle time after the last.
 
     shape(name, side, edges, ramp) gives an input's (levels, edges, ramp); the
-    leakage window ends at edge number measured.
+    leakage window ends at edge number measured. bounds gives each point's
+    shortest output slew or None.
     """
     shapes = {name: [] for name in inputs}
     stops, steps = [], []
     pre = {"pre1": []}
     loads = {name: [] for name in outputs}
-    for slew, load, side in points:
+    for point, (slew, load, side) in enumerate(points):
         ramp = settings.ramp(slew)
         hold = settings.settle_time(load) + ramp
         edges = tuple(settings.first_edge + index * (ramp + hold) for index in range(count))
         stops.append(edges[-1] + ramp + hold)
-        steps.append(settings.step(ramp))
+        steps.append(settings.step(ramp, bounds[point] if bounds else None))
         pre["pre1"].append(edges[measured - 1] - PRE_EDGE)
         for name in outputs:
             loads[name].append(load)
@@ -125,7 +126,7 @@ def _evenly_spaced(settings, inputs, outputs, points, count, measured, shape):
     return shapes, stops, steps, pre, loads
 
 
-def _two_edges(settings, inputs, outputs, vdd, pin, levels, points):
+def _two_edges(settings, inputs, outputs, vdd, pin, levels, points, bounds=None):
     """Timing of a pin that moves through levels with two edges a point, the other
     inputs held at the point's side state; points hold (slew, load, side)."""
     def shape(name, side, edges, ramp):
@@ -133,7 +134,7 @@ def _two_edges(settings, inputs, outputs, vdd, pin, levels, points):
             return levels, edges, ramp
         return _constant(vdd if side[name] else 0.0, edges, ramp)
 
-    return _evenly_spaced(settings, inputs, outputs, points, 2, 1, shape)
+    return _evenly_spaced(settings, inputs, outputs, points, 2, 1, shape, bounds)
 
 
 def _windows(drive, stops, point):
@@ -142,15 +143,16 @@ def _windows(drive, stops, point):
 
 
 def switching(settings, cell, ports, inputs, outputs, vdd, pin, output, input_up, output_up, points,
-              title):
+              title, bounds=None):
     """Two edges of one pin a point, the other inputs held at the point's side state.
 
     points holds (slew, load, side) with side a dict of the other inputs. The
     first edge moves the pin up when input_up, and the output up when
-    output_up; the second edge moves both back.
+    output_up; the second edge moves both back. bounds gives each point's
+    shortest output slew from an earlier run, which bounds its step.
     """
     levels = (0.0, vdd, 0.0) if input_up else (vdd, 0.0, vdd)
-    shapes, stops, steps, pre, loads = _two_edges(settings, inputs, outputs, vdd, pin, levels, points)
+    shapes, stops, steps, pre, loads = _two_edges(settings, inputs, outputs, vdd, pin, levels, points, bounds)
 
     key = pin.lower()
     measures = (_edge_measures("1", pin, output, f"{key}_e1", f"{key}_e2", input_up, output_up,
@@ -176,24 +178,26 @@ def switching(settings, cell, ports, inputs, outputs, vdd, pin, output, input_up
 # ------------------------------------------------------------------ late input
 
 def late_input(settings, cell, ports, inputs, outputs, vdd, clock, pin, output, points, clock_slew,
-               title):
+               title, bounds=None):
     """The pin rises while the clock is high, then falls in the next precharge.
 
-    points holds (slew, load, side) with side a dict of the other data inputs.
+    points holds (slew, load, side) with side a dict of the other data inputs;
+    bounds gives each point's output slew from an earlier run, which bounds
+    its step.
     """
     shapes = {name: [] for name in inputs}
     stops, steps = [], []
     pre = {"pre1": []}
     loads = {name: [] for name in outputs}
     clock_ramp = settings.ramp(clock_slew)
-    for slew, load, side in points:
+    for point, (slew, load, side) in enumerate(points):
         ramp = settings.ramp(slew)
         clock_rise = settings.first_edge
         rise = clock_rise + clock_ramp + INPUT_SETTLE
         clock_fall = rise + ramp + settings.settle_time(load) + ramp
         fall = clock_fall + clock_ramp + PRECHARGE_GAP
         stops.append(fall + ramp + PRECHARGE_GAP)
-        steps.append(settings.step(min(ramp, clock_ramp)))
+        steps.append(settings.step(min(ramp, clock_ramp), bounds[point] if bounds else None))
         pre["pre1"].append(rise - PRE_EDGE)
         for name in outputs:
             loads[name].append(load)

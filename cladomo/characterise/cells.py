@@ -77,6 +77,30 @@ def _table(values, grid):
     return Table(grid.slews, grid.loads, _reshape(values, grid), DELAY)
 
 
+def _timed(plan, task, build, points, label):
+    """Runs a timing job, then once more at every point whose shortest output edge
+    asks for a shorter time step than its input ramp did.
+
+    build(points, bounds) gives (job, figures_of); each figure of a point is an
+    Edge or a tuple of them.
+    """
+    settings = plan.settings
+    job, figures_of = build(points, None)
+    results = figures_of(plan.run(task, job, label))
+    bounds = {}
+    for index, (result, step) in enumerate(zip(results, job.longest_steps)):
+        edges = result if isinstance(result, tuple) else (result,)
+        slew = min(edge.slew for edge in edges)
+        if settings.step(settings.ramp(slew), slew) < step:
+            bounds[index] = slew
+    if bounds:
+        chosen = sorted(bounds)
+        job, figures_of = build([points[index] for index in chosen], [bounds[index] for index in chosen])
+        for index, result in zip(chosen, figures_of(plan.run(task, job, f"{label}_edges"))):
+            results[index] = result
+    return results
+
+
 # ------------------------------------------------------------------ planning
 
 def plan(settings, name, corner, work, root=None, area=0.0):
@@ -146,10 +170,13 @@ def _static_arc(plan, cell, pin, output, task):
 
     tables = {}
     for side in {logic.condition(rise_side): rise_side, logic.condition(fall_side): fall_side}.values():
-        job, figures_of = arcs.switching(settings, plan.cell, plan.ports, plan.inputs, plan.outputs, vdd,
-                                         pin, output, True, positive, _grid_points(grid, side),
-                                         f"{plan.cell} {pin} to {output} from {logic.describe(side)}")
-        edges = figures_of(plan.run(task, job, f"{task.name}_{logic.condition(side) or 'table'}"))
+        def build(points, bounds, side=side):
+            return arcs.switching(settings, plan.cell, plan.ports, plan.inputs, plan.outputs, vdd, pin, output,
+                                  True, positive, points, f"{plan.cell} {pin} to {output} from "
+                                  f"{logic.describe(side)}", bounds)
+
+        edges = _timed(plan, task, build, _grid_points(grid, side),
+                       f"{task.name}_{logic.condition(side) or 'table'}")
         rises = [first if positive else second for first, second in edges]
         falls = [second if positive else first for first, second in edges]
         if side is rise_side:
@@ -199,10 +226,12 @@ def _clock_arcs(plan, cell, data, output, task):
                                        f"evaluate and precharge of {output}")
     tables = {}
     for side in {logic.condition(rise_side): rise_side, logic.condition(fall_side): fall_side}.values():
-        job, figures_of = arcs.switching(settings, plan.cell, plan.ports, plan.inputs, plan.outputs, vdd,
-                                         cell.clock, output, True, True, _grid_points(grid, side),
-                                         f"{plan.cell} {cell.clock} to {output} from {logic.describe(side)}")
-        edges = figures_of(plan.run(task, job, f"{task.name}_{logic.condition(side)}"))
+        def build(points, bounds, side=side):
+            return arcs.switching(settings, plan.cell, plan.ports, plan.inputs, plan.outputs, vdd, cell.clock,
+                                  output, True, True, points, f"{plan.cell} {cell.clock} to {output} from "
+                                  f"{logic.describe(side)}", bounds)
+
+        edges = _timed(plan, task, build, _grid_points(grid, side), f"{task.name}_{logic.condition(side)}")
         if side is rise_side:
             tables["evaluate"] = [first for first, _ in edges]
         if side is fall_side:
@@ -242,10 +271,12 @@ def _late_arc(plan, cell, data, pin, output, task):
         side = sides[logic.pick_greatest({index: edge.delay for index, edge in enumerate(edges)},
                                          f"{plan.cell} {what}")]
         plan.choices[what] = logic.describe(side)
-    job, figures_of = arcs.late_input(settings, plan.cell, plan.ports, plan.inputs, plan.outputs, vdd,
-                                      cell.clock, pin, output, _grid_points(grid, side), grid.clock_slew,
-                                      f"{plan.cell} {what} from {logic.describe(side)}")
-    edges = figures_of(plan.run(task, job, f"{task.name}_table"))
+    def build(points, bounds):
+        return arcs.late_input(settings, plan.cell, plan.ports, plan.inputs, plan.outputs, vdd, cell.clock, pin,
+                               output, points, grid.clock_slew, f"{plan.cell} {what} from {logic.describe(side)}",
+                               bounds)
+
+    edges = _timed(plan, task, build, _grid_points(grid, side), f"{task.name}_table")
     plan.keep(("timing", output, pin), Timing(pin, "combinational", {
         "cell_rise": _table([edge.delay for edge in edges], grid),
         "rise_transition": _table([edge.slew for edge in edges], grid)}, "positive_unate"))

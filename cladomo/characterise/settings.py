@@ -65,6 +65,7 @@ class Settings:
     method: str
     reltol: float
     steps_per_ramp: int
+    steps_per_edge: int
     longest_step: float
     first_edge: float
     settle: float
@@ -90,8 +91,13 @@ class Settings:
     def settle_time(self, load):
         return self.settle + self.settle_per_farad * load
 
-    def step(self, ramp):
-        return max(1e-13, min(ramp / self.steps_per_ramp, self.longest_step))
+    def step(self, ramp, edge=None):
+        """Longest time step for an input ramp, and for an output edge of this 20% to
+        80% slew where one is known."""
+        step = min(ramp / self.steps_per_ramp, self.longest_step)
+        if edge is not None:
+            step = min(step, self.ramp(edge) / self.steps_per_edge)
+        return max(1e-13, step)
 
     def clock_slews(self, grid):
         """The CK slews of a grid up to the library's CK slew limit."""
@@ -253,6 +259,9 @@ def load(path=DEFAULT):
     steps_per_ramp = simulation.get("steps_per_ramp")
     if not isinstance(steps_per_ramp, int) or isinstance(steps_per_ramp, bool) or steps_per_ramp < 1:
         raise SettingsError(f"{path}: steps_per_ramp must be a whole number of at least 1")
+    steps_per_edge = simulation.get("steps_per_edge")
+    if not isinstance(steps_per_edge, int) or isinstance(steps_per_edge, bool) or steps_per_edge < 1:
+        raise SettingsError(f"{path}: steps_per_edge must be a whole number of at least 1")
     if simulation.get("method") not in ("gear", "trap"):
         raise SettingsError(f"{path}: method must be gear or trap")
     if "setup" not in grids or not grids["setup"].clock_slew:
@@ -300,6 +309,7 @@ def load(path=DEFAULT):
         method=simulation["method"],
         reltol=_number(simulation, "reltol", path),
         steps_per_ramp=steps_per_ramp,
+        steps_per_edge=steps_per_edge,
         longest_step=_number(simulation, "longest_step_ps", path) * 1e-12,
         first_edge=_number(simulation, "first_edge_ns", path) * 1e-9,
         settle=_number(simulation, "settle_ns", path) * 1e-9,
