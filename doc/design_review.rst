@@ -931,8 +931,9 @@ on the checkout of this change, and the timing report is committed as
      - signoff's faults check, as for L2.
 
 The and8 block at the period of 1.5 ns is listed below at both corners. At
-1.25 ns the evaluate chain to YN missed by 3.0 ps at slow_1p08V_125C in an
-OpenSTA run on the same routed block, so the SDC states 1.5 ns.
+1.25 ns the evaluate chain to YN misses by 19.7 ps at slow_1p08V_125C in an
+OpenSTA run on the same routed block with the present Liberty, so the SDC
+states 1.5 ns.
 
 .. list-table::
    :header-rows: 1
@@ -942,12 +943,12 @@ OpenSTA run on the same routed block, so the SDC states 1.5 ns.
      - worst hold slack
      - worst path
    * - typ_1p20V_25C
-     - 326.2 ps at YN
-     - 179.9 ps at Y (precharge)
+     - 313.9 ps at YN
+     - 181.5 ps at Y (precharge)
      - u_l1_3 CK to Y, u_l2_1 B to Y, u_l3_0 B to Y, u_inv to YN
    * - slow_1p08V_125C
-     - 122.1 ps at YN
-     - 223.0 ps at Y (precharge)
+     - 105.3 ps at YN
+     - 225.3 ps at Y (precharge)
      - the same
 
 "Cladomo architecture", section 6.4, says that OpenSTA reports the
@@ -1102,8 +1103,8 @@ below from ``doc/and8_timing.md``.
      - worst slack, typ_1p20V_25C
      - worst slack, slow_1p08V_125C
    * - late rise (u_l3_0/B)
-     - 453.6 ps
-     - 301.3 ps
+     - 452.0 ps
+     - 298.3 ps
    * - minimum CK low (750 ps low phase)
      - 490.0 ps
      - 435.0 ps
@@ -1140,3 +1141,25 @@ that lets OpenSTA flag the fall, or the check pass it, fails the test.
    * - ``cladomo.discipline``
      - refused: "data input comes from register u_reg/Q (sg13g2_dfrbp_1),
        clocked on CLK, launched on the rise of CK"
+
+9. Changes with the tables bench
+--------------------------------
+
+The tables bench (``benches/tables``) holds OpenSTA's reading of every delay
+and slew table to ngspice at each index point and midpoint, and signoff runs
+it with the rows ``table_cases`` and ``table_sweep``. The faults that it
+covers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - fault
+     - fix as built
+   * - Interpolation up to 30% fast between table points
+     - Loads added below the kit's second load of every grid, the slew
+       0.0576 ns in clINV_2's, and 5 by 7 late-input tables, because the
+       delay is concave in the load there. Both corners meet 5% or 2 ps.
+   * - Slews at 1 fF up to 3.6 ps large
+     - A timing point whose output edge is shorter than its input ramp is run
+       again with the step bounded by that edge (``steps_per_edge``).

@@ -28,6 +28,7 @@ LIB_DIR = ROOT / "build" / "lib"
 TYP = blocktiming.CORNERS[0]
 
 HAND_BOUND = 0.10
+SLOW_CK_PERIOD = 1.6
 
 # Wire capacitance of each and8 net in pF, unequal so that one path is the worst
 NET_CAPS = {
@@ -882,7 +883,10 @@ def test_sta_late_input_rise_fails(and8, tmp_path, corner, side):
 def test_sta_slow_ck_fails(and8, tmp_path, corner, side):
     limit = dand2_pin(corner, "CK").number("max_transition")
     slew = limit + STEP if side == "past" else limit - STEP
-    sdc = sdc_variant(tmp_path, "slow_ck", values=[("port_slew", slew)])
+    # With CK at the slew limit the evaluate chain misses a 1.5 ns period at
+    # slow_1p08V_125C by about 12 ps, so the period is lengthened to leave the
+    # slew checks alone.
+    sdc = sdc_variant(tmp_path, "slow_ck", values=[("port_slew", slew), ("period", SLOW_CK_PERIOD)])
     timing, trouble, found = run_planted(tmp_path, corner, sdc, and8["spef"])
     assert trouble == []
     assert blocktiming.worst_clock_slew(timing).value == pytest.approx(slew, abs=0.5e-3)

@@ -45,8 +45,8 @@ def test_settings_garbled(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("slews_ns = [0.0186, 0.0966, 0.174, 0.3294, 0.6408]\nloads_pf = [0.001, 0.0468",
-     "slews_ns = [0.0966, 0.0186, 0.174, 0.3294, 0.6408]\nloads_pf = [0.001, 0.0468", "rise strictly"),
+    ("slews_ns = [0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408]\nloads_pf = [0.001, 0.0045",
+     "slews_ns = [0.0576, 0.0186, 0.0966, 0.174, 0.3294, 0.6408]\nloads_pf = [0.001, 0.0045", "rise strictly"),
     ("steps           = 6", "steps           = 0", "at least 1"),
     ('function = { Y = "A & B" }', 'function = { Y = "A & & B" }', "expected"),
     ('slew_low_pct  = 20', 'slew_low_pct  = 60', "thresholds"),

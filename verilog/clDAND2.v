@@ -20,10 +20,10 @@ module clDAND2 (
   assign Y = CK & A & B;
 
   specify
-    (posedge CK => (Y : 1'b1)) = 178;         // rising_edge cell_rise at 0.0966 ns, 0.0234 pF
-    (negedge CK => (Y : 1'b0)) = 140;         // falling_edge cell_fall at 0.0966 ns, 0.0234 pF
-    (A => Y) = 240;                           // combinational cell_rise at 0.174 ns, 0.039 pF
-    (B => Y) = 246;                           // combinational cell_rise at 0.174 ns, 0.039 pF
+    (posedge CK => (Y : 1'b1)) = 121;         // rising_edge cell_rise at 0.0966 ns, 0.0045 pF
+    (negedge CK => (Y : 1'b0)) = 93;          // falling_edge cell_fall at 0.0966 ns, 0.0045 pF
+    (A => Y) = 115;                           // combinational cell_rise at 0.0966 ns, 0.0045 pF
+    (B => Y) = 122;                           // combinational cell_rise at 0.0966 ns, 0.0045 pF
     $setuphold(posedge CK, negedge A, 0, 0);  // setup_rising fall_constraint at 0.174 ns, 0.0186 ns; no hold table, so 0
     $setup(posedge A, negedge CK, 150);       // setup_falling rise_constraint at 0.174 ns, 0.0966 ns
     $nochange(posedge CK, negedge A, 0, 0);   // no fall of A while CK is high

@@ -18,7 +18,7 @@ module clINV_2 (
   assign Y = ~A;
 
   specify
-    (A => Y) = (114, 106);  // combinational cell_rise, cell_fall at 0.0966 ns, 0.0468 pF
+    (A => Y) = (35, 35);  // combinational cell_rise, cell_fall at 0.0576 ns, 0.0045 pF
   endspecify
 endmodule
 `endcelldefine

@@ -299,6 +299,7 @@ class Plan:
     delay_run: Run
     leakage_run: Run
     figures_of: object
+    build: object
 
 
 def plan(comparison, characterisation, kit_library, found, netlist, header, vdd):
@@ -312,15 +313,19 @@ def plan(comparison, characterisation, kit_library, found, netlist, header, vdd)
     kit = kit_delays(kit_library, comparison, grid)
     points = [(slew, load) for slew in grid.slews for load in grid.loads
               if any((slew, load) in delays for delays in kit.values())]
-    job, figures_of = arcs.switching(
-        characterisation, comparison.cell, ports, inputs, [comparison.output], vdd,
-        comparison.pin, comparison.output, True, comparison.output_up,
-        [(slew, load, comparison.side) for slew, load in points],
-        f"{comparison.cell} {comparison.pin} to {comparison.output} against "
-        f"{comparison.pair.kit.cell}")
-    delay_run = Run(f"{comparison.name}_delay", comparison.cell,
-                    deck_text(deck.text(job), comparison.cell, header, netlist),
-                    job.figure_names())
+
+    def build(bounds, label):
+        job, figures_of = arcs.switching(
+            characterisation, comparison.cell, ports, inputs, [comparison.output], vdd,
+            comparison.pin, comparison.output, True, comparison.output_up,
+            [(slew, load, comparison.side) for slew, load in points],
+            f"{comparison.cell} {comparison.pin} to {comparison.output} against "
+            f"{comparison.pair.kit.cell}", bounds)
+        run = Run(label, comparison.cell, deck_text(deck.text(job), comparison.cell, header, netlist),
+                  job.figure_names())
+        return job, run, figures_of
+
+    _, delay_run, figures_of = build(None, f"{comparison.name}_delay")
 
     states = kit_leakage_states(kit_library, comparison)
     operating = deck.OperatingPoints(f"{comparison.cell} in the leakage states of "
@@ -329,7 +334,29 @@ def plan(comparison, characterisation, kit_library, found, netlist, header, vdd)
     leakage_run = Run(f"{comparison.name}_leakage", comparison.cell,
                       deck_text(deck.op_text(operating), comparison.cell, header, netlist),
                       operating.figure_names())
-    return Plan(comparison, points, kit, states, delay_run, leakage_run, figures_of)
+    return Plan(comparison, points, kit, states, delay_run, leakage_run, figures_of, build)
+
+
+def bound_steps(plans, characterisation, folder):
+    """Runs each delay job again with the step of every point bounded by its
+    shortest output edge, as the characteriser does, where that edge asks for
+    a shorter step."""
+    again = []
+    for item in plans:
+        try:
+            edges = item.figures_of(item.delay_run.figures)
+        except arcs.ArcError as failure:
+            raise KitError(f"{item.delay_run.label}: {failure}") from failure
+        job, _, _ = item.build(None, item.delay_run.label)
+        bounds = []
+        for (first, second), step in zip(edges, job.longest_steps):
+            slew = min(first.slew, second.slew)
+            bounds.append(slew if characterisation.step(characterisation.ramp(slew), slew) < step else None)
+        if any(bound is not None for bound in bounds):
+            _, item.delay_run, item.figures_of = item.build(bounds, f"{item.comparison.name}_delay_edges")
+            again.append(item.delay_run)
+    if again:
+        execute_all(again, folder)
 
 
 def delay_rows(item):
@@ -403,6 +430,7 @@ def measure(kit_path):
     plans = [plan(comparison, characterisation, kit_library, found, netlist, header, vdd)
              for comparison in COMPARISONS]
     execute_all([run for item in plans for run in (item.delay_run, item.leakage_run)], folder)
+    bound_steps(plans, characterisation, folder)
 
     figures = {}
     rows = []

@@ -150,13 +150,15 @@ The characteriser `python3 -m cladomo.characterise` (`make lib`) writes `build/l
 
 Each cell and corner gets decks with a `.control` loop over its index grid, so that the models load once a deck. A pool of workers runs them, one ngspice process with one thread each in its own folder under `build/char/`, and the pool size is the number of cores that the process may use (taskset and CI runners can narrow it). Inputs are driven by a straight ramp whose 0% to 100% time is the 20% to 80% slew divided by 0.6, and delays are taken at 50% of VDD, as in the kit's Liberty. A failed or garbled ngspice run, a missing netlist or a missing figure stops the characterisation, and no Liberty file is written.
 
-The grids are subsets of the kit's own indices, so that the project's cells can be compared with the kit's at shared points. They are listed below.
+The longest time step of a run is a 20th of its input ramp and at most 10 ps. A timing table is then run once more at every point whose shortest output edge is shorter than that allows, with the step at most a 40th of the output edge's 0% to 100% time (`steps_per_edge`). At 1 fF the output of clDAND2 switches in about 20 ps, and a 10 ps step read its slew up to 3.6 ps large. At that point the slews and delays move by less than 0.1 ps when `steps_per_edge` is doubled (tests/test_step_bound.py), and the tables bench below finds every entry of the committed Liberty within 3% of its band of ngspice.
+
+The grids hold the kit's own index points, so that the project's cells can be compared with the kit's at shared points. Loads are added below the kit's second load, and the slew 0.0576 ns to the inverter, because the delay is strongly concave in the load (and in the slew of a sharp input) where the output edge still follows the input ramp. A straight line between the kit's points lay up to 18% below the simulated delay there, and OpenSTA interpolates on that line. The grids are listed below.
 
 | arcs | grid (slew by load) | slews (ns) | loads (pF) |
 |---|---|---|---|
-| clINV_2, A to Y | 5 by 5 | 0.0186, 0.0966, 0.174, 0.3294, 0.6408 | 0.001, 0.0468, 0.078, 0.1296, 0.216 |
-| clDAND2, CK to Y (evaluate and precharge) | 5 by 5 | as clINV_2 | 0.001, 0.0234, 0.039, 0.0648, 0.108 |
-| clDAND2, A or B to Y (late input) | 3 by 3 | 0.0186, 0.174, 0.6408 | 0.001, 0.039, 0.108 |
+| clINV_2, A to Y | 6 by 8 | 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408 | 0.001, 0.0045, 0.012, 0.0234, 0.0468, 0.078, 0.1296, 0.216 |
+| clDAND2, CK to Y (evaluate and precharge) | 5 by 7 | 0.0186, 0.0966, 0.174, 0.3294, 0.6408 | 0.001, 0.0045, 0.012, 0.0234, 0.039, 0.0648, 0.108 |
+| clDAND2, A or B to Y (late input) | 5 by 7 | as the CK arcs | as the CK arcs |
 | clDAND2, setup of A or B to CK rise | 3 by 1 | data 0.0186, 0.174, 0.6408, CK 0.0186 | none |
 | clDAND2, late rise of A or B to CK fall | 3 by 3 | data 0.0186, 0.174, 0.6408, CK 0.0186, 0.0966, 0.174 | 0.001 |
 | clDAND2, minimum CK low | one point | CK 0.174 | 0.001 |
@@ -192,6 +194,8 @@ The CK slew moves the three CK constraints in different directions, so each is t
 
 The constraint bench `benches/constraint/constraint_bench.py` proves the three constraints on clDAND2 at one grid point of each input and corner, with decks of its own (`dand2_setup.sp` of the setup bench, `dand2_late_rise.sp` and `dand2_min_low.sp`). signoff runs it as the bench `constraint` on the committed Liberty and its own extracted netlist, and the project's spec row `constraint_cases` requires every case to be as expected (`make constraint-bench CORNER=slow_1p08V_125C` runs one corner). At the middle data slew it shows that clDAND2 works at each Liberty figure and fails 10 ps past it, each at the CK slew where the Liberty takes it. The setup is run at the sharpest CK slew, the late rise at every CK slew of its table (printed beside the written one, which must be the greatest) and one step short at the CK slew where it binds, and the minimum CK low in every data state at the slew limit, one step short failing in at least one. It also shows that the minimum CK low taken at the sharpest CK slew (85 ps at typ_1p20V_25C, 120 ps at slow_1p08V_125C) fails at the limit. The setup bench alone (`make setup-bench`) still runs the setup cases on the built Liberty. Its deck puts a time point every 2 ps over the edges, because a plain 5 ps step limit read the node 3.1 mV low on the sharp CK edge.
 
+The tables bench `benches/tables/tables_bench.py` holds every delay and slew table of the committed Liberty to ngspice, as OpenSTA reads it. OpenSTA gives its interpolated figure (`report_dcalc`) at every index point of each table, at the midpoint of each pair of neighbouring index points in either index, and at the cases listed in `benches/tables/tables.toml`. The extracted cell is simulated at the same slew and load with the characteriser's stimulus and a time step of at most a 50th of the shortest input ramp or output edge (no less than 0.25 ps), and every figure must lie within 5% of ngspice or 2 ps of it. A table that no `[[arc]]` of the cases file judges stops the bench. signoff runs it as the bench `tables` with the project's spec rows `table_cases` and `table_sweep`, at most 0 misses each (`make tables-bench CORNER=slow_1p08V_125C` runs one corner). The listed cases are the points where the earlier grids and time step missed the band, and the committed Liberty meets them all. It judges 1598 figures at each corner, all within the band, and prints the worst point of each table. ngspice 45 sometimes ends a transient with 'timestep too small' on its very last step, where the stop time meets the phase of its steps, so the bench runs such a deck again with the named points' stops 0.3 of a step later, at most three times, and prints how many points it moved.
+
 Energy is taken from the VDD supply's charge over each edge's window, less the leakage of the settled state before the first edge and, for a rising output, less the load's C VDD^2. The quiet toggles of a domino cell (an input that moves while its output holds) start from a settled cycle, not from a DC operating point. One CK cycle runs first with the pin low, so that every stack node holds the charge that an evaluate phase leaves in it, and CK's own toggle is measured on its second cycle. The stack node under a rising input then charges from VDD through subthreshold current for nanoseconds, so the figure depends on the window, which is the characteriser's settle time (1 ns plus 25 ps a fF of load). A second deck (tests/cases/characterise/dand2_quiet_b.sp) agrees with the Liberty's B figure within 1% at both corners. These figures lie outside the factor of signoff's arcs check from its own figures, and signoff/pending lists the miss with both sets of numbers.
 
 Every input has a capacitance, taken as charge over swing at 0.0966 ns and the smallest load, and an `internal_power` group. The capacitance follows the phase in which the pin moves, as listed below.
@@ -208,7 +212,7 @@ Leakage is the power drawn from every source at a DC operating point, the supply
 
 Every output carries `max_capacitance`, the largest load of its own table. clTIE has no arc, so its outputs take the largest load of any grid (0.216 pF). The library sets `default_max_transition` to 0.6408 ns and `default_max_capacitance` to 0.108 pF, the tightest of the cells' own limits, so that a pin without its own limit is held to what every table covers.
 
-The Verilog writer `python3 -m cladomo.verilog` (`make verilog`) writes `build/verilog/CELL.v` with a continuous assignment of the Liberty function and a specify block. Each delay and limit from a table is the typical Liberty's value at the second point of each index, rounded to whole picoseconds, and each line names its table and entry. The Liberty's setup limits of the falling inputs are 0, so those `$setuphold` checks have an empty window and never fire. A domino cell (one whose output function names its clock pin) also gets the checks below, and the writer refuses a domino cell whose Liberty lacks one of their figures.
+The Verilog writer `python3 -m cladomo.verilog` (`make verilog`) writes `build/verilog/CELL.v` with a continuous assignment of the Liberty function and a specify block. Each delay and limit from a table is the typical Liberty's value at the second point of each index (0.0576 ns and 4.5 fF for clINV_2, 0.0966 ns and 4.5 fF for the arcs of clDAND2), rounded to whole picoseconds, and each line names its table and entry. The Liberty's setup limits of the falling inputs are 0, so those `$setuphold` checks have an empty window and never fire. A domino cell (one whose output function names its clock pin) also gets the checks below, and the writer refuses a domino cell whose Liberty lacks one of their figures.
 
 | check | Verilog form | figure |
 |---|---|---|
@@ -277,7 +281,7 @@ The release 1 block `and8` (blocks/and8/) is an eight-input AND tree of seven cl
 | signoff routed | 10 of 10 items pass: every row cell as now drawn, LVS (50 devices), KLayout DRC with no marker |
 | flow wall time | 2.0 min on 2 cores (`taskset -c 0,1`), of which 12 s in the flow's own steps |
 
-`make block-timing` (run by `make check`) times the routed block with OpenSTA at both corners, with the project's Liberty and the SPEF of the flow's OpenRCX extraction, through `blocks/and8/timing.tcl` and `python3 -m cladomo.blocktiming`. It writes `build/doc/and8_timing.md`, which says which check bounds each stage of the tree and gives the worst pin of each CK constraint (late rise, minimum CK low, CK slew limit and clock-path cap). It fails on a negative setup, late-rise, hold or pulse width slack, on a broken slew or capacitance limit, on a CK pin slew above the clock-path cap or a cap looser than the library's CK slew limit, and on a CK pin or data pin that OpenSTA did not check. OpenSTA 3.1 accepts `set_max_transition -clock_path` but applies it to no pin of a propagated clock, so the cap is compared with the slew that OpenSTA reports at each CK pin. The committed copy `doc/and8_timing.md` names the commit and date of its run. At the SDC's period of 1.5 ns the worst setup slack is 326.2 ps at typ_1p20V_25C and 122.1 ps at slow_1p08V_125C, both on the evaluate chain from u_l1_3 to YN. The worst late-rise slack is 453.6 ps and 301.3 ps, both at u_l3_0/B, and the 750 ps CK low phase is 490.0 ps and 435.0 ps longer than the minimum CK low of 260 ps and 315 ps.
+`make block-timing` (run by `make check`) times the routed block with OpenSTA at both corners, with the project's Liberty and the SPEF of the flow's OpenRCX extraction, through `blocks/and8/timing.tcl` and `python3 -m cladomo.blocktiming`. It writes `build/doc/and8_timing.md`, which says which check bounds each stage of the tree and gives the worst pin of each CK constraint (late rise, minimum CK low, CK slew limit and clock-path cap). It fails on a negative setup, late-rise, hold or pulse width slack, on a broken slew or capacitance limit, on a CK pin slew above the clock-path cap or a cap looser than the library's CK slew limit, and on a CK pin or data pin that OpenSTA did not check. OpenSTA 3.1 accepts `set_max_transition -clock_path` but applies it to no pin of a propagated clock, so the cap is compared with the slew that OpenSTA reports at each CK pin. The committed copy `doc/and8_timing.md` names the commit and date of its run. At the SDC's period of 1.5 ns the worst setup slack is 313.9 ps at typ_1p20V_25C and 105.3 ps at slow_1p08V_125C, both on the evaluate chain from u_l1_3 to YN. The worst late-rise slack is 452.0 ps and 298.3 ps, both at u_l3_0/B, and the 750 ps CK low phase is 490.0 ps and 435.0 ps longer than the minimum CK low of 260 ps and 315 ps. The routed block's CK pins see a slew of about 20 ps. With a CK port slew at the library's CK slew limit of 0.174 ns, the same chain misses the 1.5 ns period at slow_1p08V_125C by about 12 ps in OpenSTA (tests/test_blocktiming.py times that case at 1.6 ns), so a block with slow CK edges needs a longer period.
 
 OpenSTA takes a domino cell as a register on the CK rise, and no Liberty form makes it refuse a data input that falls while CK is high. A register launched on the CK rise into clDAND2 A therefore meets every OpenSTA check, because the fall of A is compared only with the next CK rise. `make discipline` (run by `make check`) checks the structure of the routed block instead, with `python3 -m cladomo.discipline` on the final netlist, the block's SDC and the typical Liberty. A user's block is checked with its own files, and `--lib` may be given more than once (the kit's Liberty is needed when the block holds kit registers). `--design` names the top module, and it is needed only when the netlist declares more than one module:
 
@@ -314,7 +318,7 @@ The folders are listed below.
 | `cells/` | the CDL schematic of each cell |
 | `char/` | the characterisation settings |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, held equal to the built ones by signoff's rebuilt check (`make update-lef`, `make update-lib` and `make update-verilog` refresh them) |
-| `benches/` | the stated benches (`tie`, `tap`, `fill`, `kit`; the bench `template` runs the rule deck), the constraint and setup benches, the clDAND2 delay deck and the second review's decks. `make tie-bench CORNER=ss` runs the tie deck by hand at one corner through `benches/tie/tie_bench.py` |
+| `benches/` | the stated benches (`tie`, `tap`, `fill`, `kit`; the bench `template` runs the rule deck), the constraint, setup and tables benches, the clDAND2 delay deck and the second review's decks. `make tie-bench CORNER=ss` runs the tie deck by hand at one corner through `benches/tie/tie_bench.py` |
 | `platform/cladomo/` | the OpenROAD flow scripts platform (section 8) |
 | `blocks/` | each routed block: structural Verilog, SDC and `config.mk` |
 | `signoff/` | `cladomo.toml`, the locked limits files and `pending` |
@@ -323,4 +327,4 @@ The folders are listed below.
 
 ## 10. Status
 
-`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original, rebuilt, liberty, logic, arcs and routed pass for every release 1 cell and the and8 block, and the spec rows tie_powerup, tap_leakage, fill_leakage and template_rules pass (the first three at both corners), as does the project's own row constraint_cases of the constraint bench at both corners. The stretch row kit_inv2_delay is met and kit_dand2_delay is not (section 7 and `doc/results.md`). The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. The faults check catches every planted fault. datasheet_swapped_columns, a datasheet writer that swaps the delay and slew of every arc, is caught by the rebuilt check on `doc/cells`, min_low_sharpest_slew, a minimum CK low taken at the sharpest CK slew instead of the CK slew limit, by the spec row constraint_cases, and tap_no_ptap is caught by the routed LVS of the and8 block, and the own tie check also catches it and tap_one_ptap_contact, a ptap that holds one contact where two fit. The cells, spec rows and faults of the specification that are not built yet stand in `signoff/pending`, as do the listed misses of the project's tests and the quiet energies of clDAND2 (section 7).
+`signoff run signoff/cladomo.toml` ends in `SIGNOFF OPEN`. The checks drc, abutment, lvs, pex, lef, original, rebuilt, liberty, logic, arcs and routed pass for every release 1 cell and the and8 block, and the spec rows tie_powerup, tap_leakage, fill_leakage and template_rules pass (the first three at both corners), as do the project's own rows constraint_cases of the constraint bench and table_cases and table_sweep of the tables bench at both corners. The stretch row kit_inv2_delay is met and kit_dand2_delay is not (section 7 and `doc/results.md`). The lock check compares the project's limits files with the locked specification that signoff finds beside the checkout. It passes where the locked files lie there, as in CI, and it reports N/A in a clone without them, which the run counts as nothing judged. The faults check catches every planted fault. datasheet_swapped_columns, a datasheet writer that swaps the delay and slew of every arc, is caught by the rebuilt check on `doc/cells`, min_low_sharpest_slew, a minimum CK low taken at the sharpest CK slew instead of the CK slew limit, by the spec row constraint_cases, step_unbounded, a characteriser that keeps the input ramp's time step where the output edge is shorter, by the spec row table_cases, and tap_no_ptap is caught by the routed LVS of the and8 block, and the own tie check also catches it and tap_one_ptap_contact, a ptap that holds one contact where two fit. The cells, spec rows and faults of the specification that are not built yet stand in `signoff/pending`, as do the listed misses of the project's tests and the quiet energies of clDAND2 (section 7).

@@ -67,10 +67,10 @@ Delays and output slews below are read from the Liberty tables at an input slew 
 
 | arc | delay, typ_1p20V_25C | slew, typ_1p20V_25C | delay, slow_1p08V_125C | slew, slow_1p08V_125C |
 |---|---|---|---|---|
-| CK rise to Y rise (evaluate) | 111.7 | 55.8 | 177.4 | 87.2 |
-| CK fall to Y fall (precharge) | 74.2 | 42.4 | 114.9 | 70.0 |
-| A rise to Y rise (late input) | 100.4 | 56.4 | 160.3 | 88.2 |
-| B rise to Y rise (late input) | 107.7 | 56.3 | 171.5 | 88.2 |
+| CK rise to Y rise (evaluate) | 114.9 | 55.2 | 182.4 | 86.3 |
+| CK fall to Y fall (precharge) | 75.9 | 42.0 | 117.2 | 69.4 |
+| A rise to Y rise (late input) | 105.0 | 55.2 | 167.4 | 86.3 |
+| B rise to Y rise (late input) | 112.2 | 55.2 | 178.6 | 86.3 |
 
 ## 5. Switching energy
 
@@ -84,10 +84,10 @@ The internal energy of each transition is read from the Liberty at the same slew
 | A | none | B&!CK | fall | 0.575 | 0.456 |
 | B | none | A&!CK | rise | -0.262 | -0.212 |
 | B | none | A&!CK | fall | 0.585 | 0.482 |
-| Y | CK | any | rise | 3.762 | 3.154 |
-| Y | CK | any | fall | 10.369 | 8.270 |
-| Y | A | any | rise | 4.914 | 4.014 |
-| Y | B | any | rise | 4.880 | 3.986 |
+| Y | CK | any | rise | 3.864 | 3.236 |
+| Y | CK | any | fall | 10.487 | 8.360 |
+| Y | A | any | rise | 5.059 | 4.131 |
+| Y | B | any | rise | 5.027 | 4.103 |
 
 ## 6. Leakage
 

@@ -53,8 +53,8 @@ Delays and output slews below are read from the Liberty tables at an input slew 
 
 | arc | delay, typ_1p20V_25C | slew, typ_1p20V_25C | delay, slow_1p08V_125C | slew, slow_1p08V_125C |
 |---|---|---|---|---|
-| A fall to Y rise | 29.1 | 26.6 | 41.4 | 39.7 |
-| A rise to Y fall | 27.0 | 21.5 | 39.5 | 34.2 |
+| A fall to Y rise | 29.7 | 25.7 | 42.3 | 39.6 |
+| A rise to Y fall | 27.6 | 20.6 | 40.3 | 34.0 |
 
 ## 5. Switching energy
 
@@ -62,8 +62,8 @@ The internal energy of each transition is read from the Liberty at the same slew
 
 | pin | related | state | edge | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|---|---|
-| Y | A | any | rise | 6.588 | 5.285 |
-| Y | A | any | fall | -1.593 | -1.041 |
+| Y | A | any | rise | 6.828 | 5.492 |
+| Y | A | any | fall | -1.310 | -0.813 |
 
 ## 6. Leakage
 
