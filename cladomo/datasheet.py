@@ -392,7 +392,27 @@ class Sheet:
                               for c in self.corners) + ",",
                  "which were characterised in ngspice on the netlist extracted from the layout with capacitance only",
                  "(no wire resistance), and from the LEF. The measured sign-off figures are in the results page",
-                 "(doc/results.md).")
+                 "(doc/results.md).", *self.scope())
+
+    def scope(self):
+        """Sentences on the conditions that the figures and rules cover."""
+        highest = max(c.vdd for c in self.corners)
+        lowest = min(c.temp for c in self.corners)
+        unknown = [] if any(c.process.startswith("f") for c in self.corners) else ["fast devices"]
+        unknown += [f"supplies above {_number(highest)} V", f"temperatures below {_number(lowest)} C"]
+        sentences = ["The Liberty figures, the constraints and the rules of use hold at these corners only, and",
+                     f"{', '.join(unknown[:-1])} and {unknown[-1]} are not characterised."]
+        if not self.domino:
+            return sentences
+        slowest = min(c.vdd for c in self.corners)
+        return sentences + [
+            f"Outside them two rules of this datasheet fail. With fast devices, a supply above {_number(highest)} V and a",
+            "high temperature, a data input that falls at the CK rise with the largest slew of the tables, as the",
+            "setup of 0 allows, still conducts after the foot turns on, so the dynamic node falls to the output",
+            "stage's threshold and the output rises part of the way (further with device mismatch) and stays",
+            f"there. With slow devices at {_number(slowest)} V and a temperature below {_number(lowest)} C, the",
+            "late rise of each data input is longer than the slow Liberty's, so an input that meets the Liberty",
+            "can miss its evaluate phase, and the minimum CK low is longer than the slow Liberty's as well."]
 
     def kind(self):
         cell_class = self.macro.cell_class
@@ -511,6 +531,11 @@ class Sheet:
                  f"{_number(STATED_SLEW_PS)} ps and a load of {_number(STATED_LOAD_FF)} fF,",
                  "interpolated between table points as OpenSTA does. Delays are taken at 50% of VDD and slews",
                  "from 20% to 80%, in ps.")
+        if self.domino:
+            self.say("Each data input arc is taken with every other input already high, so it is a single-input",
+                     "arc. Inputs that rise together, or a data input that rises with CK, bring the output up",
+                     "later than any arc gives, and STA does not see it. The slack that STA reports on a domino",
+                     "path is therefore optimistic, and the block designer must keep a margin of their own.")
         header = ["arc"] + [f"{what}, {c.name}" for c in self.corners for what in ("delay", "slew")]
         rows = []
         for title, tables in arcs:

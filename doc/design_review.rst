@@ -1163,3 +1163,20 @@ covers are listed below.
    * - Slews at 1 fF up to 3.6 ps large
      - A timing point whose output edge is shorter than its input ramp is run
        again with the step bounded by that edge (``steps_per_edge``).
+
+10. Changes to the stated limits of use
+---------------------------------------
+
+The finding below changed the README and the opening of every datasheet, and
+no view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - finding
+     - fix as built
+   * - Corners and simultaneous inputs not stated
+     - The documents say that figures and rules hold at the two corners
+       only, name the two rules that fail outside them, and warn that inputs
+       rising together or with CK are slower than the single-input arcs.

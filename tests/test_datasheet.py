@@ -523,3 +523,29 @@ def test_domino_figures_of_the_built_liberty(tmp_path):
                     for column in range(len(table.index_2))]
         assert measured == pytest.approx(expected, abs=0.051), (pin, corner)
         assert written >= max(measured), (pin, corner)
+
+
+# ------------------------------------------------------------------ conditions that the figures cover
+
+def opening(text):
+    return text.split("\n## 1.", 1)[0]
+
+
+def test_domino_page_states_its_corners_and_the_rules_that_fail_outside(small):
+    assert "fast devices, supplies above 1.2 V and temperatures below 25 C are not characterised" in opening(small)
+    assert "Outside them two rules of this datasheet fail." in opening(small)
+    assert "single-input" in section(small, "Timing")
+
+
+def test_fast_corner_is_not_named_as_missing(tmp_path):
+    limits = garbled(tmp_path, LIMITS, 'process = "ss"', 'process = "ff"')
+    text = write(tmp_path, limits=limits)["clSMALL"]
+    assert "corners only, and supplies above 1.2 V and temperatures below 25 C are not characterised" in opening(text)
+
+
+def test_static_page_states_its_corners_alone():
+    text = datasheet.texts(["clINV_2"], [str(path) for path in BUILT], str(ROOT / "build" / "lef"),
+                           str(ROOT / "build" / "lef" / "clCoreSite.lef"),
+                           str(ROOT / "signoff" / "cladomo.limits.toml"))["clINV_2"]
+    assert "are not characterised." in opening(text)
+    assert "Outside them" not in text and "single-input" not in text

@@ -27,7 +27,11 @@ A block designer needs the views below. The committed copies are those of the la
 | GDS | none | `build/gds/CELL.gds` |
 | results of the last sign-off run | `doc/results.md` | `build/doc/results.md` (`make results`) |
 
-Each datasheet gives the cell's function, pins and input capacitance, size, delay, slew and switching energy at an input slew of 20 ps and a load of 10 fF at both corners, its leakage states, and for a domino cell the rules of use, the longest evaluate phase, the minimum CK low, the CK slew limit, the late rise of each data input and the setup times. It is written by `python3 -m cladomo.datasheet` (`make datasheets`) from the Liberty, the LEF and the locked limits only, so it exists before sign-off. The measured figures of sign-off go to the results page, which `python3 -m cladomo.results` (`make results`) writes after `make signoff` from signoff's report and spec tables, naming the commit checked out when it runs and the date of the report. The layout pictures are drawn by KLayout from the GDS (`python3 -m cladomo.picture`) and are not committed, so a datasheet's picture shows once `make datasheets` has run.
+Each datasheet gives the cell's function, pins and input capacitance, size, delay, slew and switching energy at an input slew of 20 ps and a load of 10 fF at both corners, its leakage states, and for a domino cell the rules of use, the longest evaluate phase, the minimum CK low, the CK slew limit, the late rise of each data input and the setup times.
+
+The Liberty figures, the constraints and the rules of use hold at typ_1p20V_25C and slow_1p08V_125C only. Fast devices, supplies above 1.2 V and temperatures below 25 C are not characterised, and outside the two corners the domino cells fail two of their own rules. With fast devices, a supply above 1.2 V and a high temperature, a data input that falls at the CK rise with the largest slew of the tables, as the Liberty's setup of 0 allows, still conducts after the foot turns on. The keeperless dynamic node then falls to the output stage's threshold, and Y rises part of the way (further with device mismatch) and stays there. With slow devices at 1.08 V and a temperature below 25 C, the late rise of A and B is longer than the slow Liberty's at every data slew, so an input that meets the slow Liberty's late rise can miss its evaluate phase, and the minimum CK low is longer than the slow Liberty's as well. Each datasheet opens with the same limits.
+
+The datasheet is written by `python3 -m cladomo.datasheet` (`make datasheets`) from the Liberty, the LEF and the locked limits only, so it exists before sign-off. The measured figures of sign-off go to the results page, which `python3 -m cladomo.results` (`make results`) writes after `make signoff` from signoff's report and spec tables, naming the commit checked out when it runs and the date of the report. The layout pictures are drawn by KLayout from the GDS (`python3 -m cladomo.picture`) and are not committed, so a datasheet's picture shows once `make datasheets` has run.
 
 To draw with the PCells in the KLayout GUI, start KLayout with the macro that registers the library `Cladomo` (section 6):
 
@@ -259,7 +263,7 @@ The platform's settings are listed below.
 | steps that insert a buffer | off until clBUF_4 exists: `REMOVE_ABC_BUFFERS`, `DONT_BUFFER_PORTS`, `GPL_TIMING_DRIVEN = 0`, `SKIP_CTS_REPAIR_TIMING` and `SKIP_INCREMENTAL_REPAIR`, and `platform.tcl` replaces the repair helpers and `clock_tree_synthesis` with a message in the log. CK is therefore driven from its port with no clock tree |
 | pin swap | `SKIP_PIN_SWAP = 1`, because a domino cell's Liberty function is symmetric in CK and its data pins |
 
-A block's SDC launches data inputs at the CK fall and takes outputs at the next CK fall, because inputs must settle during precharge and the outputs are valid from the end of evaluation until precharge starts again. It sets a propagated clock with a stated slew on the CK port, so that every CK pin sees the slew of its own wire, and caps the clock path's slew at the library's CK slew limit of 0.174 ns (the `max_transition` of clDAND2's CK). OpenSTA takes a domino cell as a register on the CK rise, so the setup of a falling data input is checked against the CK rise, the rise of a data input against the CK fall that ends its evaluate phase (the late rise, `setup_falling`), and the evaluate chain is timed from each CK pin through the late-input arcs to the outputs.
+A block's SDC launches data inputs at the CK fall and takes outputs at the next CK fall, because inputs must settle during precharge and the outputs are valid from the end of evaluation until precharge starts again. It sets a propagated clock with a stated slew on the CK port, so that every CK pin sees the slew of its own wire, and caps the clock path's slew at the library's CK slew limit of 0.174 ns (the `max_transition` of clDAND2's CK). OpenSTA takes a domino cell as a register on the CK rise, so the setup of a falling data input is checked against the CK rise, the rise of a data input against the CK fall that ends its evaluate phase (the late rise, `setup_falling`), and the evaluate chain is timed from each CK pin through the late-input arcs to the outputs. Those arcs are single-input, each taken with the other inputs already high (section 7). In a balanced domino tree both inputs of a cell rise together, as in every level 2 and 3 cell of and8, and a cell whose input rises just after CK sees CK and the input switch together. Either case brings Y up later than any arc gives, and OpenSTA does not see it, so its slack on a domino path is optimistic and the block designer must keep a margin of their own.
 
 The release 1 block `and8` (blocks/and8/) is an eight-input AND tree of seven clDAND2 in three levels under one CK. The eighth input of the tree is held at 1 by clTIE, so the block computes the AND of its seven data ports, and clINV_2 gives the complement. Its ports are listed below.
 

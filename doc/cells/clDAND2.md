@@ -3,7 +3,7 @@
 
 # clDAND2
 
-clDAND2 is a footed domino cell of 5 sites on the clCoreSite row, with `Y = (CK & A & B)`. Its figures are read from the Liberty files of the corners typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C), which were characterised in ngspice on the netlist extracted from the layout with capacitance only (no wire resistance), and from the LEF. The measured sign-off figures are in the results page (doc/results.md).
+clDAND2 is a footed domino cell of 5 sites on the clCoreSite row, with `Y = (CK & A & B)`. Its figures are read from the Liberty files of the corners typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C), which were characterised in ngspice on the netlist extracted from the layout with capacitance only (no wire resistance), and from the LEF. The measured sign-off figures are in the results page (doc/results.md). The Liberty figures, the constraints and the rules of use hold at these corners only, and fast devices, supplies above 1.2 V and temperatures below 25 C are not characterised. Outside them two rules of this datasheet fail. With fast devices, a supply above 1.2 V and a high temperature, a data input that falls at the CK rise with the largest slew of the tables, as the setup of 0 allows, still conducts after the foot turns on, so the dynamic node falls to the output stage's threshold and the output rises part of the way (further with device mismatch) and stays there. With slow devices at 1.08 V and a temperature below 25 C, the late rise of each data input is longer than the slow Liberty's, so an input that meets the Liberty can miss its evaluate phase, and the minimum CK low is longer than the slow Liberty's as well.
 
 ## 1. Function
 
@@ -64,6 +64,8 @@ The cell takes whole sites of 0.48 um by 3.36 um, as the LEF gives.
 ## 4. Timing
 
 Delays and output slews below are read from the Liberty tables at an input slew of 20 ps and a load of 10 fF, interpolated between table points as OpenSTA does. Delays are taken at 50% of VDD and slews from 20% to 80%, in ps.
+
+Each data input arc is taken with every other input already high, so it is a single-input arc. Inputs that rise together, or a data input that rises with CK, bring the output up later than any arc gives, and STA does not see it. The slack that STA reports on a domino path is therefore optimistic, and the block designer must keep a margin of their own.
 
 | arc | delay, typ_1p20V_25C | slew, typ_1p20V_25C | delay, slow_1p08V_125C | slew, slow_1p08V_125C |
 |---|---|---|---|---|

@@ -3,7 +3,7 @@
 
 # clFILL_8
 
-clFILL_8 is a fill cell of 8 sites on the clCoreSite row. Its figures are read from the Liberty files of the corners typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C), which were characterised in ngspice on the netlist extracted from the layout with capacitance only (no wire resistance), and from the LEF. The measured sign-off figures are in the results page (doc/results.md).
+clFILL_8 is a fill cell of 8 sites on the clCoreSite row. Its figures are read from the Liberty files of the corners typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C), which were characterised in ngspice on the netlist extracted from the layout with capacitance only (no wire resistance), and from the LEF. The measured sign-off figures are in the results page (doc/results.md). The Liberty figures, the constraints and the rules of use hold at these corners only, and fast devices, supplies above 1.2 V and temperatures below 25 C are not characterised.
 
 ## 1. Function
 
