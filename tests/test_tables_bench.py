@@ -361,6 +361,10 @@ def test_run_without_netlist_fails(tmp_path):
     fails(run(tmp_path, "--only-cases", unset="SIGNOFF_NETLIST"), "SIGNOFF_NETLIST is not set")
 
 
+def test_run_without_header_file_fails(tmp_path):
+    fails(run(tmp_path, "--only-cases", header=False), "SIGNOFF_HEADER")
+
+
 def test_missing_lib_folder_fails(tmp_path):
     fails(run(tmp_path, "--only-cases", "--lib-dir", str(tmp_path / "nolib")), "no such file")
 

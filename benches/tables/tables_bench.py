@@ -211,7 +211,7 @@ def worst(results, settings):
     (table, simulated, label)."""
     if not results:
         raise BenchError("no result to judge")
-    return max(results, key=lambda item: abs(item[0] - item[1]) / allowed(item[1], settings))
+    return max(results, key=lambda item: share(item[0], item[1], settings))
 
 
 def refined(index):
@@ -517,13 +517,13 @@ def nudge_stops(plan, points, settings, clock_slew, span, text):
     return True
 
 
-def deck_text(plan, points, ports, vdd, shares, settings, clock_slew):
+def deck_text(plan, points, ports, vdd, shares, settings, clock_slew, header, netlist):
     """A deck that runs each point in turn and prints the output's crossings."""
     threshold, low, high = shares
     span = high - low
     arc = plan.arc
-    lines = [f"{arc.cell} {arc.pin} to {arc.output} against its tables", ".include corner.spi",
-             f".include {arc.cell}.spice", "",
+    lines = [f"{arc.cell} {arc.pin} to {arc.output} against its tables", f'.include "{header}"',
+             f'.include "{netlist}"', "",
              f"xdut {' '.join(port.lower() if port != 'VSS' else '0' for port in ports)} {arc.cell}",
              f"vvdd vdd 0 {vdd:.12g}"]
     held = dict(arc.held)
@@ -591,7 +591,8 @@ def figures_of(plan, points, found, shares, settings, clock_slew):
             plan.simulated[(point, slew_name)] = slew
 
 
-def simulate(plans, corner, netlist, shares, settings, clock_slews, folder, workers):
+def simulate(plans, corner, header, netlist, shares, settings, clock_slews, folder, workers):
+    """Runs every point on the run's own header and netlist; returns the deck count."""
     jobs = []
     for number, plan in enumerate(plans):
         ports = ngspice.subcircuit_ports(netlist).get(plan.arc.cell.upper())
@@ -605,9 +606,10 @@ def simulate(plans, corner, netlist, shares, settings, clock_slews, folder, work
         plan, points, ports, label = job
         clock_slew = clock_slews.get(plan.arc.cell, 0.0)
         for attempt in range(RETRIES + 1):
-            text, names = deck_text(plan, points, ports, corner.vdd, shares, settings, clock_slew)
+            text, names = deck_text(plan, points, ports, corner.vdd, shares, settings, clock_slew, header,
+                                    netlist)
             try:
-                found = ngspice.run_text(text, "tables.sp", {plan.arc.cell: netlist}, corner, label, names).figures
+                found = ngspice.run_written(text, "tables.sp", label, names)
                 break
             except ngspice.NgspiceError as failure:
                 # ngspice 45 can end a transient with 'timestep too small' on its
@@ -647,8 +649,13 @@ def write_points(plans, path):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
+def share(table, simulated, settings):
+    """The error as a share of its band."""
+    return abs(table - simulated) / allowed(simulated, settings)
+
+
 def judge(plans, cases, corner, settings, sweep=True):
-    lines, case_misses, sweep_misses, sweep_count = [], 0, 0, 0
+    lines, case_misses, sweep_misses, sweep_count, largest = [], 0, 0, 0, 0.0
     by_arc = {(plan.arc.cell, plan.arc.pin): plan for plan in plans}
     for case in cases:
         plan = by_arc[(case.cell, case.pin)]
@@ -665,17 +672,19 @@ def judge(plans, cases, corner, settings, sweep=True):
                        if (point, name) in plan.sta]
             misses = sum(outside(table, simulated, settings) for table, simulated, _ in results)
             table, simulated, point = worst(results, settings)
+            largest = max(largest, share(table, simulated, settings))
             sweep_misses += misses
             sweep_count += len(results)
             lines.append(f"{corner.name} sweep {plan.arc.name} {name}: {len(results)} points, {misses} outside; "
                          f"worst at {_point(point)}: OpenSTA {_ps(table)}, ngspice {_ps(simulated)}, "
                          f"{100 * (table / simulated - 1):+.1f}%")
-    return lines, case_misses, sweep_misses, sweep_count
+    return lines, case_misses, sweep_misses, sweep_count, largest
 
 
 def corner_of_run():
     """The corner that signoff names, checked against the specification's."""
-    names = ("SIGNOFF_PROCESS", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    names = ("SIGNOFF_PROCESS", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+             "SIGNOFF_DIR")
     values = {}
     for name in names:
         value = os.environ.get(name, "")
@@ -699,7 +708,11 @@ def corner_of_run():
     folder = Path(values["SIGNOFF_DIR"])
     if not folder.is_dir():
         raise BenchError(f"SIGNOFF_DIR {folder} is not a folder")
-    return corner, Path(values["SIGNOFF_NETLIST"]), folder
+    paths = [Path(values[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+    for name, path in zip(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"), paths):
+        if not path.is_file():
+            raise BenchError(f"{name} {path} is missing")
+    return corner, paths[0], paths[1], folder
 
 
 # ------------------------------------------------------------------ command line
@@ -718,7 +731,7 @@ def main(argv=None):
 
     try:
         settings = load_settings(arguments.cases)
-        corner, netlist, folder = corner_of_run()
+        corner, header, netlist, folder = corner_of_run()
         loaded = charsettings.load(arguments.settings)
         path = Path(arguments.lib_dir) / f"{loaded.library_name(corner.name)}.lib"
         library = libparse.read(path)
@@ -745,9 +758,9 @@ def main(argv=None):
         clock_slews = {arc.cell: late_clock_slew(arguments.settings, arc.cell) for arc in settings.arcs
                        if arc.kind == "late"}
         workers = arguments.workers or len(os.sched_getaffinity(0))
-        decks = simulate(plans, corner, netlist, shares, settings, clock_slews, folder / "runs", workers)
+        decks = simulate(plans, corner, header, netlist, shares, settings, clock_slews, folder / "runs", workers)
         write_points(plans, folder / "tables.csv")
-        lines, case_misses, sweep_misses, sweep_count = judge(plans, cases, corner, settings,
+        lines, case_misses, sweep_misses, sweep_count, largest = judge(plans, cases, corner, settings,
                                                               not arguments.only_cases)
     except (BenchError, charsettings.SettingsError, libparse.LibertyError, ngspice.NgspiceError) as failure:
         print(f"tables bench: {failure}", file=sys.stderr)
@@ -763,6 +776,7 @@ def main(argv=None):
     if not arguments.only_cases:
         print(f"sweep_points = {sweep_count}")
         print(f"sweep_misses = {sweep_misses}")
+        print(f"sweep_worst_share = {largest:.4g}")
     nudged = sum(len(plan.nudges) for plan in plans)
     print(f"tables bench: {points} points in {decks} decks, {nudged} of them run again with a later stop after "
           f"'timestep too small' on their last step, {time.monotonic() - start:.1f} s on {workers} workers")

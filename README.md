@@ -198,7 +198,7 @@ The CK slew moves the three CK constraints in different directions, so each is t
 
 The constraint bench `benches/constraint/constraint_bench.py` proves the three constraints on clDAND2 at one grid point of each input and corner, with decks of its own (`dand2_setup.sp` of the setup bench, `dand2_late_rise.sp` and `dand2_min_low.sp`). signoff runs it as the bench `constraint` on the committed Liberty and its own extracted netlist, and the project's spec row `constraint_cases` requires every case to be as expected (`make constraint-bench CORNER=slow_1p08V_125C` runs one corner). At the middle data slew it shows that clDAND2 works at each Liberty figure and fails 10 ps past it, each at the CK slew where the Liberty takes it. The setup is run at the sharpest CK slew, the late rise at every CK slew of its table (printed beside the written one, which must be the greatest) and one step short at the CK slew where it binds, and the minimum CK low in every data state at the slew limit, one step short failing in at least one. It also shows that the minimum CK low taken at the sharpest CK slew (85 ps at typ_1p20V_25C, 120 ps at slow_1p08V_125C) fails at the limit. The setup bench alone (`make setup-bench`) still runs the setup cases on the built Liberty. Its deck puts a time point every 2 ps over the edges, because a plain 5 ps step limit read the node 3.1 mV low on the sharp CK edge.
 
-The tables bench `benches/tables/tables_bench.py` holds every delay and slew table of the committed Liberty to ngspice, as OpenSTA reads it. OpenSTA gives its interpolated figure (`report_dcalc`) at every index point of each table, at the midpoint of each pair of neighbouring index points in either index, and at the cases listed in `benches/tables/tables.toml`. The extracted cell is simulated at the same slew and load with the characteriser's stimulus and a time step of at most a 50th of the shortest input ramp or output edge (no less than 0.25 ps), and every figure must lie within 5% of ngspice or 2 ps of it. A table that no `[[arc]]` of the cases file judges stops the bench. signoff runs it as the bench `tables` with the project's spec rows `table_cases` and `table_sweep`, at most 0 misses each (`make tables-bench CORNER=slow_1p08V_125C` runs one corner). The listed cases are the points where the earlier grids and time step missed the band, and the committed Liberty meets them all. It judges 1598 figures at each corner, all within the band, and prints the worst point of each table. ngspice 45 sometimes ends a transient with 'timestep too small' on its very last step, where the stop time meets the phase of its steps, so the bench runs such a deck again with the named points' stops 0.3 of a step later, at most three times, and prints how many points it moved.
+The tables bench `benches/tables/tables_bench.py` holds every delay and slew table of the committed Liberty to ngspice, as OpenSTA reads it. OpenSTA gives its interpolated figure (`report_dcalc`) at every index point of each table, at the midpoint of each pair of neighbouring index points in either index, and at the cases listed in `benches/tables/tables.toml`. The extracted cell is simulated at the same slew and load with the characteriser's stimulus and a time step of at most a 50th of the shortest input ramp or output edge (no less than 0.25 ps), and every figure must lie within 5% of ngspice or 2 ps of it. A table that no `[[arc]]` of the cases file judges stops the bench. signoff runs it as the bench `tables` with the project's spec rows `table_cases` and `table_sweep`, at most 0 misses each (`make tables-bench CORNER=slow_1p08V_125C` runs one corner). The listed cases are the points where the earlier grids and time step missed the band, and the committed Liberty meets them all. It judges 1598 figures at each corner, all within the band, and prints the worst point of each table and the largest share of its band that any figure takes (`sweep_worst_share`). ngspice 45 sometimes ends a transient with 'timestep too small' on its very last step, where the stop time meets the phase of its steps, so the bench runs such a deck again with the named points' stops 0.3 of a step later, at most three times, and prints how many points it moved.
 
 Energy is taken from the VDD supply's charge over each edge's window, less the leakage of the settled state before the first edge and, for a rising output, less the load's C VDD^2. The quiet toggles of a domino cell (an input that moves while its output holds) start from a settled cycle, not from a DC operating point. One CK cycle runs first with the pin low, so that every stack node holds the charge that an evaluate phase leaves in it, and CK's own toggle is measured on its second cycle. The stack node under a rising input then charges from VDD through subthreshold current for nanoseconds, so the figure depends on the window, which is the characteriser's settle time (1 ns plus 25 ps a fF of load). A second deck (tests/cases/characterise/dand2_quiet_b.sp) agrees with the Liberty's B figure within 1% at both corners. These figures lie outside the factor of signoff's arcs check from its own figures, and signoff/pending lists the miss with both sets of numbers.
 
