@@ -88,6 +88,35 @@ def corner(process, limits=LIMITS):
     return known[process]
 
 
+CONDITION_TOLERANCE = 1e-6
+RUN_SETTINGS = ("SIGNOFF_PROCESS", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+
+def signoff_run(limits=LIMITS, names=RUN_SETTINGS):
+    """The corner and the SIGNOFF_* settings of a command bench that signoff runs,
+    checked against the specification's corner; the settings are returned by name."""
+    values = {}
+    for name in names:
+        value = os.environ.get(name, "")
+        if not value:
+            raise NgspiceError(f"{name} is not set; signoff runs this bench")
+        values[name] = value
+    setting = corner(values["SIGNOFF_PROCESS"], limits)
+    if values["SIGNOFF_CORNER"] != setting.name:
+        raise NgspiceError(f"SIGNOFF_CORNER is {values['SIGNOFF_CORNER']}, the specification's "
+                           f"{setting.process} corner is {setting.name}")
+    for name, stated, unit in (("SIGNOFF_VDD", setting.vdd, "V"), ("SIGNOFF_TEMP", setting.temp, "C")):
+        try:
+            value = float(values[name])
+        except ValueError:
+            raise NgspiceError(f"{name} is not a number: {values[name]!r}") from None
+        if not math.isfinite(value) or abs(value - stated) > CONDITION_TOLERANCE:
+            raise NgspiceError(f"{name} is {values[name]} {unit}, corner {setting.name} states {stated:g} {unit}")
+    if not Path(values["SIGNOFF_DIR"]).is_dir():
+        raise NgspiceError(f"SIGNOFF_DIR {values['SIGNOFF_DIR']} is not a folder")
+    return setting, values
+
+
 def corner_include(setting):
     # Keep comment lines out of this file. With a comment line ahead of the
     # .lib line, ngspice 45 loses the library section and the kit devices are

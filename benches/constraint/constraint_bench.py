@@ -34,7 +34,6 @@ LOW_DECK = HERE / "dand2_min_low.sp"
 SETUP_BENCH = ROOT / "benches" / "setup" / "setup_bench.py"
 SETTINGS = ROOT / "char" / "cladomo.toml"
 LIB_DIR = ROOT / "lib"
-CONDITION_TOLERANCE = 1e-6
 
 GROUPS = ("setup", "late", "low", "sharp")
 LATE_FIGURES = ["threshold", "y_max", "node_min"]
@@ -119,32 +118,11 @@ def load_settings(path=SETTINGS):
 
 def corner_of_run():
     """The corner that signoff names, checked against the specification's."""
-    names = ("SIGNOFF_PROCESS", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_NETLIST",
-             "SIGNOFF_DIR")
-    values = {}
-    for name in names:
-        value = os.environ.get(name, "")
-        if not value:
-            raise BenchError(f"{name} is not set; signoff runs this bench")
-        values[name] = value
     try:
-        corner = ngspice.corner(values["SIGNOFF_PROCESS"])
+        corner, values = ngspice.signoff_run()
     except ngspice.NgspiceError as failure:
         raise BenchError(str(failure)) from None
-    if values["SIGNOFF_CORNER"] != corner.name:
-        raise BenchError(f"SIGNOFF_CORNER is {values['SIGNOFF_CORNER']}, the specification's "
-                         f"{corner.process} corner is {corner.name}")
-    for name, stated, unit in (("SIGNOFF_VDD", corner.vdd, "V"), ("SIGNOFF_TEMP", corner.temp, "C")):
-        try:
-            value = float(values[name])
-        except ValueError:
-            raise BenchError(f"{name} is not a number: {values[name]!r}") from None
-        if not math.isfinite(value) or abs(value - stated) > CONDITION_TOLERANCE:
-            raise BenchError(f"{name} is {values[name]} {unit}, corner {corner.name} states {stated:g} {unit}")
-    folder = Path(values["SIGNOFF_DIR"])
-    if not folder.is_dir():
-        raise BenchError(f"SIGNOFF_DIR {folder} is not a folder")
-    return corner, Path(values["SIGNOFF_NETLIST"]), folder
+    return corner, Path(values["SIGNOFF_NETLIST"]), Path(values["SIGNOFF_DIR"])
 
 
 # ------------------------------------------------------------------ Liberty entries

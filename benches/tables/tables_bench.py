@@ -35,7 +35,6 @@ TIMING_TYPES = ("combinational", "rising_edge", "falling_edge")
 TABLES = {"cell_rise": "delay", "rise_transition": "slew", "cell_fall": "delay", "fall_transition": "slew"}
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 POINTS_PER_DECK = 16
-CONDITION_TOLERANCE = 1e-6
 KEY_DIGITS = 9
 
 STA_EDGE = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
@@ -682,37 +681,17 @@ def judge(plans, cases, corner, settings, sweep=True):
 
 
 def corner_of_run():
-    """The corner that signoff names, checked against the specification's."""
-    names = ("SIGNOFF_PROCESS", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-             "SIGNOFF_DIR")
-    values = {}
-    for name in names:
-        value = os.environ.get(name, "")
-        if not value:
-            raise BenchError(f"{name} is not set; signoff runs this bench")
-        values[name] = value
+    """The corner that signoff names, checked against the specification's, with the
+    run's header, netlist and folder."""
     try:
-        corner = ngspice.corner(values["SIGNOFF_PROCESS"])
+        corner, values = ngspice.signoff_run(names=ngspice.RUN_SETTINGS + ("SIGNOFF_HEADER",))
     except ngspice.NgspiceError as failure:
         raise BenchError(str(failure)) from None
-    if values["SIGNOFF_CORNER"] != corner.name:
-        raise BenchError(f"SIGNOFF_CORNER is {values['SIGNOFF_CORNER']}, the specification's "
-                         f"{corner.process} corner is {corner.name}")
-    for name, stated, unit in (("SIGNOFF_VDD", corner.vdd, "V"), ("SIGNOFF_TEMP", corner.temp, "C")):
-        try:
-            value = float(values[name])
-        except ValueError:
-            raise BenchError(f"{name} is not a number: {values[name]!r}") from None
-        if not math.isfinite(value) or abs(value - stated) > CONDITION_TOLERANCE:
-            raise BenchError(f"{name} is {values[name]} {unit}, corner {corner.name} states {stated:g} {unit}")
-    folder = Path(values["SIGNOFF_DIR"])
-    if not folder.is_dir():
-        raise BenchError(f"SIGNOFF_DIR {folder} is not a folder")
     paths = [Path(values[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
     for name, path in zip(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"), paths):
         if not path.is_file():
             raise BenchError(f"{name} {path} is missing")
-    return corner, paths[0], paths[1], folder
+    return corner, paths[0], paths[1], Path(values["SIGNOFF_DIR"])
 
 
 # ------------------------------------------------------------------ command line
