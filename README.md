@@ -154,7 +154,7 @@ The characteriser `python3 -m cladomo.characterise` (`make lib`) writes `build/l
 
 Each cell and corner gets decks with a `.control` loop over its index grid, so that the models load once a deck. A pool of workers runs them, one ngspice process with one thread each in its own folder under `build/char/`, and the pool size is the number of cores that the process may use (taskset and CI runners can narrow it). Inputs are driven by a straight ramp whose 0% to 100% time is the 20% to 80% slew divided by 0.6, and delays are taken at 50% of VDD, as in the kit's Liberty. A failed or garbled ngspice run, a missing netlist or a missing figure stops the characterisation, and no Liberty file is written.
 
-The longest time step of a run is a 20th of its input ramp and at most 10 ps. A timing table is then run once more at every point whose shortest output edge is shorter than that allows, with the step at most a 40th of the output edge's 0% to 100% time (`steps_per_edge`). At 1 fF the output of clDAND2 switches in about 20 ps, and a 10 ps step read its slew up to 3.6 ps large. At that point the slews and delays move by less than 0.1 ps when `steps_per_edge` is doubled (tests/test_step_bound.py), and the tables bench below finds every entry of the committed Liberty within 3% of its band of ngspice.
+The longest time step of a switching run is a 20th of its input ramp and at most 10 ps. A timing table is then run once more at every point whose shortest output edge is shorter than that allows, with the step at most a 40th of the output edge's 0% to 100% time (`steps_per_edge`). At 1 fF the output of clDAND2 switches in about 20 ps, and a 10 ps step read its slew up to 3.6 ps large. At that point the slews and delays move by less than 0.1 ps when `steps_per_edge` is doubled (tests/test_step_bound.py), and the tables bench below finds every entry of the committed Liberty within 3% of its band of ngspice.
 
 The grids hold the kit's own index points, so that the project's cells can be compared with the kit's at shared points. Loads are added below the kit's second load, and the slew 0.0576 ns to the inverter, because the delay is strongly concave in the load (and in the slew of a sharp input) where the output edge still follows the input ramp. A straight line between the kit's points lay up to 18% below the simulated delay there, and OpenSTA interpolates on that line. The grids are listed below.
 
@@ -198,7 +198,7 @@ The CK slew moves the three CK constraints in different directions, so each is t
 
 The constraint bench `benches/constraint/constraint_bench.py` proves the three constraints on clDAND2 at one grid point of each input and corner, with decks of its own (`dand2_setup.sp` of the setup bench, `dand2_late_rise.sp` and `dand2_min_low.sp`). signoff runs it as the bench `constraint` on the committed Liberty and its own extracted netlist, and the project's spec row `constraint_cases` requires every case to be as expected (`make constraint-bench CORNER=slow_1p08V_125C` runs one corner). At the middle data slew it shows that clDAND2 works at each Liberty figure and fails 10 ps past it, each at the CK slew where the Liberty takes it. The setup is run at the sharpest CK slew, the late rise at every CK slew of its table (printed beside the written one, which must be the greatest) and one step short at the CK slew where it binds, and the minimum CK low in every data state at the slew limit, one step short failing in at least one. It also shows that the minimum CK low taken at the sharpest CK slew (85 ps at typ_1p20V_25C, 120 ps at slow_1p08V_125C) fails at the limit. The setup bench alone (`make setup-bench`) still runs the setup cases on the built Liberty. Its deck puts a time point every 2 ps over the edges, because a plain 5 ps step limit read the node 3.1 mV low on the sharp CK edge.
 
-The tables bench `benches/tables/tables_bench.py` holds every delay and slew table of the committed Liberty to ngspice, as OpenSTA reads it. OpenSTA gives its interpolated figure (`report_dcalc`) at every index point of each table, at the midpoint of each pair of neighbouring index points in either index, and at the cases listed in `benches/tables/tables.toml`. The extracted cell is simulated at the same slew and load with the characteriser's stimulus and a time step of at most a 50th of the shortest input ramp or output edge (no less than 0.25 ps), and every figure must lie within 5% of ngspice or 2 ps of it. A table that no `[[arc]]` of the cases file judges stops the bench. signoff runs it as the bench `tables` with the project's spec rows `table_cases` and `table_sweep`, at most 0 misses each (`make tables-bench CORNER=slow_1p08V_125C` runs one corner). The listed cases are the points where the earlier grids and time step missed the band, and the committed Liberty meets them all. It judges 1598 figures at each corner, all within the band, and prints the worst point of each table and the largest share of its band that any figure takes (`sweep_worst_share`). ngspice 45 sometimes ends a transient with 'timestep too small' on its very last step, where the stop time meets the phase of its steps, so the bench runs such a deck again with the named points' stops 0.3 of a step later, at most three times, and prints how many points it moved.
+The tables bench `benches/tables/tables_bench.py` holds every delay and slew table of the committed Liberty to ngspice, as OpenSTA reads it. OpenSTA gives its interpolated figure (`report_dcalc`) at every index point of each table, at the midpoint of each pair of neighbouring index points in either index, and at the cases listed in `benches/tables/tables.toml`. The extracted cell is simulated at the same slew and load with the characteriser's stimulus and a time step of at most a 50th of the shortest input ramp or output edge (no less than 0.25 ps), and every figure must lie within 5% of ngspice or 2 ps of it. A table that no `[[arc]]` of the cases file judges stops the bench. signoff runs it as the bench `tables` for the project's spec row `table_sweep` and, with `--only-cases`, as the bench `tables_cases` for the row `table_cases`, at most 0 misses each (`make tables-bench CORNER=slow_1p08V_125C` runs one corner). The listed cases are the points where the earlier grids and time step missed the band, and the committed Liberty meets them all. It judges 1598 figures at each corner, all within the band, and prints the worst point of each table and the largest share of its band that any figure takes (`sweep_worst_share`). ngspice 45 sometimes ends a transient with 'timestep too small' on its very last step, where the stop time meets the phase of its steps, so the bench runs such a deck again with the named points' stops 0.3 of a step later, at most three times, and prints how many points it moved.
 
 Energy is taken from the VDD supply's charge over each edge's window, less the leakage of the settled state before the first edge and, for a rising output, less the load's C VDD^2. The quiet toggles of a domino cell (an input that moves while its output holds) start from a settled cycle, not from a DC operating point. One CK cycle runs first with the pin low, so that every stack node holds the charge that an evaluate phase leaves in it, and CK's own toggle is measured on its second cycle. The stack node under a rising input then charges from VDD through subthreshold current for nanoseconds, so the figure depends on the window, which is the characteriser's settle time (1 ns plus 25 ps a fF of load). A second deck (tests/cases/characterise/dand2_quiet_b.sp) agrees with the Liberty's B figure within 1% at both corners. These figures lie outside the factor of signoff's arcs check from its own figures, and signoff/pending lists the miss with both sets of numbers.
 
