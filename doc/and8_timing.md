@@ -9,8 +9,8 @@ The run is identified below.
 
 | item | value |
 |---|---|
-| commit | 1e676fd |
-| date | 2026-12-21 03:52 UTC |
+| commit | c53d63d |
+| date | 2026-12-21 11:34 UTC |
 | OpenSTA | 3.1.0 |
 | netlist | build/block/6_final.v |
 | SDC | build/block/6_final.sdc |
@@ -30,8 +30,8 @@ The worst setup and hold slack of each corner is given below. A negative slack f
 
 | corner | setup slack (ps) | setup endpoint | hold slack (ps) | hold endpoint | result |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 326.2 | YN fall | 179.9 | Y fall | pass |
-| slow_1p08V_125C | 122.1 | YN fall | 223.0 | Y fall | pass |
+| typ_1p20V_25C | 313.9 | YN fall | 181.5 | Y fall | pass |
+| slow_1p08V_125C | 105.3 | YN fall | 225.3 | Y fall | pass |
 
 ## 4. Checks by stage
 
@@ -41,13 +41,13 @@ Each stage of the tree is bounded by the check given below, with the worst slack
 |---|---|---|---|---|---|---|
 | data ports to level 1 | fall | CK fall, 0.750 ns | CK rise, 1.500 ns | setup (setup_rising) | 550.0 | 550.0 |
 | data ports to level 1 | rise | CK fall, 0.750 ns | CK fall, 2.250 ns | late rise (setup_falling) | 1158.3 | 1110.9 |
-| level 1 to level 2 | fall | CK fall, 0.750 ns | CK rise, 1.500 ns | setup (setup_rising) | 696.9 | 670.3 |
-| level 1 to level 2 | rise | CK rise, 0.000 ns | CK fall, 0.750 ns | late rise (setup_falling) | 539.8 | 443.3 |
-| level 2 to level 3 | fall | CK fall, 0.750 ns | CK rise, 1.500 ns | setup (setup_rising) | 697.8 | 671.8 |
-| level 2 to level 3 | rise | CK rise, 0.000 ns | CK fall, 0.750 ns | late rise (setup_falling) | 453.6 | 301.3 |
-| evaluate chain to Y and YN | fall | CK rise, 0.000 ns | CK fall, 0.750 ns | output delay 100.0 ps | 326.2 | 122.1 |
-| data ports through to Y and YN | fall | CK fall, 0.750 ns | CK fall, 2.250 ns | output delay 100.0 ps | 860.1 | 657.8 |
-| precharge at Y and YN | fall | CK fall, 0.750 ns | CK fall, 0.750 ns | output delay 100.0 ps, min | 179.9 | 223.0 |
+| level 1 to level 2 | fall | CK fall, 0.750 ns | CK rise, 1.500 ns | setup (setup_rising) | 696.6 | 669.8 |
+| level 1 to level 2 | rise | CK rise, 0.000 ns | CK fall, 0.750 ns | late rise (setup_falling) | 539.2 | 441.9 |
+| level 2 to level 3 | fall | CK fall, 0.750 ns | CK rise, 1.500 ns | setup (setup_rising) | 697.7 | 671.6 |
+| level 2 to level 3 | rise | CK rise, 0.000 ns | CK fall, 0.750 ns | late rise (setup_falling) | 452.0 | 298.3 |
+| evaluate chain to Y and YN | fall | CK rise, 0.000 ns | CK fall, 0.750 ns | output delay 100.0 ps | 313.9 | 105.3 |
+| data ports through to Y and YN | fall | CK fall, 0.750 ns | CK fall, 2.250 ns | output delay 100.0 ps | 845.3 | 640.8 |
+| precharge at Y and YN | fall | CK fall, 0.750 ns | CK fall, 0.750 ns | output delay 100.0 ps, min | 181.5 | 225.3 |
 
 OpenSTA checks the fall of a domino data pin against the next CK rise (setup_rising), which keeps a precharging input from falling into the next evaluate phase. The rise of a data pin is checked against the CK fall that ends its evaluate phase (late rise, setup_falling), which bounds each level's evaluation inside the phase.
 
@@ -63,46 +63,46 @@ The worst pin of each check is given below. The limit of a late rise is the late
 
 | corner | check | pin | limit (ps) | value (ps) | slack (ps) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | late rise | u_l3_0/B rise | 629.2 | 175.6 | 453.6 |
+| typ_1p20V_25C | late rise | u_l3_0/B rise | 629.4 | 177.4 | 452.0 |
 | typ_1p20V_25C | minimum CK low | u_l1_2/CK | 260.0 | 750.0 | 490.0 |
 | typ_1p20V_25C | CK slew | u_l1_3/CK rise | 174.0 | 20.3 | 153.7 |
 | typ_1p20V_25C | clock-path cap | u_l1_3/CK rise | 174.0 | 20.3 | 153.7 |
-| slow_1p08V_125C | late rise | u_l3_0/B rise | 584.9 | 283.6 | 301.3 |
+| slow_1p08V_125C | late rise | u_l3_0/B rise | 585.2 | 286.9 | 298.3 |
 | slow_1p08V_125C | minimum CK low | u_l1_2/CK | 315.0 | 750.0 | 435.0 |
 | slow_1p08V_125C | CK slew | u_l1_3/CK rise | 174.0 | 20.3 | 153.7 |
 | slow_1p08V_125C | clock-path cap | u_l1_3/CK rise | 174.0 | 20.3 | 153.7 |
 
 ## 6. Worst setup path
 
-The worst setup path at typ_1p20V_25C runs from u_l1_3/Y to YN, arriving at 323.8 ps against a required time of 650.0 ps, a slack of 326.2 ps. Its stages are listed below.
+The worst setup path at typ_1p20V_25C runs from u_l1_3/Y to YN, arriving at 336.1 ps against a required time of 650.0 ps, a slack of 313.9 ps. Its stages are listed below.
 
 | pin | edge | delay (ps) | time (ps) |
 |---|---|---|---|
 | CK (clock) | rise |  | 0.0 |
 | u_l1_3/CK | rise | 0.2 | 0.2 |
-| u_l1_3/Y | rise | 88.2 | 88.3 |
-| u_l2_1/B | rise | 0.1 | 88.4 |
-| u_l2_1/Y | rise | 87.1 | 175.5 |
-| u_l3_0/B | rise | 0.1 | 175.6 |
-| u_l3_0/Y | rise | 115.3 | 290.9 |
-| u_inv/A | rise | 0.8 | 291.8 |
-| u_inv/Y | fall | 31.8 | 323.6 |
-| YN | fall | 0.2 | 323.8 |
+| u_l1_3/Y | rise | 89.5 | 89.6 |
+| u_l2_1/B | rise | 0.1 | 89.7 |
+| u_l2_1/Y | rise | 87.6 | 177.3 |
+| u_l3_0/B | rise | 0.1 | 177.4 |
+| u_l3_0/Y | rise | 120.1 | 297.5 |
+| u_inv/A | rise | 0.8 | 298.3 |
+| u_inv/Y | fall | 37.5 | 335.8 |
+| YN | fall | 0.2 | 336.1 |
 
-The worst setup path at slow_1p08V_125C runs from u_l1_3/Y to YN, arriving at 528.0 ps against a required time of 650.0 ps, a slack of 122.1 ps. Its stages are listed below.
+The worst setup path at slow_1p08V_125C runs from u_l1_3/Y to YN, arriving at 544.7 ps against a required time of 650.0 ps, a slack of 105.3 ps. Its stages are listed below.
 
 | pin | edge | delay (ps) | time (ps) |
 |---|---|---|---|
 | CK (clock) | rise |  | 0.0 |
 | u_l1_3/CK | rise | 0.2 | 0.2 |
-| u_l1_3/Y | rise | 140.2 | 140.4 |
-| u_l2_1/B | rise | 0.1 | 140.5 |
-| u_l2_1/Y | rise | 143.0 | 283.5 |
-| u_l3_0/B | rise | 0.1 | 283.6 |
-| u_l3_0/Y | rise | 187.4 | 471.0 |
-| u_inv/A | rise | 0.8 | 471.9 |
-| u_inv/Y | fall | 55.9 | 527.7 |
-| YN | fall | 0.2 | 528.0 |
+| u_l1_3/Y | rise | 142.2 | 142.4 |
+| u_l2_1/B | rise | 0.1 | 142.5 |
+| u_l2_1/Y | rise | 144.4 | 286.8 |
+| u_l3_0/B | rise | 0.1 | 286.9 |
+| u_l3_0/Y | rise | 194.9 | 481.8 |
+| u_inv/A | rise | 0.8 | 482.6 |
+| u_inv/Y | fall | 61.9 | 544.5 |
+| YN | fall | 0.2 | 544.7 |
 
 ## 7. Endpoints
 
@@ -110,8 +110,8 @@ Every timing endpoint is listed below with its worst setup and hold slack and th
 
 | endpoint | setup edges | setup typ_1p20V_25C (ps) | setup slow_1p08V_125C (ps) | hold edges | hold typ_1p20V_25C (ps) | hold slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|---|
-| Y | rise, fall | 358.2 | 178.1 | rise, fall | 179.9 | 223.0 |
-| YN | rise, fall | 326.2 | 122.1 | rise, fall | 209.1 | 273.4 |
+| Y | rise, fall | 351.7 | 167.3 | rise, fall | 181.5 | 225.3 |
+| YN | rise, fall | 313.9 | 105.3 | rise, fall | 215.1 | 281.5 |
 | u_l1_0/A | rise, fall | 550.1 | 550.1 | none | - | - |
 | u_l1_0/B | rise, fall | 550.1 | 550.1 | none | - | - |
 | u_l1_1/A | rise, fall | 550.1 | 550.1 | none | - | - |
@@ -120,12 +120,12 @@ Every timing endpoint is listed below with its worst setup and hold slack and th
 | u_l1_2/B | rise, fall | 550.0 | 550.0 | none | - | - |
 | u_l1_3/A | rise, fall | 550.1 | 550.1 | none | - | - |
 | u_l1_3/B | none | - | - | none | - | - |
-| u_l2_0/A | rise, fall | 554.2 | 459.9 | none | - | - |
-| u_l2_0/B | rise, fall | 540.3 | 444.3 | none | - | - |
-| u_l2_1/A | rise, fall | 553.4 | 458.6 | none | - | - |
-| u_l2_1/B | rise, fall | 539.8 | 443.3 | none | - | - |
-| u_l3_0/A | rise, fall | 467.2 | 316.5 | none | - | - |
-| u_l3_0/B | rise, fall | 453.6 | 301.3 | none | - | - |
+| u_l2_0/A | rise, fall | 554.1 | 459.1 | none | - | - |
+| u_l2_0/B | rise, fall | 539.9 | 443.1 | none | - | - |
+| u_l2_1/A | rise, fall | 553.1 | 457.5 | none | - | - |
+| u_l2_1/B | rise, fall | 539.2 | 441.9 | none | - | - |
+| u_l3_0/A | rise, fall | 465.9 | 313.8 | none | - | - |
+| u_l3_0/B | rise, fall | 452.0 | 298.3 | none | - | - |
 
 ## 8. Slew and capacitance limits
 

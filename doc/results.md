@@ -13,8 +13,8 @@ The run is identified below.
 |---|---|
 | configuration | signoff/cladomo.toml |
 | signoff | 1.6c |
-| commit | 4428e78 |
-| date | 2026-12-21 04:16 UTC |
+| commit | c53d63d |
+| date | 2026-12-21 11:27 UTC |
 | verdict | OPEN |
 
 The corners of the run are listed below.
@@ -47,12 +47,14 @@ Each row of the specification is listed below with its figures at every corner. 
 | droop_dsop (stretch) | worst charge-sharing droop 1 ns after CK rise (reference paper: 29%) | no limit | not measured | not measured | not measured (stretch) |
 | standby_leakage | clDAND2 over sg13g2_and2_1, CK and all inputs high | at most 1 | not measured | not measured | open: the standby bench is not built yet (release 2 proof benches) |
 | standby_leakage_stretch (stretch) | clDAND2 over sg13g2_and2_1, CK and all inputs high | at most 0.5 | not measured | not measured | not measured (stretch) |
-| kit_inv2_delay (stretch) | clINV_2 over sg13g2_inv_2, mean of the shared table points | at most 1 | 0.95523 | 0.95401 | met (stretch) |
-| kit_dand2_delay (stretch) | clDAND2 evaluate over sg13g2_and2_1 A to X, mean of the shared table points | at most 0.6 | 1.0559 | 1.0742 | missed (stretch) |
+| kit_inv2_delay (stretch) | clINV_2 over sg13g2_inv_2, mean of the shared table points | at most 1 | 0.95687 | 0.95488 | met (stretch) |
+| kit_dand2_delay (stretch) | clDAND2 evaluate over sg13g2_and2_1 A to X, mean of the shared table points | at most 0.6 | 1.0555 | 1.074 | missed (stretch) |
 | kit_buf4_delay (stretch) | clBUF_4 over sg13g2_buf_4, mean of the shared table points | at most 1 | not measured | not measured | not measured (stretch) |
 | kit_cla4_delay (stretch) | cla4, CK rise to the slowest output rise, over the same functions from kit cells | at most 0.5 | not measured | not measured | not measured (stretch) |
 | template_rules | rail width, site grid and pin on track over every row cell | at most 0 | 0 | 0 | met |
 | constraint_cases | clDAND2 setup, late rise and minimum CK low cases not as expected | at most 0 | 0 | 0 | met |
+| table_cases | listed delay and slew cases outside 5% or 2 ps of ngspice | at most 0 | 0 | 0 | met |
+| table_sweep | table figures outside 5% or 2 ps of ngspice at the index points and midpoints | at most 0 | 0 | 0 | met |
 
 ### 1.3 Goals
 
@@ -82,11 +84,11 @@ Each check of the run is listed below with its status and items.
 | routed | pass | 10 |
 | logic | pass | 22 |
 | liberty | pass | 70 |
-| arcs | pass | 92 |
-| spec | open | 16 |
+| arcs | pass | 56 |
+| spec | open | 18 |
 | rebuilt | pass | 27 |
 | goals | open | 5 |
-| faults | pass | 7 |
+| faults | pass | 8 |
 
 ### 1.5 Open items
 
