@@ -111,13 +111,16 @@ def _text(entry, key, where, required=True):
     return value
 
 
-def _arc(entry, where):
+def _keys(entry, where, known):
     if not isinstance(entry, dict):
         raise BenchError(f"{where} must be a table, not {entry!r}")
-    known = {"cell", "pin", "output", "kind", "held", "clock"}
     unknown = sorted(set(entry) - known)
     if unknown:
         raise BenchError(f"{where}: unknown key {', '.join(unknown)}")
+
+
+def _arc(entry, where):
+    _keys(entry, where, {"cell", "pin", "output", "kind", "held", "clock"})
     kind = _text(entry, "kind", where)
     if kind not in KINDS:
         raise BenchError(f"{where}: kind must be one of {', '.join(KINDS)}, not {kind!r}")
@@ -133,12 +136,7 @@ def _arc(entry, where):
 
 
 def _case(entry, where):
-    if not isinstance(entry, dict):
-        raise BenchError(f"{where} must be a table, not {entry!r}")
-    known = {"cell", "pin", "table", "slew_ns", "load_pf", "corners"}
-    unknown = sorted(set(entry) - known)
-    if unknown:
-        raise BenchError(f"{where}: unknown key {', '.join(unknown)}")
+    _keys(entry, where, {"cell", "pin", "table", "slew_ns", "load_pf", "corners"})
     table = _text(entry, "table", where)
     if table not in TABLES:
         raise BenchError(f"{where}: table must be one of {', '.join(TABLES)}, not {table!r}")
