@@ -4,7 +4,6 @@
 
 import csv
 import importlib.util
-import json
 import re
 import shutil
 import sys
@@ -14,6 +13,7 @@ from pathlib import Path
 import pytest
 
 import benchrun
+from tomltext import toml_text
 from cladomo import libparse, ngspice
 from cladomo.characterise import arcs, deck
 from cladomo.characterise import settings as charsettings
@@ -47,31 +47,6 @@ SAMPLE_POINTS = [("A", "Y", TWO_EDGES)] * 2
 
 def run(folder, *options, **keywords):
     return benchrun.run(BENCH, ["--workers", "2", *options], folder / "run", NETLISTS, "tables", **keywords)
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{ " + ", ".join(f"{name} = {toml_value(item)}" for name, item in value.items()) + " }"
-    return repr(value)
-
-
-def toml_text(data):
-    head, body = [], []
-    for name, value in data.items():
-        if isinstance(value, dict):
-            body += [f"[{name}]", *(f"{key} = {toml_value(item)}" for key, item in value.items()), ""]
-        elif isinstance(value, list) and value and all(isinstance(item, dict) for item in value):
-            for entry in value:
-                body += [f"[[{name}]]", *(f"{key} = {toml_value(item)}" for key, item in entry.items()), ""]
-        else:
-            head.append(f"{name} = {toml_value(value)}")
-    return "\n".join(head + [""] + body)
 
 
 def cases_copy(folder, edit):

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import copy
-import json
 import math
 from dataclasses import dataclass, field
 from typing import Callable
@@ -13,32 +12,12 @@ import pytest
 from cladomo import template as templatefile
 from cladomo.tech import TechError
 from cladomo.template import TemplateError
+from tomltext import toml_text
 
 DROP = object()
 
 
-
-
 # ------------------------------------------------------------------ helpers
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    return repr(value)
-
-
-def toml_text(data):
-    lines = [f"{key} = {toml_value(value)}" for key, value in data.items() if not isinstance(value, dict)]
-    for name, table in data.items():
-        if isinstance(table, dict):
-            lines.append(f"\n[{name}]")
-            lines += [f"{key} = {toml_value(value)}" for key, value in table.items()]
-    return "\n".join(lines) + "\n"
-
 
 def edited(changes):
     """The real template as data, with (section, key) values replaced or dropped."""

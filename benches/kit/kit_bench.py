@@ -300,6 +300,7 @@ class Plan:
     leakage_run: Run
     figures_of: object
     build: object
+    steps: list
 
 
 def plan(comparison, characterisation, kit_library, found, netlist, header, vdd):
@@ -325,7 +326,7 @@ def plan(comparison, characterisation, kit_library, found, netlist, header, vdd)
                   job.figure_names())
         return job, run, figures_of
 
-    _, delay_run, figures_of = build(None, f"{comparison.name}_delay")
+    job, delay_run, figures_of = build(None, f"{comparison.name}_delay")
 
     states = kit_leakage_states(kit_library, comparison)
     operating = deck.OperatingPoints(f"{comparison.cell} in the leakage states of "
@@ -334,7 +335,7 @@ def plan(comparison, characterisation, kit_library, found, netlist, header, vdd)
     leakage_run = Run(f"{comparison.name}_leakage", comparison.cell,
                       deck_text(deck.op_text(operating), comparison.cell, header, netlist),
                       operating.figure_names())
-    return Plan(comparison, points, kit, states, delay_run, leakage_run, figures_of, build)
+    return Plan(comparison, points, kit, states, delay_run, leakage_run, figures_of, build, job.longest_steps)
 
 
 def bound_steps(plans, characterisation, folder):
@@ -347,11 +348,7 @@ def bound_steps(plans, characterisation, folder):
             edges = item.figures_of(item.delay_run.figures)
         except arcs.ArcError as failure:
             raise KitError(f"{item.delay_run.label}: {failure}") from failure
-        job, _, _ = item.build(None, item.delay_run.label)
-        bounds = []
-        for (first, second), step in zip(edges, job.longest_steps):
-            slew = min(first.slew, second.slew)
-            bounds.append(slew if characterisation.step(characterisation.ramp(slew), slew) < step else None)
+        bounds = arcs.edge_bounds(characterisation, edges, item.steps)
         if any(bound is not None for bound in bounds):
             _, item.delay_run, item.figures_of = item.build(bounds, f"{item.comparison.name}_delay_edges")
             again.append(item.delay_run)

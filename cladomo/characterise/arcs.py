@@ -137,6 +137,17 @@ def _two_edges(settings, inputs, outputs, vdd, pin, levels, points, bounds=None)
     return _evenly_spaced(settings, inputs, outputs, points, 2, 1, shape, bounds)
 
 
+def edge_bounds(settings, results, steps):
+    """For each point's figures (an Edge or a tuple of them) and longest step, the
+    shortest output slew where that edge asks for a shorter step, else None."""
+    bounds = []
+    for result, step in zip(results, steps):
+        edges = result if isinstance(result, tuple) else (result,)
+        slew = min(edge.slew for edge in edges)
+        bounds.append(slew if settings.step(settings.ramp(slew), slew) < step else None)
+    return bounds
+
+
 def _windows(drive, stops, point):
     first, second = drive.edges[point]
     return second - first, stops[point] - second

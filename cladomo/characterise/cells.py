@@ -87,12 +87,8 @@ def _timed(plan, task, build, points, label):
     settings = plan.settings
     job, figures_of = build(points, None)
     results = figures_of(plan.run(task, job, label))
-    bounds = {}
-    for index, (result, step) in enumerate(zip(results, job.longest_steps)):
-        edges = result if isinstance(result, tuple) else (result,)
-        slew = min(edge.slew for edge in edges)
-        if settings.step(settings.ramp(slew), slew) < step:
-            bounds[index] = slew
+    bounds = {index: slew for index, slew in enumerate(arcs.edge_bounds(settings, results, job.longest_steps))
+              if slew is not None}
     if bounds:
         chosen = sorted(bounds)
         job, figures_of = build([points[index] for index in chosen], [bounds[index] for index in chosen])
